@@ -1,0 +1,21 @@
+* Capacitive tap of the LNA tank into a pseudo-differential common-source pair
+
+.subckt buffer in_p in_n out_p out_n vb vdd vss
+
+* tank tap, the only coupling cap between LNA and buffer
+* about 0.45 of the tank swing reaches the gate with the device's own Cgg as the lower leg
+XCt_p in_p g_p cap_cmim w=9u l=9u
+XCt_n in_n g_n cap_cmim w=9u l=9u
+XRb_p vb g_p vss rppd w=0.5u l=38u
+XRb_n vb g_n vss rppd w=0.5u l=38u
+
+* common-source pair
+* 40 x 2 um at 1.5 mA, the same finger as the replica in the bias generator
+XM_p out_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+
+* loads
+* rsil rises with temperature as gm falls, which holds the stage gain
+XRl_p vdd out_p vss rsil w=4u l=66u
+XRl_n vdd out_n vss rsil w=4u l=66u
+.ends buffer

@@ -1,0 +1,36 @@
+* Differential cascode LNA with inductive degeneration and LC load tank
+
+.subckt lna rf_p rf_n out_p out_n vb vdd vss
+
+* input DC block and gate bias
+XCdc_p rf_p in_p cap_cmim w=45u l=45u
+XCdc_n rf_n in_n cap_cmim w=45u l=45u
+* 10 kOhm keeps the bias network out of the match and below 0.1 dB of NF
+XRb_p vb in_p vss rppd w=1u l=38u
+XRb_n vb in_n vss rppd w=1u l=38u
+
+* matching coils
+XLg_p in_p g_p vss coil l=4.0n
+XLg_n in_n g_n vss coil l=4.0n
+XLs_p s_p vss vss coil l=0.3n
+XLs_n s_n vss vss coil l=0.3n
+
+* input pair
+* 80 x 2 um: Cgg near 0.2 pF resonates with Lg + Ls at 5.2 GHz, 2.5 mA puts gm/ID near 14
+XM1_p c_p g_p s_p vss sg13_lv_nmos w=160u l=0.13u ng=80
+XM1_n c_n g_n s_n vss sg13_lv_nmos w=160u l=0.13u ng=80
+
+* cascode, gate on vdd
+* narrower than the input pair to keep its drain capacitance off the tank
+XM2_p out_p vdd c_p vss sg13_lv_nmos w=120u l=0.13u ng=60
+XM2_n out_n vdd c_n vss sg13_lv_nmos w=120u l=0.13u ng=60
+
+* load tank
+* 1 nH with a rsil de-Q resistor sets a loaded Q near 4, so the bank moves the gain by a few dB only
+XLd_p out_p vdd vss coil l=1.0n
+XLd_n out_n vdd vss coil l=1.0n
+XRq_p out_p vdd vss rsil w=4u l=90u
+XRq_n out_n vdd vss rsil w=4u l=90u
+XCt_p out_p vss cap_cmim w=17u l=17u
+XCt_n out_n vss cap_cmim w=17u l=17u
+.ends lna

@@ -1,0 +1,22 @@
+* Mixer: core, LO termination, coupling caps and gate bias
+
+.subckt mixer rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss
+
+* LO termination, 50 Ohm per side to vss
+XRt_p lo_p vss vss rppd w=5u l=0.9u
+XRt_n lo_n vss vss rppd w=5u l=0.9u
+
+* LO coupling and quad gate bias
+XCl_p lo_p ql_p cap_cmim w=26u l=26u
+XCl_n lo_n ql_n cap_cmim w=26u l=26u
+XRl_p vb_lo ql_p vss rppd w=0.5u l=19u
+XRl_n vb_lo ql_n vss rppd w=0.5u l=19u
+
+* RF coupling from the buffer and transconductor gate bias
+XCr_p rf_p gm_p cap_cmim w=26u l=26u
+XCr_n rf_n gm_n cap_cmim w=26u l=26u
+XRr_p vb_gm gm_p vss rppd w=0.5u l=19u
+XRr_n vb_gm gm_n vss rppd w=0.5u l=19u
+
+Xcore gm_p gm_n ql_p ql_n if_p if_n vb_bleed vdd vss mixer_core
+.ends mixer

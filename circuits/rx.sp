@@ -1,0 +1,25 @@
+* Ampvane receive front end, I path
+
+.subckt rx rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 vdd vss
+
+Xlna rf_p rf_n tank_p tank_n vb_lna vdd vss lna
+Xbank tank_p tank_n code0 code1 code2 code3 vdd vss capbank
+Xbuf tank_p tank_n buf_p buf_n vb_buf vdd vss buffer
+Xmix buf_p buf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss mixer
+Xload if_p if_n vdd vss if_load
+Xbias iref vb_lna vb_buf vb_gm vb_lo vb_bleed vdd vss bias
+
+* on-chip supply decoupling, two 70 um squares
+XCdec1 vdd vss cap_cmim w=70u l=70u
+XCdec2 vdd vss cap_cmim w=70u l=70u
+
+* wire load estimates
+Cw_tank_p tank_p vss 10f
+Cw_tank_n tank_n vss 10f
+Cw_buf_p buf_p vss 15f
+Cw_buf_n buf_n vss 15f
+Cw_if_p if_p vss 20f
+Cw_if_n if_n vss 20f
+Cw_lo_p lo_p vss 20f
+Cw_lo_n lo_n vss 20f
+.ends rx
