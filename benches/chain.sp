@@ -1,4 +1,5 @@
-* Ampvane chain: 5.2 GHz at -40 dBm to 700 MHz IF, LO 4.5 GHz at 0 dBm, reset code
+* Ampvane chain: 5.2 GHz at -40 dBm to 700 MHz IF, LO 4.5 GHz at 0 dBm, reset code 8
+* gain is the IF over half the differential source EMF; figures come from benches/chain_post.py
 
 .include circuits/mixer.sp
 .include circuits/rx.sp
@@ -40,10 +41,9 @@ Xdut rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 vdd 0 rx
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) i(vsup)
+* quad currents are read from the devices of the schematic core
+save v(if_p) v(if_n) i(vsup) @n.xdut.xmix.xcore.xmq1.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq2.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq3.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq4.nsg13_lv_nmos[ids]
 tran 4p 20n 0 4p
-write chain.raw v(if_p) v(if_n) i(vsup)
-echo "pwd check"
-shell pwd
+write chain.raw v(if_p) v(if_n) i(vsup) @n.xdut.xmix.xcore.xmq1.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq2.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq3.nsg13_lv_nmos[ids] @n.xdut.xmix.xcore.xmq4.nsg13_lv_nmos[ids]
 .endc
 .end

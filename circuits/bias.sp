@@ -10,7 +10,7 @@ XMp0 pd pd vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 * PMOS mirror legs, one finger a unit
 XMp1 vb_lna pd vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 XMp2 vb_buf pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
-XMp3 vb_gm pd vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+XMp3 vb_gm pd vdd vdd sg13_lv_pmos w=12u l=1u ng=6
 XMp4 lo_top pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
 XMp5 vb_bleed pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
 
@@ -22,7 +22,7 @@ XMr_gm vb_gm vb_gm vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * quad gate bias
 * one quad finger at 37.5 uA above 8 kOhm puts the tail node near 0.3 V
 XMr_lo lo_top lo_top lo_src vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRt lo_src vss vss rppd w=0.5u l=15.4u
+XRt lo_src vss vss rppd w=0.5u l=18u
 XRs lo_top vb_lo vss rppd w=0.5u l=19u
 
 * bleed replica stack

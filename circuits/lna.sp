@@ -29,8 +29,8 @@ XM2_n out_n vdd c_n vss sg13_lv_nmos w=120u l=0.13u ng=60
 * 1 nH with a rsil de-Q resistor sets a loaded Q near 4, so the bank moves the gain by a few dB only
 XLd_p out_p vdd vss coil l=1.0n
 XLd_n out_n vdd vss coil l=1.0n
-XRq_p out_p vdd vss rsil w=4u l=90u
-XRq_n out_n vdd vss rsil w=4u l=90u
-XCt_p out_p vss cap_cmim w=17u l=17u
-XCt_n out_n vss cap_cmim w=17u l=17u
+XRq_p out_p vdd vss rsil w=2u l=182u
+XRq_n out_n vdd vss rsil w=2u l=182u
+XCt_p out_p vss cap_cmim w=18.8u l=18.8u
+XCt_n out_n vss cap_cmim w=18.8u l=18.8u
 .ends lna
