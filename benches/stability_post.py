@@ -48,11 +48,11 @@ def main():
                 worst[name] = (value, freq, code)
 
     for name, (value, freq, code) in worst.items():
-        print(f"stability.{name}_min = {value:.4f}")
-        print(f"stability.{name}_min_freq_ghz = {freq / 1e9:.4f}")
-        print(f"stability.{name}_min_code = {code}")
+        print(f"{name}_min = {value:.4f}")
+        print(f"{name}_min_freq_ghz = {freq / 1e9:.4f}")
+        print(f"{name}_min_code = {code}")
     for name, value in figures.items():
-        print(f"stability.{name} = {value:.4f}")
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
