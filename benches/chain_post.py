@@ -39,9 +39,9 @@ def window_mean(t, v):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    plot = find_plot(read_raw(folder / "chain.raw"), "transient")
+def chain_figures(raw_path):
+    """Conversion gain in dB, supply current in mA and quad current per tail in mA."""
+    plot = find_plot(read_raw(raw_path), "transient")
     t = plot.scale
     v_if = np.real(plot.vector("v(if_p)") - plot.vector("v(if_n)"))
     gain = conversion_gain_db(t, v_if, F_IF, EMF_DIFF_PEAK, T_START, T_STOP)
@@ -49,9 +49,15 @@ def main():
     idd = -window_mean(t, np.real(plot.vector("i(vsup)")))
     iq_p = window_mean(t, np.real(quad_current(plot, QUAD_TAIL_P)))
     iq_n = window_mean(t, np.real(quad_current(plot, QUAD_TAIL_N)))
-    print(f"gain_db = {gain:.3f}")
-    print(f"idd_ma = {idd * 1e3:.3f}")
-    print(f"iq_ma = {0.5 * (iq_p + iq_n) * 1e3:.3f}")
+    return {"gain_db": gain, "idd_ma": idd * 1e3, "iq_ma": 0.5 * (iq_p + iq_n) * 1e3}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    figures = chain_figures(folder / "chain.raw")
+    print(f"gain_db = {figures['gain_db']:.3f}")
+    print(f"idd_ma = {figures['idd_ma']:.3f}")
+    print(f"iq_ma = {figures['iq_ma']:.3f}")
 
 
 if __name__ == "__main__":
