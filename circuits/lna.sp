@@ -31,6 +31,7 @@ XLd_p out_p vdd vss coil l=1.0n
 XLd_n out_n vdd vss coil l=1.0n
 XRq_p out_p vdd vss rsil w=2u l=182u
 XRq_n out_n vdd vss rsil w=2u l=182u
-XCt_p out_p vss cap_cmim w=18.8u l=18.8u
-XCt_n out_n vss cap_cmim w=18.8u l=18.8u
+* fixed tank cap, about 0.55 pF: puts the gain peak at 5.2 GHz between codes 7 and 8 at tt
+XCt_p out_p vss cap_cmim w=19.2u l=19.2u
+XCt_n out_n vss cap_cmim w=19.2u l=19.2u
 .ends lna
