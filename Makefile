@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all chain sizes sizes-check pytest signoff test clean
+.PHONY: all chain plots sizes sizes-check pytest signoff test clean
 
 all: test
 
@@ -11,6 +11,12 @@ all: test
 chain:
 	signoff sim signoff/ampvane.toml chain --corner tt
 	cat build/signoff/ampvane.sim.chain/spec/table.md
+
+# PNGs in doc/plots/ (generated): the chain's IF at tt and the trim search at every corner
+plots:
+	signoff sim signoff/ampvane.toml chain --corner tt
+	signoff sim signoff/ampvane.toml trim
+	$(PYTHON) doc/plots/plot_figures.py
 
 sizes:
 	$(PYTHON) sizing/size.py

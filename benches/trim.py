@@ -94,8 +94,12 @@ def ac_gains(folder):
     deck = deck_circuit(ROOT / "benches/match.sp", 0)
     deck += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     run_ngspice(deck, folder, "trim_ac")
+    return ac_gains_from_raw(folder / "trim_ac.raw")
 
-    plots = [plot for plot in read_raw(folder / "trim_ac.raw") if plot.name.lower().startswith("ac")]
+
+def ac_gains_from_raw(raw_path):
+    """Gains in dB by code from the AC plots of trim_ac.raw, which hold the codes in order."""
+    plots = [plot for plot in read_raw(raw_path) if plot.name.lower().startswith("ac")]
     if len(plots) != len(CODES):
         raise SimulationError(f"trim_ac.raw holds {len(plots)} AC plots, not {len(CODES)}")
     gains = {}

@@ -15,18 +15,18 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
    * - R1
      - A starved quad clips early, and IIP3 falls near -18 dBm.
      - high
-     - Bleed near 40%. The quad runs 1.57 mA per tail at tt (chain bench, schematic).
+     - Bleed pair in the mixer core. The quad runs 1.71 mA per tail at tt, averaged over the chain record (chain bench, schematic); the bleed takes about a third of the transconductor current, short of the planned 40%, which the corner work revisits.
      - chain.iq_ma printed by the chain bench. IIP3 comes with the model (pending row ampvane:spec:iip3).
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
-     - LNA at 20.7 dB with a loaded Q near 5, the excess taken back by the tap (tank to gates -5 dB at tt, AC run).
-     - noise bench (lna_nf) and match bench at every corner. Gain before and after trim comes with the trim bench (pending row ampvane:spec:conversion_gain).
+     - LNA near 20.7 dB with a loaded Q near 5, the excess taken back before the transconductor: 15.7 dB from half the source EMF to the transconductor gates at tt (trim bench, AC).
+     - noise bench (lna_nf), match bench, and the trim bench's gain before and after trim at every corner (conversion_gain).
    * - R3
      - Fixed-current bias spreads the gain beyond the trim window.
      - high
-     - rsil loads in the LNA, buffer and IF load. The corner spread is not yet measured.
-     - trim bench at every corner (pending row ampvane:spec:conversion_gain). The crossings are not run yet.
+     - rsil loads in the LNA, buffer and IF load. After trim the chain gives 18.8 to 20.8 dB over the four corners (trim bench, schematic); ff_cold is below the 19 dB design margin and is left to the corner work.
+     - trim bench at every corner (conversion_gain). The crossings are not run yet.
    * - R4
      - The quad current is a small difference of two mirrors.
      - medium
@@ -40,8 +40,8 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
    * - R6
      - The bank's range and step were wrong.
      - medium
-     - The tank is centred with code 8 peaking at 5.20 GHz and code 7 at 5.26 GHz (AC run at tt).
-     - The trim bench will print the chosen code (pending row ampvane:spec:conversion_gain).
+     - Bank of two cmim units a bit with the switch between them; the fixed tank cap puts the gain peak between codes 7 and 8 at tt. The trim picks code 7 at tt, 3 at ss_hot, 4 at ss_cold and 11 at ff_cold, inside the 16 codes with room at both ends.
+     - trim bench (trim.code and the AC gain of every code in its log) at every corner; doc/plots/trim_codes.png.
    * - R7
      - Two coupling caps in series leave a node with no DC path.
      - medium
@@ -55,8 +55,8 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
    * - C1
      - Gain referred to the pin voltage reads up to 3.3 dB high at a poor match.
      - high
-     - Every bench divides by half the differential source EMF.
-     - chain bench (rfmeas.tone.conversion_gain_db) and its tests.
+     - The chain and trim benches divide by half the differential source EMF, the voltage across a matched 100 Ohm port, never by the pin voltage. The model bench must take the same reference (written in its pending row).
+     - chain and trim benches (rfmeas.tone.conversion_gain_db) and the tone tests.
    * - C2
      - The serial bit order of the tank code is undefined, so a host can load 1100 for 0011.
      - high

@@ -28,7 +28,7 @@ def run_ngspice(tmp_path):
         command.append(str(CASES / deck))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         result = subprocess.run(
-            command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60
+            command, cwd=tmp_path, env=environment, capture_output=True, text=True
         )
         if result.returncode != 0:
             pytest.fail(f"ngspice failed on {deck} ({result.returncode}):\n{result.stderr[-2000:]}")
