@@ -10,7 +10,7 @@ XRb_p vb g_p vss rppd w=0.5u l=38u
 XRb_n vb g_n vss rppd w=0.5u l=38u
 
 * common-source pair
-* 40 x 2 um at 1.5 mA, the same finger as the replica in the bias generator
+* 40 x 2 um at about 1.8 mA at tt, the same finger as the replica in the bias generator
 XM_p out_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 
