@@ -70,4 +70,4 @@ Tests (what CI runs, through .ci/run): the pytest tests of the measurement code,
 
 ## CPU time
 
-One chain record (20 ns transient at 4 ps, whole rx) took 4.5 s of ngspice at tt on one thread, timed with `time ngspice -b` on a standalone copy of benches/chain.sp on this machine. The trim command at one corner (16 AC points and two chain records) took 11 s of wall time through `signoff sim signoff/ampvane.toml trim --corner tt`. The whole `signoff run` took about 18 s of wall time on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME, creating its venv, took 43 s.
+One chain record (20 ns transient at 4 ps, whole rx) took 4.5 s of ngspice at tt on one thread, timed with `time ngspice -b` on a standalone copy of benches/chain.sp on this machine. The trim command at one corner (16 AC points and two chain records) took 11 s of wall time through `signoff sim signoff/ampvane.toml trim --corner tt`. The whole `signoff run` took about 18 s of wall time on 8 cores. The whole of .ci/run on a fresh clone with an empty HOME, creating its venv, took 41 and 43 s in two runs on this machine.
