@@ -25,11 +25,12 @@ Rlo_n los_n lo_n 50
 Iref 0 iref 50u
 Rref iref 0 1meg
 
-* reset code 8
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 {vdd}
+* tank code from static levels, reset code 8 (c3 is the most significant bit)
+.param c0=0 c1=0 c2=0 c3=1
+Vc0 code0 0 {c0*vdd}
+Vc1 code1 0 {c1*vdd}
+Vc2 code2 0 {c2*vdd}
+Vc3 code3 0 {c3*vdd}
 
 * IF load
 Rif if_p if_n 1k

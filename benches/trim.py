@@ -1,17 +1,4 @@
-"""Trim bench: the tank code with the highest gain, then the whole chain at that code and at code 8.
-
-A command bench of signoff. For one corner (and sample) it
-  1. runs the match deck's circuit in AC at 5.2 GHz for all 16 tank codes, with alterparam and
-     reset in one ngspice run so that a mismatch sample keeps its draw, and takes the gain from
-     half the differential source EMF to the transconductor gates,
-  2. picks the code with rfmeas.trim.pick_code (highest gain, the lower code on a tie),
-  3. runs the chain deck's transient at that code and at the reset code 8 (one run when they
-     are the same code), and measures both with the chain bench's own post.
-
-Decks are made from benches/match.sp and benches/chain.sp, with signoff's $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in place of the kit and the cells. It prints code, gain_db and
-gain_untrimmed_db, and exits non-zero when a simulation fails.
-"""
+"""Trim bench: tank-code search in AC, then the chain at the picked code and at code 8."""
 
 import os
 import re
@@ -26,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from chain_post import chain_figures  # noqa: E402
-from rfmeas import find_plot, read_raw  # noqa: E402
+from rfmeas import read_raw  # noqa: E402
 from rfmeas.trim import pick_code  # noqa: E402
 
 RESET_CODE = 8
@@ -55,10 +42,15 @@ def code_params(code):
     return "\n".join(f"alterparam c{bit}={value}" for bit, value in enumerate(bits(code)))
 
 
+def split_control(deck_path):
+    text = Path(deck_path).read_text()
+    cut = text.lower().index("\n.control") + 1
+    return text[:cut], text[cut:]
+
+
 def deck_circuit(deck_path, code):
     """The deck up to its .control, with the kit and cells from signoff and the code set."""
-    text = Path(deck_path).read_text()
-    circuit = text[:text.lower().index("\n.control")]
+    circuit, _ = split_control(deck_path)
     if len(PARAM_LINE.findall(circuit)) != 1:
         raise SimulationError(f"{deck_path}: expected one '.param c0=.. c1=.. c2=.. c3=..' line")
     values = " ".join(f"c{bit}={value}" for bit, value in enumerate(bits(code)))
@@ -87,6 +79,7 @@ def run_ngspice(deck_text, folder, name):
 
 def ac_gains(folder):
     """AC gain in dB from half the source EMF to the transconductor gates, for each code."""
+    # one run with alterparam and reset, so a mismatch sample keeps its draw over the codes
     control = ["set num_threads=1", "set appendwrite"]
     for code in CODES:
         control += [f"* code {code}", code_params(code), "reset",
@@ -114,8 +107,7 @@ def ac_gains_from_raw(raw_path):
 
 def chain_gain(folder, code):
     deck_path = ROOT / "benches/chain.sp"
-    text = deck_path.read_text()
-    control = text[text.lower().index("\n.control") + 1:]
+    _, control = split_control(deck_path)
     run_ngspice(deck_circuit(deck_path, code) + control, folder, "chain")
     return chain_figures(folder / "chain.raw")["gain_db"]
 
