@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps the findings of the plan's design review (R1 to R8) and of a second reading of the plan (C1 to C3), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending.
+The table keeps the findings of the plan's design review (R1 to R8) and of a second reading of the plan (C1 to C3), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from the bench named beside them, in `signoff run signoff/ampvane.toml` on the schematic of this commit, except the estimates of the failing cases, which come from the review's own arithmetic, and the figure before the fix in C3, which comes from the stability bench on the commit before the fix.
 
 .. list-table::
    :header-rows: 1
@@ -13,14 +13,14 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
      - Fix, or reason for none
      - Covered by
    * - R1
-     - A starved quad clips early, and IIP3 falls near -18 dBm.
+     - A starved quad clips early, and IIP3 falls near -18 dBm (review estimate).
      - high
      - Bleed pair in the mixer core. The quad runs 1.71 mA per tail at tt, averaged over the chain record (chain bench, schematic); the bleed takes about a third of the transconductor current, short of the planned 40%, which the corner work revisits.
      - chain.iq_ma printed by the chain bench. IIP3 comes with the model (pending row ampvane:spec:iip3).
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
-     - LNA near 20.7 dB with a loaded Q near 5, the excess taken back before the transconductor: 15.7 dB from half the source EMF to the transconductor gates at tt (trim bench, AC).
+     - LNA at 20.7 dB at tt (match bench, lna_gain_db at code 8), the excess taken back before the transconductor: 15.7 dB from half the source EMF to the transconductor gates at tt (trim bench, AC).
      - noise bench (lna_nf), match bench, and the trim bench's gain before and after trim at every corner (conversion_gain).
    * - R3
      - Fixed-current bias spreads the gain beyond the trim window.
@@ -66,4 +66,4 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
      - The pseudo-differential LNA's common mode can oscillate while the differential K passes.
      - high
      - It did: common-mode mu was 0.74 at 1.05 GHz from the supply resonance. One decoupling cap is damped by 9 Ohm.
-     - project row lna_mu_cm (stability bench) at every corner, least 1.017.
+     - project row lna_mu_cm (stability bench) at every corner, least 1.016 at ss_hot.
