@@ -1,36 +1,64 @@
-* Mirror bias generator from the 50 uA reference, with replica legs and the bleed replica stack
+* Bias generator
 
-.subckt bias iref vb_lna vb_buf vb_gm vb_lo vb_bleed vdd vss
+.subckt bias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed vdd vss
 
-* reference input, 4 units of 12.5 uA
+* constant-gm core
+* gm of Mc1 is 1/Rc with the 4:1 ratio, so the stages it feeds follow 1/R of the same rppd as their loads
+* L = 2 um keeps the core near square law over the MOS corners
+XMc1 core_n core_n vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMc2 core_p core_n core_s vss sg13_lv_nmos w=40u l=2u ng=8
+XRc core_s vss vss rppd w=2u l=20.3u
+* 8 x 5 um PMOS keeps core_p above 0.35 V at 1.08 V and -40 C
+XMcp1 core_p core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMcp2 core_n core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+
+* start-up
+* a 2.5 uA sink from iref pulls the PMOS gate down, so the core cannot rest at zero current
+XMstart core_p iref vss vss sg13_lv_nmos w=0.4u l=1u ng=1
+
+* reference input, 6.25 uA a PMOS finger
 XMn0 iref iref vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMn1 pd iref vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMp0 pd pd vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMn1 ref_p iref vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMp0 ref_p ref_p vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
-* PMOS mirror legs, one finger a unit
-XMp1 vb_lna pd vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-XMp2 vb_buf pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
-XMp3 vb_gm pd vdd vdd sg13_lv_pmos w=12u l=1u ng=6
-XMp4 lo_top pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
-XMp5 vb_bleed pd vdd vdd sg13_lv_pmos w=6u l=1u ng=3
+* LNA replica, 1/40 of the input device under a 1/40 cascode
+* the cascode's drain sets vb_lna, so the replica sits at the main pair's drain voltage
+XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=45u l=1u ng=9
+XMrc vb_lna vb_casc lna_x vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrl lna_x vb_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* gate replicas, 1/40 of the main devices with the same finger
-XMr_lna vb_lna vb_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XMr_buf vb_buf vb_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMr_gm vb_gm vb_gm vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+* cascode gate, one cascode unit on 12 kOhm, puts both drains near 0.3 V
+XMpc vb_casc core_p vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XMcd vb_casc vb_casc casc_s vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XRcd casc_s vss vss rppd w=0.5u l=23u
 
-* quad gate bias
-* one quad finger at 37.5 uA above 8 kOhm puts the tail node near 0.3 V
-XMr_lo lo_top lo_top lo_src vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRt lo_src vss vss rppd w=0.5u l=18u
+* buffer replica, 1/40 of the common-source device
+XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=25u l=1u ng=5
+XMrb vb_buf vb_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* transconductor replica, 1/40 under two quad units
+* the quad units hold the replica's drain at the tail voltage
+XMpg vb_gm core_p vdd vdd sg13_lv_pmos w=70u l=1u ng=14
+XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMrg gm_x vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* quad gate
+* one quad unit at 37.5 uA above 9.3 kOhm puts the tail near 0.35 V
+XMp4 lo_top ref_p vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRt lo_src vss vss rppd w=0.5u l=17.8u
 XRs lo_top vb_lo vss rppd w=0.5u l=19u
 
-* bleed replica stack
-* the quad unit's drain sets the bleed gate, so the quad current is 3 units of iref whatever the
-* bleed and transconductor currents are, and the bleed takes the difference
-XMs_gm tail_r vb_gm vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMs_b tail_r vb_bleed vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1
-XMs_q vb_bleed vb_lo tail_r vss sg13_lv_nmos w=2u l=0.13u ng=1
+* bleed replica stack, 1/40 of one side
+* the quad units carry 7 units of iref whatever the transconductor current, and the bleed takes the rest
+* XMp5 gives 9 units, 2 of them for the level shift below
+XMsg bleed_t vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMsb bleed_t vb_bleed vdd vdd sg13_lv_pmos w=3u l=0.35u ng=2
+XMsq bleed_z vb_lo bleed_t vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMp5 bleed_z ref_p vdd vdd sg13_lv_pmos w=36u l=1u ng=9
+* 12.5 uA through 24 kOhm sets the bleed gate 0.3 V below bleed_z, so the quad units stay saturated
+XRsh bleed_z vb_bleed vss rppd w=0.5u l=46u
+XMsh vb_bleed iref vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * decoupling
 XCd1 vb_lna vss cap_cmim w=20u l=20u
@@ -39,4 +67,6 @@ XCd3 vb_gm vss cap_cmim w=20u l=20u
 XCd4 vb_lo vss cap_cmim w=20u l=20u
 * bleed gate to vdd, so supply steps move gate and source together
 XCd5 vb_bleed vdd cap_cmim w=20u l=20u
+* cascode gates are an RF ground
+XCd6 vb_casc vss cap_cmim w=40u l=40u
 .ends bias

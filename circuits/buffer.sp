@@ -15,7 +15,7 @@ XM_p out_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 
 * loads
-* rsil rises with temperature as gm falls, which holds the stage gain
-XRl_p vdd out_p vss rsil w=4u l=66u
-XRl_n vdd out_n vss rsil w=4u l=66u
+* rppd, the resistor of the bias core, so the stage gain holds over corners
+XRl_p vdd out_p vss rppd w=10u l=4.4u
+XRl_n vdd out_n vss rppd w=10u l=4.4u
 .ends buffer

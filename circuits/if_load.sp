@@ -1,7 +1,7 @@
 * Resistive IF load
 
 .subckt if_load if_p if_n vdd vss
-* rsil tracks the transconductor's gm over temperature
-XRl_p vdd if_p vss rsil w=4u l=141u
-XRl_n vdd if_n vss rsil w=4u l=141u
+* rppd, the resistor of the bias core, about 250 Ohm per side
+XRl_p vdd if_p vss rppd w=10u l=9.5u
+XRl_n vdd if_n vss rppd w=10u l=9.5u
 .ends if_load

@@ -1,6 +1,6 @@
 * Differential cascode LNA with inductive degeneration and LC load tank
 
-.subckt lna rf_p rf_n out_p out_n vb vdd vss
+.subckt lna rf_p rf_n out_p out_n vb vb_casc vdd vss
 
 * input DC block and gate bias
 XCdc_p rf_p in_p cap_cmim w=45u l=45u
@@ -20,17 +20,17 @@ XLs_n s_n vss vss coil l=0.3n
 XM1_p c_p g_p s_p vss sg13_lv_nmos w=160u l=0.13u ng=80
 XM1_n c_n g_n s_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 
-* cascode, gate on vdd
-* narrower than the input pair to keep its drain capacitance off the tank
-XM2_p out_p vdd c_p vss sg13_lv_nmos w=120u l=0.13u ng=60
-XM2_n out_n vdd c_n vss sg13_lv_nmos w=120u l=0.13u ng=60
+* cascode
+* same size as the input pair, so its 1/40 replica in the bias generator fixes the drains near 0.3 V
+XM2_p out_p vb_casc c_p vss sg13_lv_nmos w=160u l=0.13u ng=80
+XM2_n out_n vb_casc c_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * load tank
-* 1 nH with a rsil de-Q resistor sets a loaded Q near 4, so the bank moves the gain by a few dB only
+* 1 nH with an rppd de-Q resistor sets a loaded Q near 4, so the bank moves the gain by a few dB only
 XLd_p out_p vdd vss coil l=1.0n
 XLd_n out_n vdd vss coil l=1.0n
-XRq_p out_p vdd vss rsil w=2u l=182u
-XRq_n out_n vdd vss rsil w=2u l=182u
+XRq_p out_p vdd vss rppd w=4u l=9.8u
+XRq_n out_n vdd vss rppd w=4u l=9.8u
 * fixed tank cap, about 0.55 pF: puts the gain peak at 5.2 GHz between codes 7 and 8 at tt
 XCt_p out_p vss cap_cmim w=19.2u l=19.2u
 XCt_n out_n vss cap_cmim w=19.2u l=19.2u

@@ -3,8 +3,8 @@
 .subckt mixer rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss
 
 * LO termination, 50 Ohm per side to vss
-XRt_p lo_p vss vss rppd w=5u l=0.9u
-XRt_n lo_n vss vss rppd w=5u l=0.9u
+XRt_p lo_p vss vss rppd w=5u l=1.65u
+XRt_n lo_n vss vss rppd w=5u l=1.65u
 
 * LO coupling and quad gate bias
 XCl_p lo_p ql_p cap_cmim w=26u l=26u
@@ -18,5 +18,8 @@ XCr_n rf_n gm_n cap_cmim w=26u l=26u
 XRr_p vb_gm gm_p vss rppd w=0.5u l=19u
 XRr_n vb_gm gm_n vss rppd w=0.5u l=19u
 
-Xcore gm_p gm_n ql_p ql_n if_p if_n vb_bleed vdd vss mixer_core
+* tail coil, resonates the tail capacitance at 5.2 GHz so the RF current reaches the quad
+XLt tail_p tail_n vss coil l=6.5n
+
+Xcore gm_p gm_n ql_p ql_n if_p if_n tail_p tail_n vb_bleed vdd vss mixer_core
 .ends mixer

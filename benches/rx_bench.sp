@@ -1,0 +1,28 @@
+* Shared bench around rx, included by every deck
+
+.include circuits/mixer.sp
+.include circuits/rx.sp
+
+* flat supply and reference unless a deck sets these after the include
+.param supply_start=1 supply_ramp=1n iref_nominal=50u iref_step=0 iref_step_time=1
+
+* supply through the package
+Vsup sup 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
+Lsup sup sup_l 1n
+Rsup sup_l vdd 0.5
+
+* reference current with 1 MOhm output resistance
+Iref 0 iref pwl(0 {iref_nominal} {iref_step_time} {iref_nominal} {iref_step_time+10n} {iref_nominal*(1+iref_step)})
+Rref iref 0 1meg
+
+* tank code levels, c0 to c3 set by each deck (c3 is the most significant bit)
+Vc0 code0 0 {c0*vdd}
+Vc1 code1 0 {c1*vdd}
+Vc2 code2 0 {c2*vdd}
+Vc3 code3 0 {c3*vdd}
+
+* IF load
+Rif if_p if_n 1k
+Cif if_p if_n 200f
+
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 vdd 0 rx
