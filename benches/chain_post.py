@@ -1,8 +1,4 @@
-"""Post of the chain bench: conversion gain, supply current and quad current per tail.
-
-Reads chain.raw from $SIGNOFF_DIR (or the folder given as the first argument) and prints
-chain figures as "name = number".
-"""
+"""Post of the chain bench."""
 
 import os
 import sys
@@ -13,23 +9,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rfmeas import find_plot, read_raw  # noqa: E402
-from rfmeas.tone import conversion_gain_db  # noqa: E402
+from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor  # noqa: E402
 
+F_RF = 5.2e9
 F_IF = 700e6
-# source EMF per side 4.472 mV peak (-40 dBm available from 50 Ohm), antiphase
+# 4.472 mV peak per side in antiphase, -40 dBm available from the 100 Ohm source
 EMF_DIFF_PEAK = 2 * 4.472e-3
 T_START = 10e-9
 T_STOP = 20e-9
-QUAD_TAIL_P = ("xmq1", "xmq2")
-QUAD_TAIL_N = ("xmq3", "xmq4")
-
-
-def quad_current(plot, devices):
-    total = 0.0
-    for device in devices:
-        name = f"i(@n.xdut.xmix.xcore.{device}.nsg13_lv_nmos[ids])"
-        total = total + plot.vector(name)
-    return total
+GATE_P = "v(xdut.xmix.gm_p)"
+GATE_N = "v(xdut.xmix.gm_n)"
+# ibody of the kit's resistors is positive from the second terminal to the first. The load
+# resistors run from vdd to the IF node, so the quad current is minus ibody.
+LOAD_P = "i(@n.xdut.xload.xrl_p.nr1[ibody])"
+LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
 
 
 def window_mean(t, v):
@@ -39,25 +32,37 @@ def window_mean(t, v):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def real_vector(plot, name):
+    return np.real(plot.vector(name))
+
+
 def chain_figures(raw_path):
-    """Conversion gain in dB, supply current in mA and quad current per tail in mA."""
+    """Gains in dB, supply current and quad current per tail in mA."""
     plot = find_plot(read_raw(raw_path), "transient")
     t = plot.scale
-    v_if = np.real(plot.vector("v(if_p)") - plot.vector("v(if_n)"))
+    v_if = real_vector(plot, "v(if_p)") - real_vector(plot, "v(if_n)")
+    v_gate = real_vector(plot, GATE_P) - real_vector(plot, GATE_N)
+
     gain = conversion_gain_db(t, v_if, F_IF, EMF_DIFF_PEAK, T_START, T_STOP)
-    # the supply source's current flows into its positive node, so the load current is its negative
-    idd = -window_mean(t, np.real(plot.vector("i(vsup)")))
-    iq_p = window_mean(t, np.real(quad_current(plot, QUAD_TAIL_P)))
-    iq_n = window_mean(t, np.real(quad_current(plot, QUAD_TAIL_N)))
-    return {"gain_db": gain, "idd_ma": idd * 1e3, "iq_ma": 0.5 * (iq_p + iq_n) * 1e3}
+    if_phasor = tone_phasor(t, v_if, F_IF, T_START, T_STOP)
+    gate_phasor = tone_phasor(t, v_gate, F_RF, T_START, T_STOP)
+    mixer_gain = gain_db(if_phasor, gate_phasor)
+
+    # Supply current, minus the source's own
+    idd = -window_mean(t, real_vector(plot, "i(vsup)"))
+
+    # Each load resistor carries the quad current of its IF side, so half the sum is one tail
+    load = -(real_vector(plot, LOAD_P) + real_vector(plot, LOAD_N))
+    iq = 0.5 * window_mean(t, load)
+
+    return {"gain_db": gain, "mixer_gain_db": mixer_gain, "idd_ma": idd * 1e3, "iq_ma": iq * 1e3}
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     figures = chain_figures(folder / "chain.raw")
-    print(f"gain_db = {figures['gain_db']:.3f}")
-    print(f"idd_ma = {figures['idd_ma']:.3f}")
-    print(f"iq_ma = {figures['iq_ma']:.3f}")
+    for name in ("gain_db", "mixer_gain_db", "idd_ma", "iq_ma"):
+        print(f"{name} = {figures[name]:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,4 @@
-"""Post of the noise bench: LNA noise figure at 5.2 GHz against a 290 K, 100 Ohm source.
-
-Reads noise.raw and noise_ac.raw from $SIGNOFF_DIR (or the folder given as the first argument)
-and prints noise figures as "name = number".
-"""
+"""Post of the noise bench, LNA noise figure against a 290 K, 100 Ohm source."""
 
 import os
 import sys
@@ -18,7 +14,8 @@ from rfmeas.noise import noise_density_v2, noise_figure_db  # noqa: E402
 F_RF = 5.2e9
 BAND = (5.15e9, 5.35e9)
 SOURCE_OHM = 100.0
-# the noise run divides by its own gain, so a mismatch here means inoise is not referred to the EMF
+# The noise run divides by its own gain. A mismatch with the AC run means inoise is not
+# referred to the EMF.
 GAIN_TOLERANCE = 0.01
 
 
@@ -39,7 +36,7 @@ def main():
     if np.any(inoise <= 0):
         raise ValueError("input-referred noise is zero; the circuit noise is missing")
 
-    # cross-check the noise run's gain against the AC run
+    # Gain check against the AC run
     f_ac, gain_ac = tank_gain(folder)
     if len(f_ac) != len(f) or not np.allclose(f_ac, f, rtol=1e-9):
         raise ValueError("the AC and noise runs are not on the same frequency grid")

@@ -1,8 +1,4 @@
-"""Post of the stability bench: least differential K and common-mode mu over frequency and tank code.
-
-Reads sp_code<N>.raw from $SIGNOFF_DIR (or the folder given as the first argument) and prints
-stability figures as "name = number".
-"""
+"""Post of the stability bench."""
 
 import os
 import sys
@@ -16,7 +12,7 @@ from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.twoport import mixed_mode_stability, sparams_from_plot  # noqa: E402
 
 CODES = (0, 8, 15)
-# deck ports 1..4 are rf_p, rf_n, tank_p, tank_n; the order is (in_p, out_p, in_n, out_n)
+# deck ports rf_p, rf_n, tank_p, tank_n taken as in_p, out_p, in_n, out_n
 PORT_ORDER = (0, 2, 1, 3)
 
 

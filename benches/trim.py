@@ -48,6 +48,17 @@ def split_control(deck_path):
     return text[:cut], text[cut:]
 
 
+def resolve_includes(text):
+    """Includes made absolute, with the bench fragment inlined, because ngspice looks for a
+    fragment's own relative includes beside it and not in the project root."""
+    def replace(match):
+        path = ROOT / match.group(1)
+        if path.parent == ROOT / "benches":
+            return resolve_includes(path.read_text())
+        return f".include {path}"
+    return INCLUDE_LINE.sub(replace, text)
+
+
 def deck_circuit(deck_path, code):
     """The deck up to its .control, with the kit and cells from signoff and the code set."""
     circuit, _ = split_control(deck_path)
@@ -55,7 +66,7 @@ def deck_circuit(deck_path, code):
         raise SimulationError(f"{deck_path}: expected one '.param c0=.. c1=.. c2=.. c3=..' line")
     values = " ".join(f"c{bit}={value}" for bit, value in enumerate(bits(code)))
     circuit = PARAM_LINE.sub(f".param {values}", circuit)
-    circuit = INCLUDE_LINE.sub(lambda m: f".include {ROOT / m.group(1)}", circuit)
+    circuit = resolve_includes(circuit)
     title, _, body = circuit.partition("\n")
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")

@@ -15,6 +15,14 @@ class RawFileError(ValueError):
 
 @dataclass
 class Plot:
+    """One plot of a raw file.
+
+    A name the file lists more than once (PSP devices give two '_flicker' noise vectors) is
+    kept once for each listing, stored as name#1, name#2 and so on in file order. A lookup by
+    the plain name then raises RawFileError naming the stored ones, because no single vector
+    answers it.
+    """
+
     title: str
     name: str
     flags: str
@@ -25,6 +33,7 @@ class Plot:
     date: str = ""
     command: str = ""
     header: dict[str, str] = field(default_factory=dict)
+    repeated: dict[str, list[str]] = field(default_factory=dict)
 
     @property
     def n_points(self) -> int:
@@ -43,13 +52,18 @@ class Plot:
         """Stored name of a vector, matched as vector() matches it."""
         by_lower = {variable.lower(): variable for variable in self.variables}
         wanted = name.strip().lower()
-        if wanted in by_lower:
-            return by_lower[wanted]
-
         node = re.fullmatch(r"v\((.*)\)", wanted)
         alternative = node.group(1) if node else f"v({wanted})"
-        if alternative in by_lower:
-            return by_lower[alternative]
+
+        for candidate in (wanted, alternative):
+            if candidate in by_lower:
+                return by_lower[candidate]
+            if candidate in self.repeated:
+                stored = self.repeated[candidate]
+                raise RawFileError(
+                    f"{self.source}: vector '{name}' is listed {len(stored)} times in plot "
+                    f"'{self.name}'; ask for one of {', '.join(stored)}"
+                )
 
         raise RawFileError(
             f"{self.source}: vector '{name}' not found in plot '{self.name}'; "
@@ -98,7 +112,7 @@ _HEADER_START = (b"Title:", b"Plotname:")
 
 
 def _read_plot(blob: bytes, offset: int, path: Path) -> tuple[Plot, int]:
-    header, variables, types, data_format, offset = _read_header(blob, offset, path)
+    header, listing, data_format, offset = _read_header(blob, offset, path)
 
     try:
         n_variables = int(header["no. variables"])
@@ -111,12 +125,12 @@ def _read_plot(blob: bytes, offset: int, path: Path) -> tuple[Plot, int]:
         raise RawFileError(f"{path}: plot header lacks 'Plotname'")
 
     name = header["plotname"]
-    if n_variables < 1 or len(variables) != n_variables:
+    if n_variables < 1 or len(listing) != n_variables:
         raise RawFileError(
-            f"{path}: plot '{name}' declares {n_variables} variables but lists {len(variables)}"
+            f"{path}: plot '{name}' declares {n_variables} variables but lists {len(listing)}"
         )
-    if len(set(variable.lower() for variable in variables)) != n_variables:
-        raise RawFileError(f"{path}: plot '{name}' lists a variable twice")
+    variables, repeated = _number_repeats([variable for variable, _ in listing], path, name)
+    types = {variable: kind for variable, (_, kind) in zip(variables, listing)}
     if n_points < 1:
         raise RawFileError(f"{path}: plot '{name}' declares no points (unfinished run?)")
 
@@ -139,14 +153,36 @@ def _read_plot(blob: bytes, offset: int, path: Path) -> tuple[Plot, int]:
         date=header.get("date", ""),
         command=header.get("command", ""),
         header=header,
+        repeated=repeated,
     )
     return plot, offset
 
 
+def _number_repeats(names, path, plot_name):
+    counts = {}
+    for variable in names:
+        counts[variable.lower()] = counts.get(variable.lower(), 0) + 1
+    if counts[names[0].lower()] > 1:
+        raise RawFileError(f"{path}: plot '{plot_name}' lists its scale '{names[0]}' twice")
+
+    stored = []
+    repeated: dict[str, list[str]] = {}
+    for variable in names:
+        if counts[variable.lower()] == 1:
+            stored.append(variable)
+            continue
+        numbered = repeated.setdefault(variable.lower(), [])
+        numbered.append(f"{variable}#{len(numbered) + 1}")
+        stored.append(numbered[-1])
+
+    if len({variable.lower() for variable in stored}) != len(stored):
+        raise RawFileError(f"{path}: plot '{plot_name}' lists a numbered name that clashes with a repeat")
+    return stored, repeated
+
+
 def _read_header(blob: bytes, offset: int, path: Path):
     header: dict[str, str] = {}
-    variables: list[str] = []
-    types: dict[str, str] = {}
+    listing: list[tuple[str, str]] = []
     in_variables = False
 
     while True:
@@ -159,10 +195,9 @@ def _read_header(blob: bytes, offset: int, path: Path):
 
         if in_variables and line[:1] in (" ", "\t"):
             fields = line.split()
-            if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(variables):
+            if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(listing):
                 raise RawFileError(f"{path}: cannot parse variable line '{line.strip()}'")
-            variables.append(fields[1])
-            types[fields[1]] = fields[2]
+            listing.append((fields[1], fields[2]))
             continue
         in_variables = False
 
@@ -174,7 +209,7 @@ def _read_header(blob: bytes, offset: int, path: Path):
         key = key.strip().lower()
 
         if key in ("binary", "values"):
-            return header, variables, types, key, offset
+            return header, listing, key, offset
         if key == "variables":
             in_variables = True
             continue

@@ -22,13 +22,16 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TYPES = ("nmos", "pmos")
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0)
 DEFAULT_VDS = 0.4
+DEFAULT_VSB = 0.0
+# cascode and quad sources sit above vss
+SOURCE_BULK_VOLTAGES = (0.0, 0.3)
 VGS_MIN = 0.1
 VGS_STEP = 0.002
 WORKERS = 3
-QUANTITIES = ("ids", "gm", "gds", "cgs", "cgg", "cgsol", "cgdol", "vds", "l", "w")
+QUANTITIES = ("ids", "gm", "gds", "cgs", "cgg", "cgsol", "cgdol", "vds", "vsb", "l", "w")
 
 COLUMNS = (
-    "corner", "process", "temp_c", "vdd", "type", "l_um", "w_um", "ng", "vds", "vgs",
+    "corner", "process", "temp_c", "vdd", "type", "l_um", "w_um", "ng", "vds", "vsb", "vgs",
     "id_ua", "gm_ms", "gds_ms", "cgs_ff", "cgg_ff", "ft_ghz",
     "id_w_ua_um", "gm_id", "gm_gds", "cgs_w_ff_um",
 )
@@ -82,13 +85,14 @@ def table_path(corner_name, device_type):
 
 # ngspice runs
 
-def fill_deck(corner, lengths, drain_voltages, vgs_max):
+def fill_deck(corner, grid, vgs_max):
     text = DECK.read_text()
     tokens = {
         "<process>": corner["process"],
         "<temp>": f"{corner['temp']:g}",
-        "<lengths>": " ".join(f"{length:g}" for length in lengths),
-        "<drain_voltages>": " ".join(f"{vds:g}" for vds in drain_voltages),
+        "<lengths>": " ".join(f"{length:g}" for length in grid["lengths"]),
+        "<drain_voltages>": " ".join(f"{vds:g}" for vds in grid["drain_voltages"]),
+        "<source_bulk_voltages>": " ".join(f"{vsb:g}" for vsb in grid["source_bulk_voltages"]),
         "<vgs_min>": f"{VGS_MIN:g}",
         "<vgs_max>": f"{vgs_max:g}",
         "<vgs_step>": f"{VGS_STEP:g}",
@@ -129,15 +133,15 @@ def run_ngspice(run_dir, deck_text, deck_name):
     return log
 
 
-def run_corner(corner, lengths, drain_voltages, vgs_max):
+def run_corner(corner, grid, vgs_max):
     run_dir = BUILD / "run" / corner["name"]
-    run_ngspice(run_dir, fill_deck(corner, lengths, drain_voltages, vgs_max), "gmid_sweep.sp")
-    return parse_sweep(run_dir / "sweep.txt", corner, lengths, drain_voltages, vgs_max)
+    run_ngspice(run_dir, fill_deck(corner, grid, vgs_max), "gmid_sweep.sp")
+    return parse_sweep(run_dir / "sweep.txt", corner, grid, vgs_max)
 
 
 # Parse wrdata output
 
-def parse_sweep(path, corner, lengths, drain_voltages, vgs_max):
+def parse_sweep(path, corner, grid, vgs_max):
     if not path.is_file():
         raise SweepError(f"{path} not written")
 
@@ -145,6 +149,8 @@ def parse_sweep(path, corner, lengths, drain_voltages, vgs_max):
     fingers = deck_fingers()
     columns = None
     rows = {device_type: [] for device_type in TYPES}
+    floor = {}
+    above_floor = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -157,9 +163,11 @@ def parse_sweep(path, corner, lengths, drain_voltages, vgs_max):
                     raise SweepError(f"{path}:{number}: unexpected vector {name}")
                 device_type = "nmos" if match.group(1) == "n" else "pmos"
                 columns[(device_type, match.group(2))] = index
-            missing = [f"{t}[{q}]" for t in TYPES for q in QUANTITIES if (t, q) not in columns]
+            missing = [f"{device_type}[{quantity}]" for device_type in TYPES for quantity in QUANTITIES
+                       if (device_type, quantity) not in columns]
             if missing:
                 raise SweepError(f"{path}:{number}: vectors missing: {' '.join(missing)}")
+            above_floor = {device_type: False for device_type in TYPES}
             continue
         if columns is None:
             raise SweepError(f"{path}:{number}: data before the header")
@@ -167,35 +175,47 @@ def parse_sweep(path, corner, lengths, drain_voltages, vgs_max):
             values = [float(field) for field in fields]
         except ValueError:
             raise SweepError(f"{path}:{number}: unparsed line: {line.strip()}")
-        if len(values) != len(columns) + 1 or not all(math.isfinite(v) for v in values):
+        if len(values) != len(columns) + 1 or not all(math.isfinite(value) for value in values):
             raise SweepError(f"{path}:{number}: bad row: {line.strip()}")
         for device_type in TYPES:
-            point = {q: values[columns[(device_type, q)]] for q in QUANTITIES}
-            rows[device_type].append(table_row(corner, device_type, fingers[device_type], abs(values[0]), point, path, number))
+            point = {quantity: values[columns[(device_type, quantity)]] for quantity in QUANTITIES}
+            vgs = abs(values[0])
+
+            # Deep in weak inversion, with the bulk reverse biased, leakage can make gm negative.
+            # Such points are dropped while they lead a sweep and are an error anywhere else.
+            if min(point["ids"], point["gm"], point["gds"]) <= 0:
+                if above_floor[device_type]:
+                    raise SweepError(
+                        f"{path}:{number}: {device_type} ID, gm or gds not positive at VGS {vgs:g} V"
+                    )
+                bias = (device_type, key(point["l"] * 1e6), key(abs(point["vds"])), key(abs(point["vsb"])))
+                floor[bias] = floor.get(bias, 0) + 1
+                continue
+            above_floor[device_type] = True
+            rows[device_type].append(table_row(corner, device_type, fingers[device_type], vgs, point))
 
     points = round((vgs_max - VGS_MIN) / VGS_STEP) + 1
     for device_type in TYPES:
         counts = {}
         for row in rows[device_type]:
-            grid = (key(row["l_um"]), key(row["vds"]))
-            counts[grid] = counts.get(grid, 0) + 1
-        for length in lengths:
-            for vds in drain_voltages:
-                found = counts.get((key(length), key(vds)), 0)
-                if found != points:
-                    raise SweepError(
-                        f"{path}: {device_type} L {length:g} um VDS {vds:g} V has {found} points, expected {points}"
-                    )
+            bias = (key(row["l_um"]), key(row["vds"]), key(row["vsb"]))
+            counts[bias] = counts.get(bias, 0) + 1
+        for bias in grid_points(grid):
+            dropped = floor.get((device_type, *bias), 0)
+            found = counts.get(bias, 0) + dropped
+            if found != points or dropped > points // 2:
+                raise SweepError(
+                    f"{path}: {device_type} L {bias[0]:g} um VDS {bias[1]:g} V VSB {bias[2]:g} V "
+                    f"has {found} points, expected {points}, {dropped} of them below the leakage floor"
+                )
     return rows
 
 
-def table_row(corner, device_type, ng, vgs, point, path, number):
+def table_row(corner, device_type, ng, vgs, point):
     w_um = point["w"] * 1e6
     id_ua = point["ids"] * 1e6
     gm_ms = point["gm"] * 1e3
     gds_ms = point["gds"] * 1e3
-    if id_ua <= 0 or gm_ms <= 0 or gds_ms <= 0:
-        raise SweepError(f"{path}:{number}: {device_type} ID, gm or gds not positive at VGS {vgs:g} V")
 
     # Gate capacitances include the overlap terms, which PSP reports apart
     cgs_ff = (point["cgs"] + point["cgsol"]) * 1e15
@@ -211,6 +231,7 @@ def table_row(corner, device_type, ng, vgs, point, path, number):
         "w_um": w_um,
         "ng": ng,
         "vds": key(abs(point["vds"])),
+        "vsb": key(abs(point["vsb"])),
         "vgs": round(vgs, 6),
         "id_ua": id_ua,
         "gm_ms": gm_ms,
@@ -253,13 +274,19 @@ def read_table(path):
             row.update(corner=record["corner"], process=record["process"], type=record["type"])
             row["l_um"] = key(row["l_um"])
             row["vds"] = key(row["vds"])
+            row["vsb"] = key(row["vsb"])
             rows.append(row)
     if not rows:
         raise SweepError(f"{path}: empty")
     return rows
 
 
-def current_table(corner, device_type, lengths, drain_voltages):
+def grid_points(grid):
+    return [(length, vds, vsb) for length in grid["lengths"] for vds in grid["drain_voltages"]
+            for vsb in grid["source_bulk_voltages"]]
+
+
+def current_table(corner, device_type, grid):
     path = table_path(corner["name"], device_type)
     if not path.is_file():
         return "missing", None
@@ -272,22 +299,22 @@ def current_table(corner, device_type, lengths, drain_voltages):
     first = rows[0]
     if (first["process"], first["temp_c"], first["vdd"]) != (corner["process"], corner["temp"], corner["vdd"]):
         return "corner settings changed", None
-    have = {(row["l_um"], row["vds"]) for row in rows}
-    if any((key(l), key(v)) not in have for l in lengths for v in drain_voltages):
-        return "lacks a length or drain voltage", None
+    have = {(row["l_um"], row["vds"], row["vsb"]) for row in rows}
+    if any(bias not in have for bias in grid_points(grid)):
+        return "lacks a length, drain voltage or source-bulk voltage", None
     return None, rows
 
 
 # Sweep
 
-def sweep(corners, lengths, drain_voltages, vgs_max, log=print):
-    lengths = sorted({key(l) for l in lengths})
-    drain_voltages = sorted({key(v) for v in drain_voltages})
-    log(f"gm/ID sweep: {', '.join(c['name'] for c in corners)}; "
-        f"L {' '.join(f'{l:g}' for l in lengths)} um; VDS {' '.join(f'{v:g}' for v in drain_voltages)} V")
+def sweep(corners, grid, vgs_max, log=print):
+    log(f"gm/ID sweep: {', '.join(corner['name'] for corner in corners)}; "
+        f"L {' '.join(f'{length:g}' for length in grid['lengths'])} um; "
+        f"VDS {' '.join(f'{vds:g}' for vds in grid['drain_voltages'])} V; "
+        f"VSB {' '.join(f'{vsb:g}' for vsb in grid['source_bulk_voltages'])} V")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [(corner, pool.submit(run_corner, corner, lengths, drain_voltages, vgs_max)) for corner in corners]
+        jobs = [(corner, pool.submit(run_corner, corner, grid, vgs_max)) for corner in corners]
         results = [(corner, job.result()) for corner, job in jobs]
 
     for corner, rows in results:
@@ -295,16 +322,19 @@ def sweep(corners, lengths, drain_voltages, vgs_max, log=print):
             write_table(table_path(corner["name"], device_type), rows[device_type])
 
 
-def ensure_tables(lengths=(), drain_voltages=(), force=False, log=print):
+def ensure_tables(lengths=(), drain_voltages=(), source_bulk_voltages=(), force=False, log=print):
     corners = load_corners()
-    lengths = sorted({key(l) for l in (*LENGTHS_UM, *lengths)})
-    drain_voltages = sorted({key(v) for v in (DEFAULT_VDS, *drain_voltages)})
+    grid = {
+        "lengths": sorted({key(length) for length in (*LENGTHS_UM, *lengths)}),
+        "drain_voltages": sorted({key(vds) for vds in (DEFAULT_VDS, *drain_voltages)}),
+        "source_bulk_voltages": sorted({key(vsb) for vsb in (*SOURCE_BULK_VOLTAGES, *source_bulk_voltages)}),
+    }
 
     tables = {}
     stale = []
     for corner in corners:
         for device_type in TYPES:
-            reason, rows = ("forced", None) if force else current_table(corner, device_type, lengths, drain_voltages)
+            reason, rows = ("forced", None) if force else current_table(corner, device_type, grid)
             if reason:
                 log(f"table {corner['name']}_{device_type}: {reason}")
                 stale.append(corner)
@@ -312,7 +342,7 @@ def ensure_tables(lengths=(), drain_voltages=(), force=False, log=print):
             tables[(corner["name"], device_type)] = rows
 
     if stale:
-        sweep(stale, lengths, drain_voltages, max(corner["vdd"] for corner in corners), log)
+        sweep(stale, grid, max(corner["vdd"] for corner in corners), log)
         for corner in stale:
             for device_type in TYPES:
                 tables[(corner["name"], device_type)] = read_table(table_path(corner["name"], device_type))
@@ -323,10 +353,11 @@ def main():
     parser = argparse.ArgumentParser(description="Sweep the gm/ID tables into build/gmid")
     parser.add_argument("--force", action="store_true", help="sweep even when the tables are current")
     parser.add_argument("--vds", type=float, nargs="*", default=[], help="drain voltages besides 0.4 V")
+    parser.add_argument("--vsb", type=float, nargs="*", default=[], help="source-bulk voltages besides 0 and 0.3 V")
     parser.add_argument("--lengths", type=float, nargs="*", default=[], help="lengths in um besides the standard set")
     arguments = parser.parse_args()
     try:
-        ensure_tables(arguments.lengths, arguments.vds, arguments.force)
+        ensure_tables(arguments.lengths, arguments.vds, arguments.vsb, arguments.force)
     except SweepError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

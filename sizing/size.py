@@ -18,7 +18,7 @@ CHECK_LIMIT = 0.10
 
 TARGETS = ("gm_id", "gm_ms", "cgs_ff", "ratio_of")
 REQUIRED = ("name", "block", "type", "l_um", "id_ua")
-OPTIONAL = ("vds", "finger_max_um", "note")
+OPTIONAL = ("vds", "vsb", "finger_max_um", "note")
 
 
 class BudgetError(Exception):
@@ -54,6 +54,8 @@ def load_budget(path):
         for name in ("l_um", "id_ua", "gm_id", "gm_ms", "cgs_ff", "vds", "finger_max_um"):
             if name in device and not (isinstance(device[name], (int, float)) and device[name] > 0):
                 raise BudgetError(f"{path}: {label}: {name} must be a positive number")
+        if "vsb" in device and not (isinstance(device["vsb"], (int, float)) and device["vsb"] >= 0):
+            raise BudgetError(f"{path}: {label}: vsb must be zero or a positive number")
         device["target"] = targets[0]
 
     # A replica takes its drain voltage from the device it copies unless it has its own
@@ -72,6 +74,7 @@ def load_budget(path):
 
     for device in devices:
         device.setdefault("vds", gmid.DEFAULT_VDS)
+        device.setdefault("vsb", gmid.DEFAULT_VSB)
         device.setdefault("finger_max_um", FINGER_MAX_UM)
     return devices
 
@@ -99,11 +102,11 @@ class Curve:
             raise gmid.SweepError(f"{self.label}: VGS {vgs:.4f} V outside the sweep")
         i = min(bisect.bisect_right(self.vgs, vgs) - 1, len(self.vgs) - 2)
         low, high = self.rows[i], self.rows[i + 1]
-        t = (vgs - self.vgs[i]) / (self.vgs[i + 1] - self.vgs[i])
-        point = {name: low[name] + t * (high[name] - low[name])
+        fraction = (vgs - self.vgs[i]) / (self.vgs[i + 1] - self.vgs[i])
+        point = {name: low[name] + fraction * (high[name] - low[name])
                  for name in ("gm_id", "gm_gds", "cgs_w_ff_um", "ft_ghz")}
         point["id_w_ua_um"] = math.exp(math.log(low["id_w_ua_um"])
-                                       + t * (math.log(high["id_w_ua_um"]) - math.log(low["id_w_ua_um"])))
+                                       + fraction * (math.log(high["id_w_ua_um"]) - math.log(low["id_w_ua_um"])))
         point["vgs"] = vgs
         return point
 
@@ -116,8 +119,8 @@ class Curve:
         for i, j in zip(indices, indices[1:]):
             low, high = value_of(self.rows[i]), value_of(self.rows[j])
             if low != high and (low - target) * (high - target) <= 0:
-                t = (target - low) / (high - low)
-                return self.at(self.vgs[i] + t * (self.vgs[j] - self.vgs[i]))
+                fraction = (target - low) / (high - low)
+                return self.at(self.vgs[i] + fraction * (self.vgs[j] - self.vgs[i]))
         return None
 
 
@@ -136,18 +139,19 @@ def curves_for(tables, corner_name):
             continue
         groups = {}
         for row in rows:
-            groups.setdefault((row["l_um"], row["vds"]), []).append(row)
-        for (length, vds), group in groups.items():
-            label = f"{corner_name} {device_type} L {length:g} um VDS {vds:g} V"
-            curves[(device_type, length, vds)] = Curve(group, label)
+            groups.setdefault((row["l_um"], row["vds"], row["vsb"]), []).append(row)
+        for (length, vds, vsb), group in groups.items():
+            label = f"{corner_name} {device_type} L {length:g} um VDS {vds:g} V VSB {vsb:g} V"
+            curves[(device_type, length, vds, vsb)] = Curve(group, label)
     return curves
 
 
 def curve_of(curves, device):
-    found = curves.get((device["type"], gmid.key(device["l_um"]), gmid.key(device["vds"])))
+    found = curves.get((device["type"], gmid.key(device["l_um"]), gmid.key(device["vds"]),
+                        gmid.key(device["vsb"])))
     if found is None:
         raise gmid.SweepError(f"no table for {device['name']}: {device['type']} L {device['l_um']:g} um "
-                              f"VDS {device['vds']:g} V")
+                              f"VDS {device['vds']:g} V VSB {device['vsb']:g} V")
     return found
 
 
@@ -193,7 +197,7 @@ def target_point(device, curve, sized):
 
 
 def size_device(device, curve, sized):
-    result = {name: device[name] for name in ("name", "block", "type", "l_um", "id_ua", "vds")}
+    result = {name: device[name] for name in ("name", "block", "type", "l_um", "id_ua", "vds", "vsb")}
     result.update(problem=None, target=device["target"])
 
     point, problem = target_point(device, curve, sized)
@@ -228,7 +232,8 @@ def size_device(device, curve, sized):
 
 def size_all(devices, curves):
     sized = {}
-    ordered = [d for d in devices if d["target"] != "ratio_of"] + [d for d in devices if d["target"] == "ratio_of"]
+    ordered = ([device for device in devices if device["target"] != "ratio_of"]
+               + [device for device in devices if device["target"] == "ratio_of"])
     for device in ordered:
         sized[device["name"]] = size_device(device, curve_of(curves, device), sized)
     return [sized[device["name"]] for device in devices]
@@ -253,31 +258,33 @@ def print_table(headers, rows):
     numeric = [all(re.fullmatch(r"[-+0-9.]*", row[i]) for row in rows) for i in range(len(headers))]
 
     def line(cells):
-        parts = [cell.rjust(w) if right else cell.ljust(w) for cell, w, right in zip(cells, widths, numeric)]
+        parts = [cell.rjust(width) if right else cell.ljust(width)
+                 for cell, width, right in zip(cells, widths, numeric)]
         return "  ".join(parts).rstrip()
 
     print(line(headers))
-    print(line(["-" * w for w in widths]))
+    print(line(["-" * width for width in widths]))
     for row in rows:
         print(line(row))
 
 
 def sizing_rows(results):
     rows = []
-    for r in results:
-        head = [r["name"], r["block"], r["type"], f"{r['l_um']:.2f}", f"{r['id_ua']:g}"]
-        if r["problem"]:
-            rows.append(head + [""] * 9 + [f"error: {r['problem']}"])
+    for result in results:
+        head = [result["name"], result["block"], result["type"], f"{result['l_um']:.2f}", f"{result['id_ua']:g}",
+                f"{result['vsb']:g}"]
+        if result["problem"]:
+            rows.append(head + [""] * 9 + [f"error: {result['problem']}"])
             continue
         rows.append(head + [
-            f"{r['gm_id']:.2f}", f"{r['w_um']:.2f}", f"{r['ng']}", f"{r['finger_um']:.2f}",
-            f"{r['gm_ms']:.2f}", f"{r['vgs']:.3f}", f"{r['ft_ghz']:.1f}", f"{r['gm_gds']:.1f}",
-            f"{r['cgs_ff']:.1f}", "ok",
+            f"{result['gm_id']:.2f}", f"{result['w_um']:.2f}", f"{result['ng']}", f"{result['finger_um']:.2f}",
+            f"{result['gm_ms']:.2f}", f"{result['vgs']:.3f}", f"{result['ft_ghz']:.1f}", f"{result['gm_gds']:.1f}",
+            f"{result['cgs_ff']:.1f}", "ok",
         ])
     return rows
 
 
-SIZING_HEADERS = ["device", "block", "type", "L um", "ID uA", "gm/ID", "W um", "ng", "W/ng um",
+SIZING_HEADERS = ["device", "block", "type", "L um", "ID uA", "VSB V", "gm/ID", "W um", "ng", "W/ng um",
                   "gm mS", "VGS V", "fT GHz", "gm/gds", "Cgs fF", "status"]
 
 
@@ -288,18 +295,18 @@ def corner_rows(results, corners, tables):
         if corner["name"] == REFERENCE_CORNER:
             continue
         curves = curves_for(tables, corner["name"])
-        for r in results:
-            if r["problem"]:
+        for result in results:
+            if result["problem"]:
                 continue
-            figures = at_corner(r, curve_of(curves, r), corner)
-            head = [r["name"], corner["name"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}"]
+            figures = at_corner(result, curve_of(curves, result), corner)
+            head = [result["name"], corner["name"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}"]
             if figures["problem"]:
                 failures += 1
                 rows.append(head + [""] * 5 + [f"error: {figures['problem']}"])
                 continue
-            change = 100 * (figures["gm_ms"] / r["gm_ms"] - 1)
+            change = 100 * (figures["gm_ms"] / result["gm_ms"] - 1)
             rows.append(head + [
-                f"{figures['vgs']:.3f}", f"{figures['vgs'] - r['vgs']:+.3f}", f"{figures['gm_ms']:.2f}",
+                f"{figures['vgs']:.3f}", f"{figures['vgs'] - result['vgs']:+.3f}", f"{figures['gm_ms']:.2f}",
                 f"{change:+.1f}", f"{figures['ft_ghz']:.1f}", figures["note"] or "ok",
             ])
     return rows, failures
@@ -319,16 +326,20 @@ def check_deck(results, corner):
         "",
     ]
     vectors = []
-    for index, r in enumerate(results, 1):
-        sign = 1 if r["type"] == "nmos" else -1
+    for index, result in enumerate(results, 1):
+        sign = 1 if result["type"] == "nmos" else -1
+        source = result["vsb"]
         lines += [
-            f"* {r['name']}",
-            f"Vd{index} d{index} 0 {sign * r['vds']:.4f}",
-            f"Vg{index} g{index} 0 {sign * r['vgs']:.6f}",
-            f"X{index} d{index} g{index} 0 0 sg13_lv_{r['type']} w={r['w_um']:.2f}u l={r['l_um']:g}u ng={r['ng']}",
+            f"* {result['name']}",
+            f"Vs{index} s{index} 0 {sign * source:.4f}",
+            f"Vd{index} d{index} 0 {sign * (source + result['vds']):.4f}",
+            f"Vg{index} g{index} 0 {sign * (source + result['vgs']):.6f}",
+            f"X{index} d{index} g{index} s{index} 0 sg13_lv_{result['type']} w={result['w_um']:.2f}u "
+            f"l={result['l_um']:g}u ng={result['ng']}",
             "",
         ]
-        vectors += [f"@n.x{index}.nsg13_lv_{r['type']}[{q}]" for q in ("ids", "gm", "cgs", "cgsol")]
+        vectors += [f"@n.x{index}.nsg13_lv_{result['type']}[{quantity}]"
+                    for quantity in ("ids", "gm", "cgs", "cgsol")]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print {vector}" for vector in vectors]
     lines += [".endc", "", ".end", ""]
@@ -336,8 +347,8 @@ def check_deck(results, corner):
 
 
 def check(results, corners):
-    corner = next(c for c in corners if c["name"] == REFERENCE_CORNER)
-    sized = [r for r in results if not r["problem"]]
+    corner = next(each for each in corners if each["name"] == REFERENCE_CORNER)
+    sized = [result for result in results if not result["problem"]]
     if not sized:
         raise gmid.SweepError("no sized device to check")
 
@@ -354,31 +365,31 @@ def check(results, corners):
 
     rows = []
     failures = 0
-    for index, r in enumerate(sized, 1):
-        prefix = f"@n.x{index}.nsg13_lv_{r['type']}"
+    for index, result in enumerate(sized, 1):
+        prefix = f"@n.x{index}.nsg13_lv_{result['type']}"
         id_ua = values[f"{prefix}[ids]"] * 1e6
         gm_ms = values[f"{prefix}[gm]"] * 1e3
         cgs_ff = (values[f"{prefix}[cgs]"] + values[f"{prefix}[cgsol]"]) * 1e15
 
-        if r["target"] == "gm_id":
-            gm_budget = r["budget"] * r["id_ua"] * 1e-3
-        elif r["target"] == "gm_ms":
-            gm_budget = r["budget"]
+        if result["target"] == "gm_id":
+            gm_budget = result["budget"] * result["id_ua"] * 1e-3
+        elif result["target"] == "gm_ms":
+            gm_budget = result["budget"]
         else:
-            gm_budget = r["gm_ms"]
-        cgs_budget = r["budget"] if r["target"] == "cgs_ff" else r["cgs_ff"]
+            gm_budget = result["gm_ms"]
+        cgs_budget = result["budget"] if result["target"] == "cgs_ff" else result["cgs_ff"]
 
         errors = {
-            "id": id_ua / r["id_ua"] - 1,
+            "id": id_ua / result["id_ua"] - 1,
             "gm": gm_ms / gm_budget - 1,
             "cgs": cgs_ff / cgs_budget - 1,
         }
-        judged = ["id", "gm"] + (["cgs"] if r["target"] == "cgs_ff" else [])
+        judged = ["id", "gm"] + (["cgs"] if result["target"] == "cgs_ff" else [])
         worst = max(abs(errors[name]) for name in judged)
         status = "ok" if worst <= CHECK_LIMIT else f"error: over {100 * CHECK_LIMIT:g}%"
         failures += worst > CHECK_LIMIT
         rows.append([
-            r["name"], f"{r['w_um']:.2f}", f"{r['ng']}", f"{r['vgs']:.4f}",
+            result["name"], f"{result['w_um']:.2f}", f"{result['ng']}", f"{result['vgs']:.4f}",
             f"{id_ua:.1f}", f"{100 * errors['id']:+.2f}", f"{gm_ms:.3f}", f"{100 * errors['gm']:+.2f}",
             f"{cgs_ff:.1f}", f"{100 * errors['cgs']:+.2f}", status,
         ])
@@ -399,18 +410,21 @@ def main():
     try:
         devices = load_budget(arguments.budget)
         corners, tables = gmid.ensure_tables(
-            [d["l_um"] for d in devices], [d["vds"] for d in devices], arguments.sweep,
+            lengths=[device["l_um"] for device in devices],
+            drain_voltages=[device["vds"] for device in devices],
+            source_bulk_voltages=[device["vsb"] for device in devices],
+            force=arguments.sweep,
             log=lambda text: print(text, file=sys.stderr),
         )
-        if not any(c["name"] == REFERENCE_CORNER for c in corners):
+        if not any(corner["name"] == REFERENCE_CORNER for corner in corners):
             raise gmid.SweepError(f"no {REFERENCE_CORNER} corner in {gmid.LIMITS}")
 
         results = size_all(devices, curves_for(tables, REFERENCE_CORNER))
         for device, result in zip(devices, results):
             result["budget"] = device[device["target"]]
-        failures = sum(1 for r in results if r["problem"])
+        failures = sum(1 for result in results if result["problem"])
 
-        print(f"Sizes at {REFERENCE_CORNER}, W/ng at most the finger limit, bulk at source")
+        print(f"Sizes at {REFERENCE_CORNER}, W/ng at most the finger limit, bulk at vss or vdd")
         print_table(SIZING_HEADERS, sizing_rows(results))
         print()
 

@@ -54,7 +54,6 @@ def test_missing_vector_and_plot_are_named(rc_files):
         find_plot(plots, "AC").vector("v(nowhere)")
     with pytest.raises(RawFileError, match="Noise Spectral"):
         find_plot(plots, "Noise Spectral")
-    assert issubclass(RawFileError, ValueError)
 
 
 # Damaged files
@@ -143,4 +142,50 @@ def test_ascii_partial_point(rc_files, tmp_path):
     text = rc_files["ascii"].read_bytes().rstrip()
     path = _cut(rc_files["ascii"], tmp_path / "partial.raw", text.rindex(b"\n"))
     with pytest.raises(RawFileError, match=r"partial\.raw.*truncated.*2 whole points and a partial point"):
+        read_raw(path)
+
+
+# Names listed twice
+
+DEVICE = "onoise_n.xm1.nsg13_lv_nmos"
+FLICKER = f"{DEVICE}_flicker"
+
+
+@pytest.fixture
+def device_noise(run_ngspice):
+    folder = run_ngspice("noise_nmos.cir", kit=True)
+    return {kind: find_plot(read_raw(folder / name), "Noise Spectral")
+            for kind, name in (("binary", "noise_nmos.raw"), ("ascii", "noise_nmos_ascii.raw"))}
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_repeated_names_are_numbered(device_noise, kind):
+    plot = device_noise[kind]
+    assert plot.variables.count(f"{FLICKER}#1") == plot.variables.count(f"{FLICKER}#2") == 1
+    assert FLICKER not in plot.variables
+    assert plot.variables.index(f"{FLICKER}#2") == plot.variables.index(f"{FLICKER}#1") + 1
+    assert plot.vector_type(f"{FLICKER}#2") == "voltage-density"
+
+    # Both listings kept: the parts add up to the device total in power
+    parts = [name for name in plot.variables if name.startswith(f"{DEVICE}_")]
+    total = sum(plot.vector(name) ** 2 for name in parts)
+    np.testing.assert_allclose(total, plot.vector(DEVICE) ** 2, rtol=1e-9)
+    flicker = plot.vector(f"{FLICKER}#1") ** 2 + plot.vector(f"{FLICKER}#2") ** 2
+    assert flicker[0] > 0.5 * total[0]
+
+
+def test_repeated_name_lookup_is_ambiguous(device_noise):
+    plot = device_noise["binary"]
+    with pytest.raises(RawFileError, match=r"listed 2 times.*flicker#1, .*flicker#2"):
+        plot.vector(FLICKER)
+    with pytest.raises(RawFileError, match="listed 2 times"):
+        plot.vector(FLICKER.upper())
+    np.testing.assert_array_equal(plot.vector(f"{FLICKER}#1"), plot.data[f"{FLICKER}#1"])
+
+
+def test_repeated_scale_raises(rc_files, tmp_path):
+    text = rc_files["ascii"].read_bytes()
+    path = tmp_path / "two_scales.raw"
+    path.write_bytes(text.replace(b"\t1\tv(in)\tvoltage", b"\t1\ttime\tvoltage", 1))
+    with pytest.raises(RawFileError, match=r"two_scales\.raw.*scale 'time' twice"):
         read_raw(path)

@@ -97,7 +97,14 @@ def test_port_order_matters():
     right = mixed_mode_stability([4e9], renumbered, order=(0, 2, 1, 3))
     wrong = mixed_mode_stability([4e9], renumbered)
     assert right["mu_dd"][0] == pytest.approx(reference, rel=1e-9)
-    assert not np.isclose(wrong["k_dd"][0], 0.607, atol=0.05)
+
+    # Read as in_p, out_p, in_n, out_n, each differential port is one side's input
+    # against its own output, so S_dd is diagonal: K is infinite and mu is -1/|x|
+    x = (FET[0, 0] - FET[0, 1] - FET[1, 0] + FET[1, 1]) / 2
+    np.testing.assert_allclose(wrong["s_dd"][0], np.diag([x, x]), atol=1e-12)
+    assert np.isinf(wrong["k_dd"][0])
+    assert wrong["mu_dd"][0] == pytest.approx(-1 / abs(x), rel=1e-9)
+    assert wrong["mu_dd"][0] == pytest.approx(-0.4240, abs=1e-4)
 
     # Inputs declared as outputs: K is symmetric, mu is not
     reversed_ports = mixed_mode_stability([4e9], s4, order=(1, 0, 3, 2))
