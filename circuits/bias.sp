@@ -8,45 +8,45 @@
 XMc1 core_n core_n vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMc2 core_p core_n core_s vss sg13_lv_nmos w=40u l=2u ng=8
 XRc core_s vss vss rppd w=2u l=20.3u
-* 8 x 5 um PMOS keeps core_p above 0.35 V at 1.08 V and -40 C
-XMcp1 core_p core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-XMcp2 core_n core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+* 10 um PMOS fingers run near weak inversion, so every leg stays saturated at 1.08 V
+XMcp1 core_p core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+XMcp2 core_n core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * start-up
 * a 2.5 uA sink from iref pulls the PMOS gate down, so the core cannot rest at zero current
 XMstart core_p iref vss vss sg13_lv_nmos w=0.4u l=1u ng=1
 
-* reference input, 6.25 uA a PMOS finger
+* reference input, 6.25 uA a PMOS finger of 12 um
 XMn0 iref iref vss vss sg13_lv_nmos w=8u l=1u ng=4
 XMn1 ref_p iref vss vss sg13_lv_nmos w=8u l=1u ng=4
-XMp0 ref_p ref_p vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMp0 ref_p ref_p vdd vdd sg13_lv_pmos w=96u l=1u ng=8
 
 * LNA replica, 1/40 of the input device under a 1/40 cascode
 * the cascode's drain sets vb_lna, so the replica sits at the main pair's drain voltage
-XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=45u l=1u ng=9
+XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=90u l=1u ng=9
 XMrc vb_lna vb_casc lna_x vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrl lna_x vb_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * cascode gate, one cascode unit on 12 kOhm, puts both drains near 0.3 V
-XMpc vb_casc core_p vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XMpc vb_casc core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMcd vb_casc vb_casc casc_s vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XRcd casc_s vss vss rppd w=0.5u l=23u
 
 * buffer replica, 1/40 of the common-source device
-XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=25u l=1u ng=5
+XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 XMrb vb_buf vb_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * transconductor replica, 1/40 under two quad units
 * the quad units hold the replica's drain at the tail voltage
-XMpg vb_gm core_p vdd vdd sg13_lv_pmos w=70u l=1u ng=14
-XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMpg vb_gm core_p vdd vdd sg13_lv_pmos w=140u l=1u ng=14
+XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMrg gm_x vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * quad gate
 * one quad unit at 37.5 uA above 9.3 kOhm puts the tail near 0.35 V
-XMp4 lo_top ref_p vdd vdd sg13_lv_pmos w=24u l=1u ng=6
-XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRt lo_src vss vss rppd w=0.5u l=17.8u
+XMp4 lo_top ref_p vdd vdd sg13_lv_pmos w=72u l=1u ng=6
+XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XRt lo_src vss vss rppd w=0.5u l=20.6u
 XRs lo_top vb_lo vss rppd w=0.5u l=19u
 
 * bleed replica stack, 1/40 of one side
@@ -54,8 +54,8 @@ XRs lo_top vb_lo vss rppd w=0.5u l=19u
 * XMp5 gives 9 units, 2 of them for the level shift below
 XMsg bleed_t vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMsb bleed_t vb_bleed vdd vdd sg13_lv_pmos w=3u l=0.35u ng=2
-XMsq bleed_z vb_lo bleed_t vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMp5 bleed_z ref_p vdd vdd sg13_lv_pmos w=36u l=1u ng=9
+XMsq bleed_z vb_lo bleed_t vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMp5 bleed_z ref_p vdd vdd sg13_lv_pmos w=108u l=1u ng=9
 * 12.5 uA through 24 kOhm sets the bleed gate 0.3 V below bleed_z, so the quad units stay saturated
 XRsh bleed_z vb_bleed vss rppd w=0.5u l=46u
 XMsh vb_bleed iref vss vss sg13_lv_nmos w=2u l=1u ng=1

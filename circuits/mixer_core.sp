@@ -13,9 +13,9 @@ XMb_p tail_p vb_bleed vdd vdd sg13_lv_pmos w=120u l=0.35u ng=80
 XMb_n tail_n vb_bleed vdd vdd sg13_lv_pmos w=120u l=0.35u ng=80
 
 * switching quad
-* 20 x 2 um each, about 0.85 mA each at the LO zero crossing
-XMq1 if_p lo_p tail_p vss sg13_lv_nmos w=40u l=0.13u ng=20
-XMq2 if_n lo_n tail_p vss sg13_lv_nmos w=40u l=0.13u ng=20
-XMq3 if_p lo_n tail_n vss sg13_lv_nmos w=40u l=0.13u ng=20
-XMq4 if_n lo_p tail_n vss sg13_lv_nmos w=40u l=0.13u ng=20
+* 30 x 2 um each, about 0.9 mA each at the LO zero crossing, wide for a low gate-source voltage at 1.08 V
+XMq1 if_p lo_p tail_p vss sg13_lv_nmos w=60u l=0.13u ng=30
+XMq2 if_n lo_n tail_p vss sg13_lv_nmos w=60u l=0.13u ng=30
+XMq3 if_p lo_n tail_n vss sg13_lv_nmos w=60u l=0.13u ng=30
+XMq4 if_n lo_p tail_n vss sg13_lv_nmos w=60u l=0.13u ng=30
 .ends mixer_core
