@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all chain plots sizes sizes-check pytest signoff test clean
+.PHONY: all chain plots sizes sizes-check layout pytest signoff test clean
 
 all: test
 
@@ -24,13 +24,32 @@ sizes:
 sizes-check:
 	$(PYTHON) sizing/size.py --check
 
+# GDS of the drawn blocks in build/layout/
+layout:
+	$(PYTHON) layout/mixer_core.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
+.PHONY: crossings twotone mismatch headroom
+
+crossings:
+	$(PYTHON) benches/crossings.py $(ARGS)
+
+twotone:
+	$(PYTHON) benches/twotone.py $(ARGS)
+
+mismatch:
+	$(PYTHON) benches/mismatch.py $(ARGS)
+
+headroom:
+	$(PYTHON) benches/headroom.py
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ XMp0 ref_p ref_p vdd vdd sg13_lv_pmos w=96u l=1u ng=8
 
 * LNA replica, 1/40 of the input device under a 1/40 cascode
 * the cascode's drain sets vb_lna, so the replica sits at the main pair's drain voltage
-XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=90u l=1u ng=9
+XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMrc vb_lna vb_casc lna_x vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMrl lna_x vb_lna vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 

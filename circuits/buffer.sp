@@ -18,4 +18,7 @@ XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 * rppd, the resistor of the bias core, so the stage gain holds over corners
 XRl_p vdd out_p vss rppd w=10u l=4.4u
 XRl_n vdd out_n vss rppd w=10u l=4.4u
+* 2.5 nH tunes out the transconductor gates and their extracted wiring at 5.2 GHz
+XLb_p vdd out_p vss coil l=2.5n
+XLb_n vdd out_n vss coil l=2.5n
 .ends buffer

@@ -20,7 +20,7 @@ XRr_p vb_gm gm_p vss rppd w=0.5u l=19u
 XRr_n vb_gm gm_n vss rppd w=0.5u l=19u
 
 * tail coil, resonates the tail capacitance at 5.2 GHz so the RF current reaches the quad
-XLt tail_p tail_n vss coil l=6.5n
+XLt tail_p tail_n vss coil l=3.0n
 
 Xcore gm_p gm_n ql_p ql_n if_p if_n tail_p tail_n vb_bleed vdd vss mixer_core
 .ends mixer

@@ -16,13 +16,11 @@ XCdec1 vdd vss cap_cmim w=70u l=70u
 XCdec2 vdd dec_damp cap_cmim w=70u l=70u
 XRdamp dec_damp vss vss rsil w=10u l=13u
 
-* wire load estimates
+* wire load estimates outside the drawn core
 Cw_tank_p tank_p vss 10f
 Cw_tank_n tank_n vss 10f
 Cw_buf_p buf_p vss 15f
 Cw_buf_n buf_n vss 15f
-Cw_if_p if_p vss 20f
-Cw_if_n if_n vss 20f
 Cw_lo_p lo_p vss 20f
 Cw_lo_n lo_n vss 20f
 .ends rx

@@ -1,0 +1,43 @@
+* Ampvane bias start-up after a supply ramp, then a 10% step of iref
+
+.include benches/rx_bench.sp
+
+* RF port terminated, 50 Ohm and 50 fF pad per side
+Rrf_p rf_p 0 50
+Rrf_n rf_n 0 50
+Cpad_p rf_p 0 50f
+Cpad_n rf_n 0 50f
+
+* LO port terminated, no tone
+Rlo_p lo_p 0 50
+Rlo_n lo_n 0 50
+
+* reset code 8
+.param c0=0 c1=0 c2=0 c3=1
+
+.param supply_start=0 supply_ramp=1u iref_step=0.1 iref_step_time=3.2u
+
+.control
+set num_threads=1
+
+* the save list comes from circuits/*.sp, so it follows the schematic
+shell python3 $ROOT/benches/startup_post.py --saves startup_saves.ngs
+source startup_saves.ngs
+
+* operating point at full supply
+echo operating point at full supply
+alterparam supply_start=1
+reset
+save $startup_taps
+op
+write startup_op.raw
+
+* supply ramp from zero, then the iref step
+echo supply ramp from zero
+alterparam supply_start=0
+reset
+save $startup_taps
+tran 2n 5u 0 5n
+write startup.raw
+.endc
+.end
