@@ -1,0 +1,218 @@
+"""Transistor two-tone IIP3 and input 1 dB compression at each corner's trimmed code; writes doc/twotone.md.
+
+With --post it is the post of benches/twotone.sp and prints one record's tones.
+"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from crossings import (CROSSINGS, JOBS, WORK, changed_note, circuit_state, command_of, commit_of,  # noqa: E402
+                       figures_in, generated_header, minutes, netlist_of, run_signoff, scratch_config,
+                       write_doc)
+from rfmeas import find_plot, read_raw  # noqa: E402
+from rfmeas.tone import conversion_gain_db  # noqa: E402
+from rfmeas.twotone import (TwoTone, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
+                            two_tone_amplitudes)
+from startup_post import deck_params, spice_number  # noqa: E402
+
+LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
+EXTRA = "ff_cold_wcs"
+F_IF = 700e6
+TWO_TONE_LEVELS = (-38, -35, -32)
+TWO_TONE_RECORD = 105e-9
+TWO_TONE_WINDOW = 50e-9
+# the first 50 ns of a record hold a settling transient near -55 dBc
+TWO_TONE_SETTLING = 50e-9
+COMPRESSION_LEVELS = (-40, -36, -32, -29, -27, -25, -23, -21, -19, -17)
+COMPRESSION_RECORD = 30e-9
+COMPRESSION_WINDOW = 10e-9
+COMPRESSION_SETTLING = 10e-9
+# a fitted IM3 slope outside this range is not on the 3:1 line
+SLOPE_RANGE = (2.7, 3.3)
+IIP3_LIMIT = -14.0
+TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
+
+
+# post of one record
+
+def post(folder):
+    params = deck_params(folder / "run.sp")
+    pin = spice_number(params["pin_dbm"])
+    tones = 2 if spice_number(params["second_tone"]) else 1
+    plot = find_plot(read_raw(folder / "twotone.raw"), "Transient")
+    t = plot.scale
+    v_if = np.real(plot.vector("v(if_p)") - plot.vector("v(if_n)"))
+    end = float(t[-1])
+    window, settling = (TWO_TONE_WINDOW, TWO_TONE_SETTLING) if tones == 2 else (COMPRESSION_WINDOW, COMPRESSION_SETTLING)
+    start = end - window
+    if start < settling:
+        raise ValueError(f"the record of {end:.4g} s leaves no {settling:.4g} s of settling before its window")
+
+    print(f"pin_dbm = {pin:g}")
+    print(f"tones = {tones}")
+    if tones == 2:
+        amplitudes = two_tone_amplitudes(t, v_if, start, end)
+        for name in ("fund_low", "fund_high", "im3_low", "im3_high"):
+            print(f"{name}_v = {getattr(amplitudes, name):.6e}")
+    else:
+        gain = conversion_gain_db(t, v_if, F_IF, emf_peak_for_dbm(pin), start, end)
+        print(f"gain_db = {gain:.4f}")
+
+    tails = np.minimum(*(np.real(plot.vector(name)) for name in TAILS))
+    inside = t >= start
+    print(f"tail_min_v = {float(np.min(tails)):.4f}")
+    print(f"tail_min_window_v = {float(np.min(tails[inside])):.4f}")
+
+
+# driver
+
+def trimmed_codes(config, cases, schematic):
+    out = WORK / "twotone" / "trim"
+    printout, seconds = run_signoff(config, ["trim"], out, corners=cases, schematic=schematic)
+    codes = {}
+    for case in cases:
+        found = figures_in(out / "spec" / "trim" / case)
+        if "code" not in found:
+            raise RuntimeError(f"the trim bench gave no code at {case}; see {out}")
+        codes[case] = int(found["code"])
+    return codes, netlist_of(printout), seconds
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def sweep(config, case, code, kind, schematic):
+    levels, record, second = ((TWO_TONE_LEVELS, TWO_TONE_RECORD, 1) if kind == "twotone"
+                              else (COMPRESSION_LEVELS, COMPRESSION_RECORD, 0))
+    at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
+    at += [("second_tone", [second]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", levels)]
+    out = WORK / "twotone" / f"{case}_{kind}"
+    printout, _ = run_signoff(config, ["twotone"], out, corners=[case], at=at, jobs=1, quiet=True,
+                              schematic=schematic)
+    records = {}
+    for folder in sorted((out / "spec" / "twotone").iterdir()):
+        found = figures_in(folder)
+        if "pin_dbm" in found:
+            records[found["pin_dbm"]] = found
+    missing = [level for level in levels if float(level) not in records]
+    return records, missing, printout
+
+
+def evaluate(case, code, two_tone, compression):
+    """Figures of one case, or the reason each is missing."""
+    result = {"case": case, "code": code, "notes": []}
+    records, missing, _ = two_tone
+    if missing:
+        result["notes"].append(f"two-tone records missing at {', '.join(f'{level:g}' for level in missing)} dBm")
+    else:
+        levels = sorted(records)
+        amplitudes = [TwoTone(*(records[level][f"{name}_v"] for name in ("fund_low", "fund_high", "im3_low", "im3_high")))
+                      for level in levels]
+        try:
+            fit = iip3_extrapolated(levels, amplitudes)
+            result.update(iip3=fit.iip3_dbm, slope=fit.im3_slope)
+            if not SLOPE_RANGE[0] <= fit.im3_slope <= SLOPE_RANGE[1]:
+                result["notes"].append(f"IM3 slope {fit.im3_slope:.2f} is off the 3:1 line")
+            if fit.iip3_dbm < IIP3_LIMIT:
+                result["notes"].append(f"IIP3 under {IIP3_LIMIT:g} dBm")
+        except ValueError as error:
+            result["notes"].append(f"IIP3 fit failed ({error})")
+
+    records, missing, _ = compression
+    if missing:
+        result["notes"].append(f"compression records missing at {', '.join(f'{level:g}' for level in missing)} dBm")
+    else:
+        levels = sorted(records)
+        gains = [records[level]["gain_db"] for level in levels]
+        result["gain"] = gains[0]
+        try:
+            p1db = input_p1db_dbm(levels, gains)
+            result["p1db"] = p1db
+            tails = [records[level]["tail_min_v"] for level in levels]
+            windows = [records[level]["tail_min_window_v"] for level in levels]
+            result["tail"] = float(np.interp(p1db, levels, tails))
+            result["tail_window"] = float(np.interp(p1db, levels, windows))
+        except ValueError as error:
+            result["notes"].append(f"compression point not found ({error})")
+    return result
+
+
+def cell(result, key, form):
+    return form.format(result[key]) if key in result else "not measured"
+
+
+def main():
+    if sys.argv[1:2] == ["--post"]:
+        post(Path(os.environ["SIGNOFF_DIR"]))
+        return
+
+    work = WORK / "twotone"
+    state, commit = circuit_state(), commit_of()
+    config = scratch_config(work / "twotone.toml", [crossing for crossing in CROSSINGS if crossing.name == EXTRA])
+    with open(config, "a") as stream:
+        stream.write('\n[[bench]]\nname = "twotone"\ndeck = "benches/twotone.sp"\n'
+                     'post = "python3 benches/twotone.py --post"\n')
+    cases = [*LOCKED, EXTRA]
+    schematic = "--schematic" in sys.argv[1:]
+    codes, netlist, trim_seconds = trimmed_codes(config, cases, schematic)
+    start = time.monotonic()
+
+    jobs = [(case, kind) for case in cases for kind in ("twotone", "compression")]
+    with ThreadPoolExecutor(JOBS) as pool:
+        futures = {job: pool.submit(sweep, config, job[0], codes[job[0]], job[1], schematic) for job in jobs}
+    sweeps = {job: future.result() for job, future in futures.items()}
+    sweep_seconds = time.monotonic() - start
+    for (case, kind), (_, _, printout) in sweeps.items():
+        if netlist_of(printout) != netlist:
+            raise RuntimeError(f"the {kind} runs at {case} simulated {netlist_of(printout)}, the trim runs {netlist}")
+
+    results = [evaluate(case, codes[case], sweeps[(case, "twotone")], sweeps[(case, "compression")])
+               for case in cases]
+    rows = []
+    for result in results:
+        rows.append("| " + " | ".join([
+            result["case"], str(result["code"]), cell(result, "gain", "{:.2f}"), cell(result, "iip3", "{:.2f}"),
+            cell(result, "slope", "{:.2f}"), cell(result, "p1db", "{:.2f}"), cell(result, "tail", "{:.3f}"),
+            cell(result, "tail_window", "{:.3f}"), "; ".join(result["notes"]) or "none"]) + " |")
+        print(rows[-1])
+
+    header = ["Corner", "Code", "Gain (dB)", "IIP3 (dBm)", "IM3 slope", "P1dB (dBm)",
+              "Least tail at P1dB (V)", "Least tail at P1dB, settled (V)", "Notes"]
+    text = generated_header("Transistor two-tone and compression", command_of("make twotone"), netlist, commit)
+    text += (
+        f"\nThe whole chain was run on transistors at each locked corner and at the {EXTRA} crossing, "
+        f"with the tank code that the trim bench picked there. The trim runs took {minutes(trim_seconds)} and the "
+        f"records {minutes(sweep_seconds)}, with {JOBS} ngspice runs at a time. "
+        f"The two tones are at 5.20 and 5.22 GHz with the LO at 4.5 GHz and 0 dBm. Each two-tone record is "
+        f"{TWO_TONE_RECORD * 1e9:g} ns long and read over its last {TWO_TONE_WINDOW * 1e9:.0f} ns, at "
+        f"{', '.join(f'{level:g}' for level in TWO_TONE_LEVELS)} dBm per tone, and IIP3 is where the fitted "
+        f"tone and IM3 lines cross, on the worse side. The IM3 slope column is that side's fitted slope, "
+        f"which must lie near 3.\n\n"
+        f"The compression sweep is a single tone at 5.20 GHz from {COMPRESSION_LEVELS[0]:g} to "
+        f"{COMPRESSION_LEVELS[-1]:g} dBm, each record {COMPRESSION_RECORD * 1e9:g} ns long and read over its last "
+        f"{COMPRESSION_WINDOW * 1e9:.0f} ns. Gain is the conversion gain at the lowest level, and P1dB is the "
+        f"available input power where it has fallen by 1 dB. The tail columns give the least of "
+        f"v(xdut.xmix.tail_p) and v(xdut.xmix.tail_n), the transconductor drains, interpolated to P1dB, "
+        f"over the whole record and over the read window.\n\n")
+    text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
+    text += f"\nThe notes name every limit missed and every figure that could not be measured (IIP3 limit {IIP3_LIMIT:g} dBm).\n"
+    changed = changed_note(state)
+    write_doc("twotone.md", text + changed)
+    if any("not measured" in row or "failed" in row or "missing" in row for row in rows):
+        sys.exit("twotone: some figures could not be measured")
+    if changed:
+        sys.exit("twotone: the circuits changed during the run")
+
+
+if __name__ == "__main__":
+    main()
