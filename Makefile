@@ -12,11 +12,12 @@ chain:
 	signoff sim signoff/ampvane.toml chain --corner tt
 	cat build/signoff/ampvane.sim.chain/spec/table.md
 
-# PNGs in doc/plots/ (generated): the chain's IF at tt and the trim search at every corner
-plots:
+# PNGs in doc/plots/ (generated): the chain's IF at tt, the trim search at every corner, the drawn core
+plots: layout
 	signoff sim signoff/ampvane.toml chain --corner tt
 	signoff sim signoff/ampvane.toml trim
 	$(PYTHON) doc/plots/plot_figures.py
+	$(PYTHON) layout/plot_layout.py
 
 sizes:
 	$(PYTHON) sizing/size.py

@@ -1,8 +1,4 @@
-"""Trim, match, noise and stability benches at the corner crossings; writes doc/crossings.md.
-
-The helpers here (scratch configuration, signoff runs, figures from the run logs, the generated
-header) serve the other long runs as well.
-"""
+"""Trim, match, noise and stability benches at the corner crossings; writes doc/crossings.md."""
 
 import hashlib
 import re

@@ -1,7 +1,4 @@
-"""Headroom of every signal-path and bias MOS device over one LO period at the locked corners; writes doc/headroom.md.
-
-With --post it is the post of benches/headroom.sp, and with --saves it lists the devices for that deck.
-"""
+"""Headroom of every MOS device over one LO period at the locked corners; writes doc/headroom.md."""
 
 import csv
 import os

@@ -1,7 +1,4 @@
-"""Post of the start-up bench: stage currents after a supply ramp and their overshoot after an iref step.
-
-Also lists, for the deck, the devices of each block that draw from vdd (run with --saves).
-"""
+"""Post of the start-up bench, and with --saves the list of supply taps for its deck."""
 
 import os
 import re

@@ -1,7 +1,4 @@
-"""Transistor two-tone IIP3 and input 1 dB compression at each corner's trimmed code; writes doc/twotone.md.
-
-With --post it is the post of benches/twotone.sp and prints one record's tones.
-"""
+"""Transistor two-tone IIP3 and input 1 dB compression at each corner; writes doc/twotone.md."""
 
 import os
 import sys
@@ -27,7 +24,7 @@ from startup_post import deck_params, spice_number  # noqa: E402
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 EXTRA = "ff_cold_wcs"
 F_IF = 700e6
-TWO_TONE_LEVELS = (-38, -35, -32)
+TWO_TONE_LEVELS = (-41, -38, -35)
 TWO_TONE_RECORD = 105e-9
 TWO_TONE_WINDOW = 50e-9
 # the first 50 ns of a record hold a settling transient near -55 dBc

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps the findings of the plan's design review (R1 to R8) and of a second reading of the plan (C1 to C3), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from the bench named beside them, in `signoff run signoff/ampvane.toml` on the schematic of this commit, except the estimates of the failing cases, which come from the review's own arithmetic, and the figure before the fix in C3, which comes from the stability bench on the commit before the fix.
+The table keeps the findings of the design review of the front end (R1 to R8), of a second reading of the same design (C1 to C3), and of the review of the first chain measured over corners, crossings and two-tone runs (R9 to R19), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from `signoff run signoff/ampvane.toml` on this commit (mixer core extracted with capacitance only, the other blocks schematic) unless the row names another run. The failing cases of R1 to R8 and C1 to C2 are the review's own estimates, and those of R9 to R19 are the measurements of the first chain that the review reported.
 
 .. list-table::
    :header-rows: 1
@@ -13,35 +13,35 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
      - Fix, or reason for none
      - Covered by
    * - R1
-     - A starved quad clips early, and IIP3 falls near -18 dBm (review estimate).
+     - A starved quad clips early, and IIP3 falls near -18 dBm.
      - high
-     - Bleed pair in the mixer core. The quad runs 1.71 mA per tail at tt, averaged over the chain record (chain bench, schematic); the bleed takes about a third of the transconductor current, short of the planned 40%, which the corner work revisits.
-     - chain.iq_ma printed by the chain bench. IIP3 comes with the model (pending row ampvane:spec:iip3).
+     - Bleed pair in the mixer core, set by a replica stack. The quad runs 2.12 mA per tail at tt with the LO on (chain bench) and the bleed takes about half of the transconductor current.
+     - chain.iq_ma. IIP3: `make twotone` (doc/twotone.md) and the model's row (pending row ampvane:spec:iip3).
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
-     - LNA at 20.7 dB at tt (match bench, lna_gain_db at code 8), the excess taken back before the transconductor: 15.7 dB from half the source EMF to the transconductor gates at tt (trim bench, AC).
-     - noise bench (lna_nf), match bench, and the trim bench's gain before and after trim at every corner (conversion_gain).
+     - LNA at 20.6 dB at tt (match bench, lna_gain_db at code 8), tank de-Q'd by rppd.
+     - noise bench (lna_nf), match bench, trim bench (conversion_gain).
    * - R3
      - Fixed-current bias spreads the gain beyond the trim window.
      - high
-     - rsil loads in the LNA, buffer and IF load. After trim the chain gives 18.8 to 20.8 dB over the four corners (trim bench, schematic); ff_cold is below the 19 dB design margin and is left to the corner work.
-     - trim bench at every corner (conversion_gain). The crossings are not run yet.
+     - Constant-gm core on rppd for the LNA, buffer and transconductor, rppd loads. After trim the chain gives 19.6 to 23.2 dB over the five corners.
+     - trim bench at every corner (conversion_gain), `make crossings`.
    * - R4
      - The quad current is a small difference of two mirrors.
      - medium
-     - Bleed gate from a replica stack, so the quad current is 3 units of iref times 40.
-     - chain.iq_ma (chain bench) and the offset mismatch run.
+     - Bleed gate from a replica stack, so the quad current is 7 units of iref times 40, 1.82 to 2.22 mA per tail with the LO on over the five corners (trim bench on a scratch configuration, schematic core).
+     - chain.iq_ma and the offset mismatch run.
    * - R5
      - The CPU budget was undercounted.
      - medium
-     - Offset records of 7.2 ns with LO only, chain records of 20 ns, the planted fault aimed at the AC match bench.
-     - .ci/run prints its wall time. The README keeps the timed chain record.
+     - Offset records of 7.2 ns with LO only, chain records of 20 ns, planted faults aimed at short benches. The extracted core has one device a finger, so its runs are about six times slower than the schematic's.
+     - .ci/run prints its wall time. The README keeps the timed runs.
    * - R6
      - The bank's range and step were wrong.
      - medium
-     - Bank of two cmim units a bit with the switch between them; the fixed tank cap puts the gain peak between codes 7 and 8 at tt. The trim picks code 7 at tt, 3 at ss_hot, 4 at ss_cold and 11 at ff_cold, inside the 16 codes with room at both ends.
-     - trim bench (trim.code and the AC gain of every code in its log) at every corner; doc/plots/trim_codes.png.
+     - Two cmim units a bit with the switch between them. The trim picks code 7 at tt, 3 at ss_hot, 4 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs.
+     - trim.code at every corner, doc/plots/trim_codes.png, `make crossings` (codes 3 to 13).
    * - R7
      - Two coupling caps in series leave a node with no DC path.
      - medium
@@ -51,19 +51,74 @@ The table keeps the findings of the plan's design review (R1 to R8) and of a sec
      - The offset budget blamed the bleed pair.
      - low
      - Budget rebuilt from the quad, the loads and LO self-mixing.
-     - offset row, 30 samples (sigma 2.24 mV at tt).
+     - offset row, sigma 1.52 mV over 30 samples, and `make mismatch` (200 samples).
    * - C1
      - Gain referred to the pin voltage reads up to 3.3 dB high at a poor match.
      - high
-     - The chain and trim benches divide by half the differential source EMF, the voltage across a matched 100 Ohm port, never by the pin voltage. The model bench must take the same reference (written in its pending row).
-     - chain and trim benches (rfmeas.tone.conversion_gain_db) and the tone tests.
+     - Every bench divides by half the differential source EMF.
+     - chain and trim benches, tests of rfmeas.tone and of the trim bench's constant.
    * - C2
-     - The serial bit order of the tank code is undefined, so a host can load 1100 for 0011.
+     - The serial bit order of the tank code is undefined.
      - high
      - code[3] is shifted in first. The register is not built yet.
-     - pending key register_bit_order, a directed test that sends 0011.
+     - pending key register_bit_order.
    * - C3
      - The pseudo-differential LNA's common mode can oscillate while the differential K passes.
      - high
-     - It did: common-mode mu was 0.74 at 1.05 GHz from the supply resonance. One decoupling cap is damped by 9 Ohm.
-     - project row lna_mu_cm (stability bench) at every corner, least 1.016 at ss_hot.
+     - One decoupling cap damped by 9 Ohm.
+     - project row lna_mu_cm, least 1.018 at ss_cold.
+   * - R9
+     - ss, 1.08 V, -40 C, bcs: 14.4 dB after trim, 7 of 14 crossings under 18 dB.
+     - high
+     - rppd loads, constant-gm core, replicas at their drains, ss_hot_bcs locked. The cold, low-supply crossings remain the floor (doc/failures/gain-tracking-cold.md).
+     - conversion_gain at ss_hot_bcs (22.1 dB), `make crossings`.
+   * - R10
+     - IIP3 -15.3 dBm at tt and -17.3 dBm at ff, 1.32 V, -40 C, wcs.
+     - high
+     - Transconductor at 35 mS with half its current bled, tail coil. Not met: the buffer coil needed after extraction puts about 14 dB ahead of the gates (doc/failures/iip3-miss.md).
+     - `make twotone`, the model's iip3 row (pending).
+   * - R11
+     - Transconductor with 28 mV of margin at ss_hot, quad-gate and bleed replicas in triode.
+     - high
+     - Level shift by rppd in the bleed stack, wider quad, near-weak-inversion mirrors. Bias legs and the quad at its LO peak stay under 100 mV (doc/failures/headroom-bias-legs.md).
+     - `make headroom` (doc/headroom.md).
+   * - R12
+     - The raw reader refuses repeated noise vectors, and four one-line mutations pass every test.
+     - medium
+     - Repeated names are kept as name#1, name#2. Tests for the supply-current sign, the stability port order, the last matching plot and the half-EMF constant.
+     - pytest (tests/test_raw.py, tests/test_posts.py).
+   * - R13
+     - The LO lifts the tails, which an operating point does not show.
+     - medium
+     - Headroom read over an LO period of a transient with the LO on.
+     - `make headroom`, chain.iq_ma.
+   * - R14
+     - The mixer cannot reach its gain without the tail coil.
+     - medium
+     - 3 nH tail coil between the tails, sized on the extracted core. The mixer gives 7.9 dB from its gates to the IF at tt, short of the 10.5 dB planned.
+     - chain.mixer_gain_db, chain_gain_tt.
+   * - R15
+     - The revised IIP3 budget was short, and a quad current of 1.0 mA would cost 3 dB more.
+     - high
+     - Quad current kept near 2 mA per tail with the LO on and R_L near 250 Ohm.
+     - `make twotone`, chain.iq_ma.
+   * - R16
+     - 1.0 mA per tail clips near -25 dBm, and 1.7 mA through 440 Ohm leaves no IF headroom.
+     - high
+     - At least 1.6 mA per tail with the LO on at every corner (1.82 mA least), R_L of 250 Ohm in rppd.
+     - `make twotone` (compression), chain.iq_ma.
+   * - R17
+     - The tail swings 100 to 250 mV at compression, and the transconductor enters triode.
+     - high
+     - Tail coil and a wider quad. The least tail voltage at compression is printed.
+     - `make twotone` (least tail at P1dB).
+   * - R18
+     - A 10% step of iref reads a few uA of ripple as 35 to 50% overshoot.
+     - low
+     - bias_settling judges the LNA and quad currents, each against its own step. The LNA follows the core and moves by only 0.7 to 1.3% for the step.
+     - startup bench (bias_settling, 0.8 to 6.7%).
+   * - R19
+     - A core of short devices follows the MOS corner, and an LNA on fixed current moves 3 dB.
+     - high
+     - Core at L = 2 um, LNA on the core through a cascode replica. The main devices' gm still moves about ±15% against the core's (doc/failures/gain-tracking-cold.md), and the resistor trim was not built because the process part is 0.7 dB at 27 C.
+     - conversion_gain at every corner, `make crossings`.

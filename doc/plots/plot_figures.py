@@ -1,10 +1,4 @@
-"""Generator of the PNG plots in doc/plots/ (run by `make plots`; the PNGs are generated files).
-
-chain_if_tt.png: the differential IF of the chain bench at tt (reset code 8) over the
-    measurement window, and its spectrum, from build/signoff/ampvane.sim.chain.
-trim_codes.png: AC gain from half the source EMF to the transconductor gates at 5.2 GHz
-    for each tank code and corner, from the trim bench's runs in build/signoff/ampvane.sim.trim.
-"""
+"""Generates chain_if_tt.png and trim_codes.png in doc/plots/ from the runs of `make plots`."""
 
 import sys
 from pathlib import Path
@@ -26,7 +20,7 @@ from trim import CODES, ac_gains_from_raw  # noqa: E402
 OUT = Path(__file__).resolve().parent
 CHAIN_RAW = ROOT / "build/signoff/ampvane.sim.chain/spec/chain/tt/chain.raw"
 TRIM_DIR = ROOT / "build/signoff/ampvane.sim.trim/spec/trim"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs"]
 
 
 def plot_chain():
