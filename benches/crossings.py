@@ -196,6 +196,16 @@ def write_doc(name, text):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
+def finish(name, text, state, failure=None):
+    """Writes doc/NAME.md, noting a change of the circuits, and exits non-zero on a failure or a change."""
+    changed = changed_note(state)
+    write_doc(f"{name}.md", text + changed)
+    if failure:
+        sys.exit(f"{name}: {failure}")
+    if changed:
+        sys.exit(f"{name}: the circuits changed during the run")
+
+
 def command_of(target):
     """The make target, with the option that moved the run to the schematic."""
     if "--schematic" in sys.argv[1:]:
@@ -261,12 +271,7 @@ def main():
     text += "\n| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
     if failed:
         text += f"\nThese runs gave no figure: {', '.join(failed)}. Their logs are under build/longruns/crossings/runs/spec.\n"
-    changed = changed_note(state)
-    write_doc("crossings.md", text + changed)
-    if failed:
-        sys.exit(f"crossings: {len(failed)} runs gave no figure")
-    if changed:
-        sys.exit("crossings: the circuits changed during the run")
+    finish("crossings", text, state, f"{len(failed)} runs gave no figure" if failed else None)
 
 
 if __name__ == "__main__":

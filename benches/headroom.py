@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (WORK, changed_note, circuit_state, commit_of, generated_header, minutes,  # noqa: E402
-                       netlist_of, run_signoff, scratch_config, write_doc)
+from crossings import (WORK, circuit_state, commit_of, finish, generated_header, minutes,  # noqa: E402
+                       netlist_of, run_signoff, scratch_config)
 from rfmeas import find_plot, read_raw  # noqa: E402
 from startup_post import MOS_CELLS, TOP_CELL, TOP_PATH, instance_nodes, read_subcircuits  # noqa: E402
 
@@ -152,14 +152,9 @@ def main():
     text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
     if failed:
         text += f"\nThe bench gave no margins at {', '.join(failed)}; the logs are under build/longruns/headroom/runs/spec.\n"
-    changed = changed_note(state)
-    write_doc("headroom.md", text + changed)
     if worst:
         print(f"least margin {worst[0]:.1f} mV at {worst[1]} ({worst[2]})")
-    if failed:
-        sys.exit(f"headroom: no margins at {', '.join(failed)}")
-    if changed:
-        sys.exit("headroom: the circuits changed during the run")
+    finish("headroom", text, state, f"no margins at {', '.join(failed)}" if failed else None)
 
 
 if __name__ == "__main__":

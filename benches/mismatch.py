@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (WORK, changed_note, circuit_state, command_of, commit_of, figures_in,  # noqa: E402
-                       generated_header, minutes, netlist_of, run_signoff, scratch_config, write_doc)
+from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
+                       generated_header, minutes, netlist_of, run_signoff, scratch_config)
 
 CORNER = "tt"
 OFFSET_SAMPLES = 200
@@ -100,12 +100,8 @@ def main():
     text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
     if notes:
         text += "\n" + " ".join(notes) + "\n"
-    changed = changed_note(state)
-    write_doc("mismatch.md", text + changed)
-    if offset_missing or gain_missing or not offset_stats or not gain_stats:
-        sys.exit("mismatch: some samples gave no figure")
-    if changed:
-        sys.exit("mismatch: the circuits changed during the run")
+    missing = offset_missing or gain_missing or not offset_stats or not gain_stats
+    finish("mismatch", text, state, "some samples gave no figure" if missing else None)
 
 
 if __name__ == "__main__":

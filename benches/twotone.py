@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (CROSSINGS, JOBS, WORK, changed_note, circuit_state, command_of, commit_of,  # noqa: E402
-                       figures_in, generated_header, minutes, netlist_of, run_signoff, scratch_config,
-                       write_doc)
+from crossings import (CROSSINGS, JOBS, WORK, circuit_state, command_of, commit_of,  # noqa: E402
+                       figures_in, finish, generated_header, minutes, netlist_of, run_signoff,
+                       scratch_config)
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.tone import conversion_gain_db  # noqa: E402
 from rfmeas.twotone import (TwoTone, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
@@ -203,12 +203,8 @@ def main():
         f"over the whole record and over the read window.\n\n")
     text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
     text += f"\nThe notes name every limit missed and every figure that could not be measured (IIP3 limit {IIP3_LIMIT:g} dBm).\n"
-    changed = changed_note(state)
-    write_doc("twotone.md", text + changed)
-    if any("not measured" in row or "failed" in row or "missing" in row for row in rows):
-        sys.exit("twotone: some figures could not be measured")
-    if changed:
-        sys.exit("twotone: the circuits changed during the run")
+    unmeasured = any("not measured" in row or "failed" in row or "missing" in row for row in rows)
+    finish("twotone", text, state, "some figures could not be measured" if unmeasured else None)
 
 
 if __name__ == "__main__":
