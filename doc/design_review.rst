@@ -70,12 +70,12 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R9
      - ss, 1.08 V, -40 C, bcs: 14.4 dB after trim, 7 of 14 crossings under 18 dB.
      - high
-     - rppd loads, constant-gm core, replicas at their drains, ss_hot_bcs locked. The cold, low-supply crossings remain the floor (doc/failures/gain-tracking-cold.md).
+     - rppd loads, constant-gm core, replicas at their drains, ss_hot_bcs locked. The crossings give 19.6 to 24.2 dB after trim on the extracted core, three of them above the 23.5 dB window edge (doc/failures/gain-tracking-cold.md).
      - conversion_gain at ss_hot_bcs (22.1 dB), `make crossings`.
    * - R10
      - IIP3 -15.3 dBm at tt and -17.3 dBm at ff, 1.32 V, -40 C, wcs.
      - high
-     - Transconductor at 35 mS with half its current bled, tail coil. Not met: the buffer coil needed after extraction puts about 14 dB ahead of the gates (doc/failures/iip3-miss.md).
+     - Transconductor at 35 mS with half its current bled, tail coil. Not met: the buffer coil needed after extraction puts about 15 dB ahead of the gates at tt (doc/failures/iip3-miss.md).
      - `make twotone`, the model's iip3 row (pending).
    * - R11
      - Transconductor with 28 mV of margin at ss_hot, quad-gate and bleed replicas in triode.

@@ -53,13 +53,13 @@ These runs are too long for CI. Each is a make target that writes its table unde
 
 | Target | Command | Table | Figures |
 |---|---|---|---|
-| Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | see the table |
+| Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB, extracted core, every row met |
 | IIP3 at least -12 dBm at tt and -13.5 dBm elsewhere, P1dB near -21 dBm | `make twotone ARGS=--schematic` | doc/twotone.md | see the table |
 | Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | see the table |
 | 100 mV of vds over vdsat for every signal and replica device | `make headroom` | doc/headroom.md | least -211 mV (quad at its LO peak) |
 | Supply current at most 16 mA at tt | chain bench | | 16.06 mA |
 
-Two targets are missed. IIP3 is under its target at every corner, because the mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 14 dB stands ahead of the gates on the extracted core (doc/failures/iip3-miss.md). The trimmed gain falls under 19 dB at the cold, low-supply crossings, because the short main devices lose gm at -40 C faster than the core's does (doc/failures/gain-tracking-cold.md). Headroom misses in the bias legs at 1.08 V are in doc/failures/headroom-bias-legs.md.
+Four targets are missed. IIP3 is under its target at every corner, because the mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 15 dB stands ahead of the gates on the extracted core (doc/failures/iip3-miss.md). The trimmed gain rises above the 23.5 dB edge of its window at three crossings at 1.20 V (tt at 85 C, tt with bcs resistors, tt with wcs caps, up to 24.2 dB), and the main devices' gm moves about ±15% against the core's over temperature (doc/failures/gain-tracking-cold.md). The 2-bit trim of the core resistor that would take out the resistor part is not built. Headroom misses in the bias legs at 1.08 V are in doc/failures/headroom-bias-legs.md, and the supply current is 0.06 mA over its 16 mA target.
 
 The transistor two-tone runs on the schematic core, because a 105 ns record of the extracted core takes about 13 minutes. The schematic core gives about 2 dB more gain than the extracted one, so its IIP3 reads about 2 dB low.
 

@@ -2,6 +2,6 @@
 
 Symptom: the first chain gave an IIP3 of -15.3 dBm at tt and -14.1 to -17.3 dBm elsewhere (transistor two-tone, 105 ns records read over the last 50 ns). The revised chain, with the gates at 13.9 dB from half the source EMF before the buffer coil, gave -13.8 dBm at tt at -39 dBm per tone (one two-tone record on the schematic core, IM3 -50.4 dBc, 3:1 slope checked against -33 dBm). With the buffer coil that the extracted core needed, `make twotone` on the schematic core gives the figures in doc/twotone.md, all under the -14 dBm row that the model will be held to, and the design target of -12 dBm at tt is missed.
 
-Cause: the gain ahead of the transconductor gates is near 14 dB on the extracted core and 16 dB on the schematic, against the 10 dB that the linearity budget allows, because the mixer gives only 7.9 dB from its gates to the IF at tt (chain bench, extracted core) against the 10.5 dB planned. At -39 dBm the IM3 at the gates is 67 dBc down, so the mixer sets the IIP3.
+Cause: the gain ahead of the transconductor gates is near 15 dB at tt on the extracted core (chain bench, 22.96 dB less 7.91 dB), against the 10 dB that the linearity budget allows, because the mixer gives only 7.9 dB from its gates to the IF at tt (chain bench, extracted core) against the 10.5 dB planned. At -39 dBm the IM3 at the gates is 67 dBc down, so the mixer sets the IIP3.
 
 Attempts, each one two-tone record at tt at -39 dBm per tone (schematic core, buffer coil in): the tail 80 mV higher made the IM3 1 dB worse; the tail 60 mV lower made it 0.8 dB better and the gain 0.5 dB higher but leaves the transconductor under 100 mV of margin at ss_hot_bcs; a 200 Ohm LO termination gave 0.7 dB; a 50 Ohm termination 1.5 dB worse; a transconductor 25% narrower moved the mixer's own IIP3 by 0.4 dB. None reaches the 3 to 5 dB needed, so the circuit stays as it is, and the mixer's gain and its quad and IF share of IM3 are the next work, before the model is fitted.
