@@ -1,6 +1,6 @@
 # IIP3 under its design target
 
-Symptom: the first chain gave an IIP3 of -15.3 dBm at tt and -14.1 to -17.3 dBm elsewhere (transistor two-tone, 105 ns records read over the last 50 ns). The revised chain, with the gates at 13.9 dB from half the source EMF before the buffer coil, gave -13.8 dBm at tt at -39 dBm per tone (one two-tone record on the schematic core, IM3 -50.4 dBc, 3:1 slope checked against -33 dBm). With the buffer coil that the extracted core needed, `make twotone` on the schematic core gives the figures in doc/twotone.md, all under the -14 dBm row that the model will be held to, and the design target of -12 dBm at tt is missed.
+Symptom: the first chain gave an IIP3 of -15.3 dBm at tt and -14.1 to -17.3 dBm elsewhere (transistor two-tone, 105 ns records read over the last 50 ns). The revised chain, with the gates at 13.9 dB from half the source EMF before the buffer coil, gave -13.8 dBm at tt at -39 dBm per tone (one two-tone record on the schematic core, IM3 -50.4 dBc, 3:1 slope checked against -33 dBm). With the buffer coil that the extracted core needed, two records of the extracted core at tt give -16.3 and -16.4 dBm at -41 and -38 dBm per tone (IM3 slope 3.1), and `make twotone` on the schematic core gives -15.4 to -19.9 dBm over the corners (doc/twotone.md), all under the -14 dBm row that the model will be held to. The input compression point is -23.9 to -27.9 dBm against about -21 dBm planned.
 
 Cause: the gain ahead of the transconductor gates is near 15 dB at tt on the extracted core (chain bench, 22.96 dB less 7.91 dB), against the 10 dB that the linearity budget allows, because the mixer gives only 7.9 dB from its gates to the IF at tt (chain bench, extracted core) against the 10.5 dB planned. At -39 dBm the IM3 at the gates is 67 dBc down, so the mixer sets the IIP3.
 
