@@ -66,7 +66,7 @@ These targets are missed, each with its failure note:
 - Bias legs, the LNA input pair, the transconductor and the quad at its LO peak keep less than 100 mV of headroom at some corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
 - The supply current is 16.06 mA at tt, 0.06 mA over its 16 mA target.
 
-The transistor two-tone of `make twotone` runs on the schematic core, because a 105 ns record of the extracted core takes about 13 minutes. The tail coil is tuned for the extracted core, so the schematic core puts about 1.5 dB more gain ahead of the gates and reads about 2 dB lower in IIP3 at tt than the two extracted records (scratch deck with the chain bench's sources, `signoff sim` at tt).
+The transistor two-tone of `make twotone` runs on the schematic core, because a 105 ns record of the extracted core takes about 13 minutes. The tail coil is tuned for the extracted core, so the schematic core puts about 1.3 dB more gain ahead of the gates and reads about 2 dB lower in IIP3 at tt than the two extracted records (scratch deck with the chain bench's sources, `signoff sim` at tt).
 
 ## Benches
 
