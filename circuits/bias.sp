@@ -36,14 +36,14 @@ XRcd casc_s vss vss rppd w=0.5u l=23u
 XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 XMrb vb_buf vb_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* transconductor replica, 1/40 under two quad units
+* transconductor replica, 1/40 under quad units at the main quad's current density
 * the quad units hold the replica's drain at the tail voltage
 XMpg vb_gm core_p vdd vdd sg13_lv_pmos w=140u l=1u ng=14
 XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMrg gm_x vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * quad gate
-* one quad unit at 37.5 uA above 9.3 kOhm puts the tail near 0.35 V
+* one quad unit at 37.5 uA above 10.7 kOhm puts the tail near 0.38 V at tt
 XMp4 lo_top ref_p vdd vdd sg13_lv_pmos w=72u l=1u ng=6
 XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XRt lo_src vss vss rppd w=0.5u l=20.6u

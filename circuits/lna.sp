@@ -16,7 +16,7 @@ XLs_p s_p vss vss coil l=0.3n
 XLs_n s_n vss vss coil l=0.3n
 
 * input pair
-* 80 x 2 um: Cgg near 0.2 pF resonates with Lg + Ls at 5.2 GHz; about 2.4 mA at tt puts gm/ID near 14
+* 80 x 2 um, Cgg near 0.2 pF resonates with Lg + Ls at 5.2 GHz, about 2.1 mA at tt
 XM1_p c_p g_p s_p vss sg13_lv_nmos w=160u l=0.13u ng=80
 XM1_n c_n g_n s_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 

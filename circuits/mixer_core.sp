@@ -3,7 +3,7 @@
 .subckt mixer_core g_p g_n lo_p lo_n if_p if_n tail_p tail_n vb_bleed vdd vss
 
 * grounded-source transconductor
-* 80 x 2 um, about 3.4 mA and 34 mS per side at tt
+* 80 x 2 um, about 3.7 mA and 35 mS per side at tt
 XMg_p tail_p g_p vss vss sg13_lv_nmos w=160u l=0.13u ng=80
 XMg_n tail_n g_n vss vss sg13_lv_nmos w=160u l=0.13u ng=80
 

@@ -55,14 +55,14 @@ These runs are too long for CI. Each is a make target that writes its table unde
 |---|---|---|---|
 | Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB, extracted core, every row met |
 | IIP3 at least -12 dBm at tt and -13.5 dBm elsewhere, P1dB near -21 dBm | `make twotone ARGS=--schematic` | doc/twotone.md | IIP3 -15.4 to -19.9 dBm, P1dB -23.9 to -27.9 dBm, schematic core |
-| Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | see the table |
+| Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | offset sigma 1.58 mV (200 samples), trimmed gain 22.91 dB mean, sigma 0.72 dB, 21.23 to 24.35 dB (30 samples), extracted core |
 | 100 mV of vds over vdsat for every signal and replica device | `make headroom` | doc/headroom.md | least -211 mV (quad at its LO peak) |
 | Supply current at most 16 mA at tt | chain bench | | 16.06 mA |
 
 These targets are missed, each with its failure note:
 
 - IIP3 is -16.4 dBm at tt on the extracted core (two records at -41 and -38 dBm, IM3 slope 3.1) and -15.4 to -19.9 dBm over the corners on the schematic core, against -12 dBm at tt and -13.5 dBm elsewhere, and the input compression point is -26.6 dBm at tt against about -21 dBm. The mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 15 dB stands ahead of the gates (doc/failures/iip3-miss.md).
-- The trimmed gain rises above the 23.5 dB edge of its window at three crossings at 1.20 V (tt at 85 C, tt with bcs resistors, tt with wcs caps, up to 24.2 dB), and the main devices' gm moves about ±15% against the core's over temperature (doc/failures/gain-tracking-cold.md). The 2-bit trim of the core resistor that would take out the resistor part is not built (doc/failures/crossing-gain-collapse.md).
+- The trimmed gain rises above the 23.5 dB edge of its window at three crossings at 1.20 V (tt at 85 C, tt with bcs resistors, tt with wcs caps, up to 24.2 dB) and in 7 of 30 mismatch samples at tt (up to 24.35 dB), and the main devices' gm moves about ±15% against the core's over temperature (doc/failures/gain-tracking-cold.md). The 2-bit trim of the core resistor that would take out the resistor part is not built (doc/failures/crossing-gain-collapse.md).
 - Bias legs, the LNA input pair, the transconductor and the quad at its LO peak keep less than 100 mV of headroom at some corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
 - The supply current is 16.06 mA at tt, 0.06 mA over its 16 mA target.
 
