@@ -124,4 +124,4 @@ The plots come from `make plots` (doc/plots/plot_figures.py and layout/plot_layo
 
 ## CPU time
 
-The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record took 61 s on one thread against 9.6 s, and the trim search about 2.3 minutes a corner. In .ci/run on a fresh clone with an empty HOME, on 8 cores, the spec check of `signoff run signoff/ampvane.toml` took 441 s, and the whole run 526 s with its venv. `signoff run signoff/mixer_core.toml` took 28 s of wall time when timed alone.
+The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record took 61 s on one thread against 9.6 s, and the trim search about 2.3 minutes a corner. In .ci/run on a fresh clone with an empty HOME, on 8 cores and with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 314 s and the whole run 378 s with its venv (526 s in an earlier run that shared the cores with `make mismatch`). `signoff run signoff/mixer_core.toml` took 28 s of wall time when timed alone.
