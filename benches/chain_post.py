@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rfmeas import find_plot, read_raw  # noqa: E402
-from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor  # noqa: E402
+from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor, window_mean  # noqa: E402
 
 F_RF = 5.2e9
 F_IF = 700e6
@@ -23,13 +23,6 @@ GATE_N = "v(xdut.xmix.gm_n)"
 # resistors run from vdd to the IF node, so the quad current is minus ibody.
 LOAD_P = "i(@n.xdut.xload.xrl_p.nr1[ibody])"
 LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
-
-
-def window_mean(t, v):
-    inside = (t >= T_START) & (t <= T_STOP)
-    if inside.sum() < 2:
-        raise ValueError("the record does not reach the measurement window")
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def real_vector(plot, name):
@@ -49,11 +42,11 @@ def chain_figures(raw_path):
     mixer_gain = gain_db(if_phasor, gate_phasor)
 
     # Supply current, minus the source's own
-    idd = -window_mean(t, real_vector(plot, "i(vsup)"))
+    idd = -window_mean(t, real_vector(plot, "i(vsup)"), T_START, T_STOP)
 
     # Each load resistor carries the quad current of its IF side, so half the sum is one tail
     load = -(real_vector(plot, LOAD_P) + real_vector(plot, LOAD_N))
-    iq = 0.5 * window_mean(t, load)
+    iq = 0.5 * window_mean(t, load, T_START, T_STOP)
 
     return {"gain_db": gain, "mixer_gain_db": mixer_gain, "idd_ma": idd * 1e3, "iq_ma": iq * 1e3}
 

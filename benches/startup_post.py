@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rfmeas import RawFileError, find_plot, read_raw  # noqa: E402
+from rfmeas.tone import window_mean  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 TOP_CELL = "rx"
@@ -217,13 +218,6 @@ def stage_currents(plot, taps):
     currents["transconductor"] = transconductor
     currents["supply"] = supply
     return currents
-
-
-def window_mean(t, value, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if inside.sum() < 2:
-        raise BenchError(f"the record holds fewer than two points from {start:.4g} to {stop:.4g} s")
-    return float(np.trapezoid(value[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def spice_number(text):

@@ -20,6 +20,7 @@ from rfmeas.tone import conversion_gain_db  # noqa: E402
 from rfmeas.twotone import (TwoTone, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
                             two_tone_amplitudes)
 from startup_post import deck_params, spice_number  # noqa: E402
+from trim import bits  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 EXTRA = "ff_cold_wcs"
@@ -82,10 +83,6 @@ def trimmed_codes(config, cases, schematic):
             raise RuntimeError(f"the trim bench gave no code at {case}; see {out}")
         codes[case] = int(found["code"])
     return codes, netlist_of(printout), seconds
-
-
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(4)]
 
 
 def sweep(config, case, code, kind, schematic):

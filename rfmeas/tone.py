@@ -53,6 +53,16 @@ def tone_phasor(t, v, freq, t_start, t_stop, points_per_period=64) -> complex:
     return complex(2.0 / n * np.sum(uniform * np.exp(-2j * np.pi * freq * grid)))
 
 
+def window_mean(t, value, t_start, t_stop) -> float:
+    """Time average of value from t_start to t_stop, by the trapezoid rule on the record's own points."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (t >= t_start) & (t <= t_stop)
+    if inside.sum() < 2:
+        raise ValueError(f"the record holds fewer than two points from {t_start:.4g} to {t_stop:.4g} s")
+    return float(np.trapezoid(value[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def gain_db(out_phasor, in_phasor) -> float:
     out_magnitude = abs(out_phasor)
     in_magnitude = abs(in_phasor)

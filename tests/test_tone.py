@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor
+from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor, window_mean
 
 F_IF = 700e6
 F_RF = 5.2e9
@@ -69,3 +69,16 @@ def test_window_outside_record_raises():
     time, value = _record(IF_PEAK, stop=20e-9)
     with pytest.raises(ValueError, match="outside the record"):
         tone_phasor(time, value, F_IF, 10e-9, 10e-9 + 14 / F_IF)
+
+
+def test_window_mean_of_offset_tone():
+    time, value = _record(IF_PEAK)
+    start = 10e-9
+    assert window_mean(time, value, start, start + 14 / F_IF) == pytest.approx(0.2, abs=2e-3)
+    assert window_mean(time, -value, start, start + 14 / F_IF) == pytest.approx(-0.2, abs=2e-3)
+
+
+def test_window_mean_outside_record_raises():
+    time, value = _record(IF_PEAK, stop=20e-9)
+    with pytest.raises(ValueError, match="fewer than two points"):
+        window_mean(time, value, 25e-9, 30e-9)
