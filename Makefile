@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all chain plots sizes sizes-check layout pytest signoff test clean
+.PHONY: all chain plots sizes sizes-check layout model pytest signoff test clean
 
 all: test
 
@@ -12,10 +12,14 @@ chain:
 	signoff sim signoff/ampvane.toml chain --corner tt
 	cat build/signoff/ampvane.sim.chain/spec/table.md
 
-# PNGs in doc/plots/ (generated): the chain's IF at tt, the trim search at every corner, the drawn core
-plots: layout
+# PNGs in doc/plots/ (generated): the chain's IF at tt, then gain, trim, S11, noise figure,
+# compression and two-tone at every corner, and the drawn core
+plots: layout model
 	signoff sim signoff/ampvane.toml chain --corner tt
 	signoff sim signoff/ampvane.toml trim
+	signoff sim signoff/ampvane.toml match
+	signoff sim signoff/ampvane.toml noise
+	signoff sim signoff/ampvane.toml model
 	$(PYTHON) doc/plots/plot_figures.py
 	$(PYTHON) layout/plot_layout.py
 
@@ -29,10 +33,17 @@ sizes-check:
 layout:
 	$(PYTHON) layout/mixer_core.py
 
+# block model, compiled for ngspice
+model: build/model/ampvane.osdi
+
+build/model/ampvane.osdi: model/ampvane.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 test: pytest signoff

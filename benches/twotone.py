@@ -37,6 +37,7 @@ COMPRESSION_SETTLING = 10e-9
 # a fitted IM3 slope outside this range is not on the 3:1 line
 SLOPE_RANGE = (2.7, 3.3)
 IIP3_LIMIT = -14.0
+MODEL_AGREEMENT = 1.0
 TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
 
 
@@ -141,6 +142,14 @@ def evaluate(case, code, two_tone, compression):
     return result
 
 
+def model_figures(config, cases, schematic):
+    """The model bench at the same cases, for its IIP3 beside the transistors'."""
+    out = WORK / "twotone" / "model"
+    printout, seconds = run_signoff(config, ["model"], out, corners=cases, schematic=schematic, jobs=2)
+    found = {case: figures_in(out / "spec" / "model" / case) for case in cases}
+    return found, netlist_of(printout), seconds
+
+
 def cell(result, key, form):
     return form.format(result[key]) if key in result else "not measured"
 
@@ -172,6 +181,9 @@ def main():
 
     results = [evaluate(case, codes[case], sweeps[(case, "twotone")], sweeps[(case, "compression")])
                for case in cases]
+    models, model_netlist, model_seconds = model_figures(config, cases, schematic)
+    if model_netlist != netlist:
+        raise RuntimeError(f"the model bench simulated {model_netlist}, the trim runs {netlist}")
     rows = []
     for result in results:
         rows.append("| " + " | ".join([
@@ -200,7 +212,33 @@ def main():
         f"over the whole record and over the read window.\n\n")
     text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
     text += f"\nThe notes name every limit missed and every figure that could not be measured (IIP3 limit {IIP3_LIMIT:g} dBm).\n"
-    unmeasured = any("not measured" in row or "failed" in row or "missing" in row for row in rows)
+
+    # model beside the transistors
+    model_rows = []
+    for result in results:
+        model = models[result["case"]]
+        row = [result["case"], f"{model['code']:.0f}" if "code" in model else "not measured"]
+        row += [f"{model[name]:.2f}" if name in model else "not measured"
+                for name in ("iip3_dbm", "p1db_dbm", "gain_error_db")]
+        row.append(cell(result, "iip3", "{:.2f}"))
+        if "iip3_dbm" in model and "iip3" in result:
+            difference = model["iip3_dbm"] - result["iip3"]
+            row.append(f"{difference:+.2f}")
+            row.append("more than 1 dB apart" if abs(difference) > MODEL_AGREEMENT else "none")
+        else:
+            row += ["not measured", "IIP3 not measured on both"]
+        model_rows.append("| " + " | ".join(row) + " |")
+        print(model_rows[-1])
+    text += (
+        f"\n## Model against transistors\n\nThe model bench ran at the same cases "
+        f"(`signoff sim` of the bench `model`, {minutes(model_seconds)}). It fits each block from its own "
+        f"single-tone sweeps on transistors at its own trimmed code, then runs the model two-tone at the levels "
+        f"above. The difference is the model's IIP3 less the transistors', and the model is held to within "
+        f"{MODEL_AGREEMENT:g} dB of them.\n\n"
+        "| Corner | Code (model) | Model IIP3 (dBm) | Model P1dB (dBm) | Model gain error (dB) | "
+        "Transistor IIP3 (dBm) | Difference (dB) | Notes |\n|---|---|---|---|---|---|---|---|\n")
+    text += "\n".join(model_rows) + "\n"
+    unmeasured = any("not measured" in row or "failed" in row or "missing" in row for row in rows + model_rows)
     finish("twotone", text, state, "some figures could not be measured" if unmeasured else None)
 
 

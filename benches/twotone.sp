@@ -29,7 +29,9 @@ Rlo_n los_n lo_n 50
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(xdut.xmix.tail_p) v(xdut.xmix.tail_n)
+* the block boundaries and the mixer core's pins, for the model's fits
+save v(if_p) v(if_n) v(xdut.xmix.tail_p) v(xdut.xmix.tail_n) v(xdut.tank_p) v(xdut.tank_n)
+save v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) v(xdut.xmix.ql_p) v(xdut.xmix.ql_n) v(xdut.vb_bleed) v(vdd)
 run
 write twotone.raw
 .endc
