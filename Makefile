@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all chain plots sizes sizes-check layout model pytest signoff test clean
+.PHONY: all chain plots plots-from-run datasheet sizes sizes-check layout model pytest signoff test clean
 
 all: test
 
@@ -22,6 +22,15 @@ plots: layout model
 	signoff sim signoff/ampvane.toml model
 	$(PYTHON) doc/plots/plot_figures.py
 	$(PYTHON) layout/plot_layout.py
+
+# the same PNGs from the folder of the last `make signoff`, with no simulation of their own
+plots-from-run: layout
+	$(PYTHON) doc/plots/plot_figures.py --from-run
+	$(PYTHON) layout/plot_layout.py
+
+# results table of doc/datasheet.md, from the last `make signoff`
+datasheet:
+	$(PYTHON) doc/datasheet_results.py
 
 sizes:
 	$(PYTHON) sizing/size.py
@@ -49,7 +58,7 @@ signoff: layout model
 test: pytest signoff
 
 # long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
-.PHONY: crossings twotone mismatch headroom
+.PHONY: crossings twotone mismatch headroom chain-noise
 
 crossings:
 	$(PYTHON) benches/crossings.py $(ARGS)
@@ -62,6 +71,9 @@ mismatch:
 
 headroom:
 	$(PYTHON) benches/headroom.py
+
+chain-noise:
+	$(PYTHON) benches/chain_noise.py $(ARGS)
 
 clean:
 	rm -rf build

@@ -82,10 +82,16 @@ LIMITS = (("conversion gain", "gain_db", 18.0, None),
 
 # shared by the long runs
 
-def scratch_config(path, corners=()):
-    """The project's configuration with extra corners, under build/ and never committed."""
+def scratch_config(path, corners=(), bench=None):
+    """The project's configuration with extra corners, under build/ and never committed.
+
+    A bench name adds the long run's own deck benches/NAME.sp, whose post is benches/NAME.py --post.
+    """
     text = CONFIG.read_text()
     text += "".join("\n" + corner.table() for corner in corners)
+    if bench:
+        text += (f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n'
+                 f'post = "python3 benches/{bench}.py --post"\n')
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

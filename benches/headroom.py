@@ -100,10 +100,7 @@ def main():
 
     work = WORK / "headroom"
     state, commit = circuit_state(), commit_of()
-    config = scratch_config(work / "headroom.toml")
-    with open(config, "a") as stream:
-        stream.write('\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n'
-                     'post = "python3 benches/headroom.py --post"\n')
+    config = scratch_config(work / "headroom.toml", bench="headroom")
     out = work / "runs"
     printout, seconds = run_signoff(config, ["headroom"], out, corners=list(LOCKED), schematic=True)
     netlist = netlist_of(printout)

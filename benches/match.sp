@@ -20,6 +20,8 @@ Rlo_n lo_n 0 50
 .control
 set num_threads=1
 ac lin 81 4.95g 5.55g
+* port and gate voltages for the datasheet plots
+write match.raw v(rf_p) v(rf_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n)
 let s11 = db((v(rf_p) - v(rf_n) - 0.5) / 0.5)
 let lna_gain = db((v(xdut.tank_p) - v(xdut.tank_n)) / 0.5)
 meas ac s11_db max s11 from=5.15g to=5.35g

@@ -161,10 +161,8 @@ def main():
 
     work = WORK / "twotone"
     state, commit = circuit_state(), commit_of()
-    config = scratch_config(work / "twotone.toml", [crossing for crossing in CROSSINGS if crossing.name == EXTRA])
-    with open(config, "a") as stream:
-        stream.write('\n[[bench]]\nname = "twotone"\ndeck = "benches/twotone.sp"\n'
-                     'post = "python3 benches/twotone.py --post"\n')
+    config = scratch_config(work / "twotone.toml", [crossing for crossing in CROSSINGS if crossing.name == EXTRA],
+                            bench="twotone")
     cases = [*LOCKED, EXTRA]
     schematic = "--schematic" in sys.argv[1:]
     codes, netlist, trim_seconds = trimmed_codes(config, cases, schematic)

@@ -16,7 +16,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - A starved quad clips early, and IIP3 falls near -18 dBm.
      - high
      - Bleed pair in the mixer core, set by a replica stack. The quad runs 2.12 mA per tail at tt with the LO on (chain bench) and the bleed takes about half of the transconductor current.
-     - chain.iq_ma. IIP3: `make twotone` (doc/twotone.md) and the model's row (pending row ampvane:spec:iip3).
+     - chain.iq_ma. IIP3: the model's iip3 row (unmet, -14.4 to -18.0 dBm, signoff/pending) and `make twotone` (doc/twotone.md).
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
@@ -60,8 +60,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - C2
      - The serial bit order of the tank code is undefined.
      - high
-     - code[3] is shifted in first. The register is not built yet.
-     - pending key register_bit_order.
+     - code[3] is shifted in first.
+     - logic bench (directed case 0011), register bench (the code read back from the bank's switch gates at every corner), planted fault register_lsb_first.
    * - C3
      - The pseudo-differential LNA's common mode can oscillate while the differential K passes.
      - high
@@ -75,8 +75,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R10
      - IIP3 -15.3 dBm at tt and -17.3 dBm at ff, 1.32 V, -40 C, wcs.
      - high
-     - Transconductor at 35 mS with half its current bled, tail coil. Not met: the buffer coil needed after extraction puts about 15 dB ahead of the gates at tt (doc/failures/iip3-miss.md).
-     - `make twotone`, the model's iip3 row (pending).
+     - Transconductor at 35 mS with half its current bled, tail coil. Not met: the buffer coil needed after extraction puts about 15 dB ahead of the gates at tt, and the model puts the quad and IF load's share under -13.5 dBm at every corner (doc/failures/iip3-miss.md).
+     - the model's iip3 row (unmet, signoff/pending), `make twotone`.
    * - R11
      - Transconductor with 28 mV of margin at ss_hot, quad-gate and bleed replicas in triode.
      - high
@@ -100,8 +100,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R15
      - The revised IIP3 budget was short, and a quad current of 1.0 mA would cost 3 dB more.
      - high
-     - Quad current kept near 2 mA per tail with the LO on and R_L near 250 Ohm.
-     - `make twotone`, chain.iq_ma.
+     - Quad current kept near 2 mA per tail with the LO on and R_L near 250 Ohm. The quad and IF share is a term of the block model of its own (b3, b5), and the model bench prints every block's share.
+     - model bench (share_quad_if_iip3_dbm), `make twotone`, chain.iq_ma.
    * - R16
      - 1.0 mA per tail clips near -25 dBm, and 1.7 mA through 440 Ohm leaves no IF headroom.
      - high

@@ -1,0 +1,371 @@
+"""Chain noise figure estimated from .noise runs with the LO off, at each locked corner; writes doc/chain_noise.md."""
+
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
+                       generated_header, minutes, netlist_of, run_signoff, scratch_config)
+from noise_post import F_RF, GAIN_TOLERANCE, SOURCE_OHM  # noqa: E402
+from rfmeas import find_plot, read_raw  # noqa: E402
+from rfmeas.noise import BOLTZMANN, noise_density_v2, noise_figure_db  # noqa: E402
+from startup_post import deck_params, spice_number  # noqa: E402
+from trim import bits  # noqa: E402
+
+LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
+# other jobs share the machine, so at most three ngspice runs at once
+RUNS = 3
+T0 = 290.0
+F_IF = 700e6
+F_IMAGE = F_RF - 2 * F_IF
+SIDEBANDS = 2
+EXTERNAL_OHM = 1000.0
+# rppd noise in .noise against 4kT/R of the resistance at the operating point
+LOAD_NOISE_TOLERANCE = 0.05
+GATES = ("v(xdut.xmix.gm_p)", "v(xdut.xmix.gm_n)")
+TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
+TANK = ("v(xdut.tank_p)", "v(xdut.tank_n)")
+IF_NODES = ("v(if_p)", "v(if_n)")
+LOADS = ("onoise_n.xdut.xload.xrl_p.nr1", "onoise_n.xdut.xload.xrl_n.nr1")
+EXTERNAL = "onoise_rif"
+
+
+# arithmetic
+
+def source_density():
+    """4kT0R of the 100 Ohm source, in V^2/Hz at the EMF."""
+    return 4 * BOLTZMANN * T0 * SOURCE_OHM
+
+
+def checked(value, what):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is {value}")
+    if value < 0:
+        raise ValueError(f"{what} is negative ({value:.4g})")
+    return value
+
+
+def referred(output_v2, gain):
+    """An output noise density referred to the source EMF through the gain from it."""
+    gain = abs(complex(gain))
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError(f"gain from the EMF is {gain}")
+    return checked(output_v2, "output noise density") / gain ** 2
+
+
+def share(density_v2):
+    """Added noise factor of an EMF-referred density."""
+    return checked(density_v2, "noise density") / source_density()
+
+
+def mixer_density(tail_input_v2, gate_input_v2, sidebands=SIDEBANDS):
+    """What the mixer adds at the tails, referred to the EMF and counted once per sideband."""
+    added = checked(tail_input_v2, "noise at the tails") - checked(gate_input_v2, "noise at the gates")
+    if added < 0:
+        raise ValueError("the tails hold less EMF-referred noise than the gates")
+    return sidebands * added
+
+
+def kelvin(temp_c):
+    temp = float(temp_c) + 273.15
+    if not (math.isfinite(temp) and temp > 0):
+        raise ValueError(f"temperature of {temp_c} C")
+    return temp
+
+
+def load_density_at_if(side_ohm, if_ohm, temp_c):
+    """Differential IF noise of a resistor from each IF node to AC ground.
+
+    Each side's 4kT/R current is half differential, and if_ohm is the IF voltage over a
+    current pushed into if_p and drawn from if_n.
+    """
+    if not side_ohm > 0:
+        raise ValueError(f"load resistance of {side_ohm} Ohm")
+    current_v2 = 4 * BOLTZMANN * kelvin(temp_c) / side_ohm
+    return 2 * (current_v2 / 4) * checked(if_ohm, "IF impedance") ** 2
+
+
+def external_density_at_if(ohm, if_ohm, temp_c):
+    """Differential IF noise of a resistor across the IF."""
+    if not ohm > 0:
+        raise ValueError(f"external resistance of {ohm} Ohm")
+    return 4 * BOLTZMANN * kelvin(temp_c) / ohm * checked(if_ohm, "IF impedance") ** 2
+
+
+def emf_conversion_gain(gain_db):
+    """Linear gain from the whole EMF to the IF; the chain figure is over half the EMF."""
+    gain_db = float(gain_db)
+    if not math.isfinite(gain_db):
+        raise ValueError(f"conversion gain of {gain_db} dB")
+    return 0.5 * 10 ** (gain_db / 20)
+
+
+def chain_nf_db(densities_v2):
+    """NF of a chain whose EMF-referred densities add, against the 290 K source."""
+    total = sum(checked(density, "noise density") for density in densities_v2)
+    return float(noise_figure_db(total, SOURCE_OHM, T0))
+
+
+# post of one run
+
+def spectrum(folder, name, freq):
+    plot = find_plot(read_raw(folder / f"{name}.raw"), "Noise Spectral")
+    if len(plot.scale) != 1 or abs(plot.scale[0] - freq) > 1.0:
+        raise ValueError(f"{name}.raw is not the single point at {freq:g} Hz")
+    return plot
+
+
+def density(plot, name):
+    return checked(noise_density_v2(plot, name)[0], f"{name} of {plot.source}")
+
+
+def differential(folder, name, freq, nodes):
+    plot = find_plot(read_raw(folder / f"{name}.raw"), "AC")
+    if len(plot.scale) != 1 or abs(plot.scale[0] - freq) > 1.0:
+        raise ValueError(f"{name}.raw is not the single point at {freq:g} Hz")
+    return complex(plot.vector(nodes[0])[0] - plot.vector(nodes[1])[0])
+
+
+def output_and_input(folder, name, freq, gain):
+    """Output and EMF-referred densities, once the noise run's own gain agrees with the AC run's."""
+    plot = spectrum(folder, name, freq)
+    output, inside = density(plot, "onoise_spectrum"), density(plot, "inoise_spectrum")
+    if not inside > 0:
+        raise ValueError(f"{name}: input-referred noise is zero")
+    error = abs(math.sqrt(output / inside) / abs(gain) - 1)
+    if not error <= GAIN_TOLERANCE:
+        raise ValueError(f"{name}: gain from the EMF differs by {error:.2%} between the noise and AC runs")
+    return output, inside
+
+
+def post(folder):
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    params = deck_params(folder / "run.sp")
+    code = sum(int(spice_number(params[f"c{bit}"])) << bit for bit in range(4))
+    logged = figures_in(folder)
+    sides = [logged.get(name) for name in ("load_p_ohm", "load_n_ohm")]
+    if None in sides:
+        raise ValueError("run.log holds no load resistance")
+    load_ohm = 0.5 * sum(checked(side, "load resistance") for side in sides)
+
+    # signal band
+    tank_gain = differential(folder, "chain_noise_ac", F_RF, TANK)
+    gate_gain = differential(folder, "chain_noise_ac", F_RF, GATES)
+    tail_gain = differential(folder, "chain_noise_ac", F_RF, TAILS)
+    _, tank_input = output_and_input(folder, "chain_noise_tank", F_RF, tank_gain)
+    _, gate_input = output_and_input(folder, "chain_noise_gate", F_RF, gate_gain)
+    _, tail_input = output_and_input(folder, "chain_noise_tail", F_RF, tail_gain)
+
+    # image band, at the EMF through the signal band's gain to the tails
+    gate_image_gain = differential(folder, "chain_noise_ac_image", F_IMAGE, GATES)
+    tail_image_gain = differential(folder, "chain_noise_ac_image", F_IMAGE, TAILS)
+    gate_image, _ = output_and_input(folder, "chain_noise_gate_image", F_IMAGE, gate_image_gain)
+    tail_image, _ = output_and_input(folder, "chain_noise_tail_image", F_IMAGE, tail_image_gain)
+    through = abs(tail_image_gain / gate_image_gain) ** 2
+    upstream_image = referred((gate_image + source_density() * abs(gate_image_gain) ** 2) * through, tail_gain)
+    mixer_image = referred(tail_image - gate_image * through, tail_gain)
+
+    # IF
+    if_ohm = abs(differential(folder, "chain_noise_if_ac", F_IF, IF_NODES))
+    plot = spectrum(folder, "chain_noise_if", F_IF)
+    if_total = density(plot, "onoise_spectrum")
+    loads_simulated = sum(density(plot, name) for name in LOADS)
+    external_simulated = density(plot, EXTERNAL)
+    load_if = load_density_at_if(load_ohm, if_ohm, temp_c)
+
+    print(f"code = {code}")
+    print(f"lna_nf_db = {float(noise_figure_db(tank_input, SOURCE_OHM, T0)):.4f}")
+    print(f"gate_nf_db = {float(noise_figure_db(gate_input, SOURCE_OHM, T0)):.4f}")
+    print(f"gate_input_v2 = {gate_input:.6e}")
+    print(f"tail_input_v2 = {tail_input:.6e}")
+    print(f"mixer_image_v2 = {mixer_image:.6e}")
+    print(f"upstream_image_v2 = {upstream_image:.6e}")
+    print(f"load_ohm = {load_ohm:.3f}")
+    print(f"if_ohm = {if_ohm:.3f}")
+    print(f"load_if_v2 = {load_if:.6e}")
+    print(f"external_if_v2 = {external_density_at_if(EXTERNAL_OHM, if_ohm, temp_c):.6e}")
+    print(f"load_noise_ratio = {loads_simulated / load_if:.4f}")
+    print(f"if_rest_v2 = {if_total - loads_simulated - external_simulated:.6e}")
+
+
+# driver
+
+def trimmed(config, schematic):
+    out = WORK / "chain_noise" / "trim"
+    printout, seconds = run_signoff(config, ["trim"], out, corners=LOCKED, jobs=RUNS, quiet=True,
+                                    schematic=schematic)
+    found = {case: figures_in(out / "spec" / "trim" / case) for case in LOCKED}
+    return found, netlist_of(printout), seconds
+
+
+def noise_run(config, case, code, schematic):
+    at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
+    out = WORK / "chain_noise" / case
+    printout, _ = run_signoff(config, ["chain_noise"], out, corners=[case], at=at, jobs=1, quiet=True,
+                              schematic=schematic)
+    folders = sorted((out / "spec" / "chain_noise").glob(f"{case}*"))
+    if len(folders) != 1:
+        return {}, printout
+    return figures_in(folders[0]), printout
+
+
+POST_FIGURES = ("code", "lna_nf_db", "gate_nf_db", "gate_input_v2", "tail_input_v2", "mixer_image_v2",
+                "upstream_image_v2", "load_ohm", "if_ohm", "load_if_v2", "external_if_v2",
+                "load_noise_ratio", "if_rest_v2")
+
+
+def estimate(case, trim, figures):
+    """Shares and noise figures of one corner, or the reason they are missing."""
+    result = {"case": case, "notes": []}
+    if "code" not in trim or "gain_db" not in trim:
+        result["notes"].append("the trim bench gave no code or gain")
+        return result
+    result.update(code=int(trim["code"]), gain=trim["gain_db"])
+    missing = [name for name in POST_FIGURES if name not in figures]
+    if missing:
+        result["notes"].append(f"the noise run gave no {', '.join(missing)}")
+        return result
+    if int(figures["code"]) != result["code"]:
+        result["notes"].append(f"the noise run used code {int(figures['code'])}")
+        return result
+
+    try:
+        conversion = emf_conversion_gain(trim["gain_db"])
+        gates = figures["gate_input_v2"]
+        mixer = mixer_density(figures["tail_input_v2"], gates)
+        load = referred(figures["load_if_v2"], conversion)
+        image = checked(figures["upstream_image_v2"], "image band noise")
+        result.update(
+            lna_nf=figures["lna_nf_db"], gate_nf=figures["gate_nf_db"],
+            mixer=share(mixer), load=share(load), image=share(image),
+            chain_nf=chain_nf_db([gates, mixer, load]),
+            chain_image_nf=chain_nf_db([gates, mixer, load, image]),
+            mixer_signal=share(mixer / SIDEBANDS), mixer_image=share(figures["mixer_image_v2"]),
+            external=share(referred(figures["external_if_v2"], conversion)),
+            if_rest=share(referred(figures["if_rest_v2"], conversion)),
+            load_ohm=figures["load_ohm"], ratio=figures["load_noise_ratio"])
+    except ValueError as error:
+        result["notes"].append(str(error))
+        return result
+    if abs(result["ratio"] - 1) > LOAD_NOISE_TOLERANCE:
+        result["notes"].append(f"the load's noise in .noise is {result['ratio']:.3f} of 4kT/R")
+    return result
+
+
+def cell(result, key, form):
+    return form.format(result[key]) if key in result else "not measured"
+
+
+def table(header, rows):
+    return "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
+
+
+def main():
+    if sys.argv[1:2] == ["--post"]:
+        try:
+            post(Path(os.environ["SIGNOFF_DIR"]))
+        except (KeyError, ValueError, OSError) as error:
+            sys.exit(f"chain_noise post failed: {error}")
+        return
+
+    work = WORK / "chain_noise"
+    state, commit = circuit_state(), commit_of()
+    config = scratch_config(work / "chain_noise.toml", bench="chain_noise")
+    schematic = "--schematic" in sys.argv[1:]
+    trims, netlist, trim_seconds = trimmed(config, schematic)
+
+    start = time.monotonic()
+    cases = [case for case in LOCKED if "code" in trims[case]]
+    with ThreadPoolExecutor(RUNS) as pool:
+        futures = {case: pool.submit(noise_run, config, case, int(trims[case]["code"]), schematic)
+                   for case in cases}
+    runs = {case: future.result() for case, future in futures.items()}
+    noise_seconds = time.monotonic() - start
+    for case, (_, printout) in runs.items():
+        if netlist_of(printout) != netlist:
+            raise RuntimeError(f"the noise run at {case} simulated {netlist_of(printout)}, the trim runs {netlist}")
+
+    results = [estimate(case, trims[case], runs.get(case, ({}, ""))[0]) for case in LOCKED]
+    main_rows, check_rows = [], []
+    for result in results:
+        main_rows.append("| " + " | ".join([
+            result["case"], cell(result, "code", "{}"), cell(result, "gain", "{:.2f}"),
+            cell(result, "lna_nf", "{:.2f}"), cell(result, "gate_nf", "{:.2f}"), cell(result, "mixer", "{:.3f}"),
+            cell(result, "load", "{:.3f}"), cell(result, "chain_nf", "{:.2f}"), cell(result, "image", "{:.3f}"),
+            cell(result, "chain_image_nf", "{:.2f}"), "; ".join(result["notes"]) or "none"]) + " |")
+        check_rows.append("| " + " | ".join([
+            result["case"], cell(result, "mixer_signal", "{:.3f}"), cell(result, "mixer_image", "{:.3f}"),
+            cell(result, "external", "{:.3f}"), cell(result, "if_rest", "{:.3f}"), cell(result, "load_ohm", "{:.1f}"),
+            cell(result, "ratio", "{:.3f}")]) + " |")
+        print(main_rows[-1])
+
+    text = generated_header("Chain noise figure, estimated with the LO off", command_of("make chain-noise"),
+                            netlist, commit)
+    text += (
+        f"\nngspice has no periodic noise analysis, so the single-sideband noise figure of the whole chain, "
+        f"from the 100 Ohm source to the IF, is estimated here from .noise runs with the LO port terminated "
+        f"and no tone, so the quad sits at its DC bias. It is an estimate and not a simulation of the switching "
+        f"mixer. The deck benches/chain_noise.sp ran at each locked corner with the tank code that the trim "
+        f"bench picked there. The trim runs took {minutes(trim_seconds)} and the noise runs "
+        f"{minutes(noise_seconds)}, with {RUNS} ngspice runs at a time.\n\n"
+        f"We refer every noise density to the source EMF at {F_RF / 1e9:g} GHz and add them, as Friis does, "
+        f"against 4kT0R of the source at T0 = {T0:g} K. The source resistors are noiseless in the deck, as in "
+        f"the noise bench, and every figure is referred to the same 290 K source. The terms are these:\n\n"
+        f"- Ahead of the gates. The input-referred noise of the run with its output across the transconductor "
+        f"gates (v(xdut.xmix.gm_p) - v(xdut.xmix.gm_n)), which holds the LNA, tank, buffer, coupling and gate "
+        f"bias. It gives the NF to the gates.\n"
+        f"- Mixer RF side. The input-referred noise across the tails (v(xdut.xmix.tail_p) - "
+        f"v(xdut.xmix.tail_n)) less that at the gates, which is what the transconductor, the bleed sources "
+        f"and the quad add at the tails. We double it on the assumption that this broadband noise reaches the "
+        f"IF from the image band at {F_IMAGE / 1e9:g} GHz (LO - IF) as it does from the signal band. Folding "
+        f"from the LO harmonics is left out.\n"
+        f"- IF load. A 4kT/R current per side at the corner's temperature, with R the resistance of each rppd "
+        f"load at the operating point (its voltage over its current), into the differential impedance at the "
+        f"IF. That impedance comes from an AC run with a test current across the IF, with the 1 kOhm || 200 fF "
+        f"load and the quad in place. It is referred to the source through the conversion gain that the trim "
+        f"bench measured with the LO on at the same corner and code (the Gain column, over half the EMF as "
+        f"in the chain bench).\n\n"
+        f"The shares are added noise factors, so the chain's noise factor is 1 plus the share ahead of the "
+        f"gates plus the other two. LNA NF is the noise bench's figure (input-referred noise at the tank), "
+        f"here at the trimmed code.\n\n")
+    text += table(["Corner", "Code", "Gain (dB)", "LNA NF (dB)", "NF to the gates (dB)",
+                   "Mixer RF side, both sidebands", "IF load", "Chain NF (dB)", "Image band ahead of the tails",
+                   "Chain NF with the image band (dB)", "Notes"], main_rows)
+    text += (
+        f"\nThe image band ahead of the tails is the noise of the source, the LNA and the buffer at "
+        f"{F_IMAGE / 1e9:g} GHz that the tank lets through to the tails, referred to the EMF through the "
+        f"{F_RF / 1e9:g} GHz gain to the tails. It assumes that the quad converts tail voltage from both "
+        f"sidebands alike, and a single-sideband figure must count it. The last NF column adds it.\n\n"
+        f"The second table holds the checks and the terms outside the sum. The two mixer columns compare its "
+        f"RF-side share in the signal band with the one measured at {F_IMAGE / 1e9:g} GHz in the same way as "
+        f"the image band, which tests the doubling. The 1 kOhm external load stands for the next stage's "
+        f"input, and its noise belongs to that stage's noise figure rather than to this one. The rest of the IF "
+        f"noise is the differential noise at {F_IF / 1e6:g} MHz from everything other than the loads, with "
+        f"the LO off. At tt all of it comes from the mixer core's devices, and with the pairs balanced that "
+        f"is the quad's own noise. The LO passes the balanced state only briefly, so the term with the LO on "
+        f"should be smaller. Load R is the IF "
+        f"load at the operating point, and the last column is the loads' noise in .noise over 4kT/R, which "
+        f"must lie within {LOAD_NOISE_TOLERANCE:.0%} of 1 because the rppd resistors ahead of the gates rely "
+        f"on the same noise model.\n\n")
+    text += table(["Corner", "Mixer RF side, signal band", "Mixer RF side, image band", "1 kOhm load",
+                   "Rest of the IF noise, LO off", "Load R (Ohm)", "Load noise over 4kT/R"], check_rows)
+    text += (
+        "\nThe estimate leaves out the switching itself: the quad's noise at the IF while it commutates, "
+        "noise folded from the LO harmonics, the LO path's own noise and the flicker noise at the IF. Each "
+        "noise run's gain from the EMF agrees with the AC run within "
+        f"{GAIN_TOLERANCE:.0%}, or the corner is not measured.\n")
+    unmeasured = any("not measured" in row for row in main_rows + check_rows)
+    flagged = any(result["notes"] for result in results)
+    finish("chain_noise", text, state, "some corners could not be estimated" if unmeasured or flagged else None)
+
+
+if __name__ == "__main__":
+    main()

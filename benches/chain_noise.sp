@@ -1,0 +1,65 @@
+* Ampvane chain noise with the LO off, at the tank, the transconductor gates and the tails
+
+.include benches/rx_bench.sp
+
+* RF source, one EMF through an ideal balun, 50 Ohm and 50 fF pad per side
+* The source resistors are noiseless, so the post can refer the figures to a 290 K source at every corner.
+Vemf emf 0 dc 0 ac 1
+Erf_p rfs_p 0 emf 0 0.5
+Erf_n rfs_n 0 emf 0 -0.5
+Rrf_p rfs_p rf_p 50 noisy=0
+Rrf_n rfs_n rf_n 50 noisy=0
+Cpad_p rf_p 0 50f
+Cpad_n rf_n 0 50f
+
+* LO port terminated, no tone
+Rlo_p lo_p 0 50
+Rlo_n lo_n 0 50
+
+* differential test current into the IF, switched on by the control block for the IF impedance
+Iif if_n if_p dc 0 ac 0
+
+* reset code 8 unless the run sets the trimmed code
+.param c0=0 c1=0 c2=0 c3=1
+
+.control
+set num_threads=1
+
+* IF load resistance from the operating point
+op
+let load_p_ohm = (v(vdd) - v(if_p)) / (-@n.xdut.xload.xrl_p.nr1[ibody])
+let load_n_ohm = (v(vdd) - v(if_n)) / (-@n.xdut.xload.xrl_n.nr1[ibody])
+print load_p_ohm load_n_ohm
+
+* A noise run of one point makes its spectrum the current plot and no integrated plot, so
+* each file is written from the current plot rather than by plot number.
+noise v(xdut.tank_p,xdut.tank_n) Vemf lin 1 5.2g 5.2g
+write chain_noise_tank.raw all
+noise v(xdut.xmix.gm_p,xdut.xmix.gm_n) Vemf lin 1 5.2g 5.2g
+write chain_noise_gate.raw all
+noise v(xdut.xmix.tail_p,xdut.xmix.tail_n) Vemf lin 1 5.2g 5.2g
+write chain_noise_tail.raw all
+
+* image band
+noise v(xdut.xmix.gm_p,xdut.xmix.gm_n) Vemf lin 1 3.8g 3.8g
+write chain_noise_gate_image.raw all
+noise v(xdut.xmix.tail_p,xdut.xmix.tail_n) Vemf lin 1 3.8g 3.8g
+write chain_noise_tail_image.raw all
+
+* IF with each device's share, for the load resistors' noise check and the quad
+noise v(if_p,if_n) Vemf lin 1 700meg 700meg 1
+write chain_noise_if.raw all
+
+* gains from the EMF
+ac lin 1 5.2g 5.2g
+write chain_noise_ac.raw v(xdut.tank_p) v(xdut.tank_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) v(xdut.xmix.tail_p) v(xdut.xmix.tail_n)
+ac lin 1 3.8g 3.8g
+write chain_noise_ac_image.raw v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) v(xdut.xmix.tail_p) v(xdut.xmix.tail_n)
+
+* IF impedance to a differential current, source off
+alter @vemf[acmag] = 0
+alter @iif[acmag] = 1
+ac lin 1 700meg 700meg
+write chain_noise_if_ac.raw v(if_p) v(if_n)
+.endc
+.end
