@@ -50,7 +50,7 @@ HOLD_MARGIN = 1.5
 
 LEVEL_LINE = re.compile(r"^\.param pin_dbm=\S+ second_tone=\S+ record=\S+$", re.MULTILINE)
 BIAS_LINE = re.compile(r"^\.param gate_cm=\S+ tail=\S+ if_dc=\S+ lo_dc=\S+ bleed=\S+ supply=\S+$", re.MULTILINE)
-JOBS = int(os.environ.get("MODEL_JOBS", "2"))
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
 
 def diff(plot, positive, negative):

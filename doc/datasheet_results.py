@@ -37,6 +37,7 @@ ROWS = [
     ("Overshoot after a 10% iref step (%)", "startup", "overshoot_pct", "{:.1f}", "at most 25", "extracted"),
     ("IIP3, 5.20 and 5.22 GHz (dBm)", "model", "iip3_dbm", "{:.2f}", "at least -14", "model"),
     ("Input 1 dB compression (dBm)", "model", "p1db_dbm", "{:.2f}", "", "model"),
+    ("Conversion gain at the trimmed code (dB)", "model", "model_gain_db", "{:.2f}", "at least 18 at ss_cold", "model"),
     ("Model gain against transistors (dB)", "model", "gain_error_db", "{:.3f}", "at most 1", "model"),
     ("Code received by the bank through the register", "register", "code_received", "{:.0f}", "the code sent", "extracted, register in Icarus"),
     ("Gain through the register against the plain chain (dB)", "register", "gain_difference_db", "{:.3f}", "at most 0.1", "extracted, register in Icarus"),

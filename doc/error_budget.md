@@ -6,13 +6,13 @@ The conversion gain after trim must stay at or above 18 dB at every corner. This
 
 | Cause | Run | Effect on the trimmed gain |
 |---|---|---|
-| Corners | `signoff run signoff/ampvane.toml`, trim bench | 19.64 dB (ss_cold) to 23.16 dB (tt), a spread of 3.52 dB |
+| Corners | `signoff run signoff/ampvane.toml` on commit e93abbf, trim bench | 19.64 dB (ss_cold) to 23.16 dB (tt), a spread of 3.52 dB |
 | Crossings | `make crossings` (doc/crossings.md) | 19.57 dB (fs, 1.08 V, -40 C, bcs) to 24.19 dB (tt with bcs resistors), a spread of 4.62 dB |
-| Trim step | trim bench, AC gain of every code at each corner | at most 0.04 dB lost against the peak between two codes (neighbouring codes differ by 0.02 to 0.15 dB) |
+| Trim step | the trim bench's AC gain of every code in the same run | at most 0.006 dB lost against the peak of a parabola through the picked code and its neighbours, which differ from it by 0.02 to 0.15 dB |
 | Mismatch | `make mismatch` (doc/mismatch.md), 30 samples at tt | sigma 0.72 dB, lowest sample 1.68 dB under the mean |
 | Extraction | trim bench with `--schematic` against the extracted run | -0.39 to +0.01 dB (ss_hot -0.39, ss_hot_bcs -0.37, ff_cold -0.22, tt -0.20, ss_cold +0.01) |
-| Time step | chain bench at tt, 4 ps against 2 ps maximum step | the 4 ps record reads 0.06 dB low |
-| Model | model bench, every corner | the model's gain lies 0.10 to 0.12 dB under the transistors' |
+| Time step | the chain deck at tt and code 7 rerun outside signoff with a 2 ps maximum step, against its own 4 ps | the 4 ps record reads 0.06 dB low (23.157 against 23.214 dB) |
+| Model | model bench in the same run, every corner | the model's gain lies within 0.03 dB of the transistors' (0.000 to 0.021 dB) |
 
 The corners and the crossings are one cause seen twice. The crossings reach 0.07 dB below the locked corners, at fs with bcs passives at 1.08 V and -40 C. That is the cold end, where the stages' gm falls against the bias core's (doc/failures/gain-tracking-cold.md).
 
