@@ -234,6 +234,7 @@ def main():
         compression = [model_gain(work / f"model_compression{abs(level)}", parameters, level)
                        for level in COMPRESSION_LEVELS]
         p1db = input_p1db_dbm(COMPRESSION_LEVELS, compression)
+
         # curves for the datasheet's plots
         curves = {
             "code": code,
