@@ -20,14 +20,26 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 |---|---|---|---|
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential (S11 under -13 dB) |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss (200 Ohm differential, about -9.5 dB return loss) |
-| if_p, if_n | output | 600 to 800 MHz, DC near 0.71 V at tt | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd |
+| if_p, if_n | output | 600 to 800 MHz, DC 0.51 to 0.80 V over the corners with the LO on (0.65 V at tt) | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
 | vdd, vss | supply | 1.08 to 1.32 V | 16.1 mA at tt, LO drive excluded |
 
+The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0.
+
+| Register port | Direction | Function |
+|---|---|---|
+| sclk | input | serial clock up to 50 MHz, data taken on the rising edge |
+| sdata | input | serial data, code[3] first |
+| le | input | the rising edge copies the four shifted bits to code |
+| rst_n | input | low clears the shift register and sets code to 8, asynchronously |
+| code[3:0] | output | tank code to the bank |
+
+The datasheet (doc/datasheet.md) gives every figure at every corner, the operating conditions, the linearity of the model against the transistors, the whole-chain noise estimate and the plots. The error budget of the trimmed gain is in doc/error_budget.md.
+
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` on this commit. Every bench simulates the drawn mixer core, extracted with capacitance only, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port.
+The rows are from `signoff run signoff/ampvane.toml` on this commit. Every bench simulates the drawn mixer core, extracted with capacitance only, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
@@ -35,17 +47,27 @@ The rows are from `signoff run signoff/ampvane.toml` on this commit. Every bench
 | Conversion gain after trim | trim | at least 18 dB | 19.64 dB worst, 23.16 dB at tt | ss_cold |
 | Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.29 dB worst | ff_cold |
 | LNA noise figure, 5.2 GHz | noise | at most 5 dB | 2.69 dB worst | ss_hot |
+| LNA noise figure, stretch | noise | at most 3.5 dB | met, as above | ss_hot |
 | LNA Rollett K, 10 MHz to 20 GHz, codes 0, 8, 15 | stability | at least 1 | 12.05 worst | ss_hot_bcs |
 | LNA common-mode mu, same sweep (project row) | stability | at least 1 | 1.018 worst | ss_cold |
 | Bias start-up error, 2 us after a 1 us ramp | startup | at most 2% | 0.000% | every corner |
 | Overshoot after a 10% iref step | startup | at most 25% | 6.7% worst | ff_cold |
 | IF offset, sigma of 30 samples | offset | at most 25 mV | 1.52 mV | tt |
 | Supply current, LO drive excluded | chain | at most 17 mA | 16.06 mA | tt |
-| IIP3, model gain error, logic and flow rows | | | not built | |
+| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | not met: -18.10 dBm worst, -14.42 dBm best (signoff/pending) | ss_hot |
+| IIP3, stretch | model | at least -10 dBm | not met, as above | ss_hot |
+| Model gain against transistors | model | at most 1 dB | 0.021 dB worst | ss_cold |
+| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 19.61 dB | ss_cold |
+| Code bits lost between the register and the bank (project row) | register | 0 | 0 | every corner |
+| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.063 dB worst | ff_cold |
+| Register testbench failures, and unknown outputs after reset | logic | 0 and 0 | 0 and 0 | RTL |
+| Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 15.30 ns, 0.117 ns, 20 ns, 5% | slow and fast Liberty |
 
-In that run the trim bench picks code 7 at tt, 3 at ss_hot, 4 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs, and gives 23.16, 21.95, 19.64, 23.12 and 22.13 dB. The chain at tt gives 7.91 dB from the transconductor gates to the IF and 2.12 mA of quad current per tail. Rows not yet built or met are listed in signoff/pending with their reasons.
+In that run the trim bench picks code 7 at tt, 3 at ss_hot, 4 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs, and gives 23.16, 21.95, 19.64, 23.12 and 22.13 dB. The chain at tt gives 7.91 dB from the transconductor gates to the IF and 2.12 mA of quad current per tail. The model gives -17.24, -18.10, -14.52, -14.42 and -16.57 dBm of IIP3 at the same corners, with the quad and IF load's share of the third-order products under -13.5 dBm at every corner (doc/failures/iip3-miss.md). Rows not met are listed in signoff/pending with their reasons.
 
 `signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS; 28.9 mS at tt, 24.9 at ss_hot and 32.0 at ff_cold, extracted).
+
+Four planted faults, each a patch applied by signoff to a copy of the project, must be caught: the gate coil with a slipped decimal (S11), the LO termination drawn ten times too wide (the model's conversion gain), the mixer core's outer contacts left out (LVS of the drawn core) and the register shifting its bits in the wrong order (the logic bench).
 
 ## Design targets and long runs
 
@@ -54,19 +76,18 @@ These runs are too long for CI. Each is a make target that writes its table unde
 | Target | Command | Table | Figures |
 |---|---|---|---|
 | Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB, extracted core, every row met |
-| IIP3 at least -12 dBm at tt and -13.5 dBm elsewhere, P1dB near -21 dBm | `make twotone ARGS=--schematic` | doc/twotone.md | IIP3 -15.4 to -19.9 dBm, P1dB -23.9 to -27.9 dBm, schematic core |
+| IIP3 at least -12 dBm at tt and -13.5 dBm elsewhere, P1dB near -21 dBm, model within 1 dB of the transistors | `make twotone` | doc/twotone.md | transistors on the extracted core: IIP3 -14.0 to -18.7 dBm, P1dB -23.3 to -27.0 dBm; model within 0.6 dB of the transistors' IIP3 at all six cases |
 | Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | offset sigma 1.58 mV (200 samples), trimmed gain 22.91 dB mean, sigma 0.72 dB, 21.23 to 24.35 dB (30 samples), extracted core |
 | 100 mV of vds over vdsat for every signal and replica device | `make headroom` | doc/headroom.md | least -211 mV (quad at its LO peak) |
 | Supply current at most 16 mA at tt | chain bench | | 16.06 mA |
+| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md | 3.2 to 3.9 dB over the corners, extracted core, LO off (doc/chain_noise.md) |
 
 These targets are missed, each with its failure note:
 
-- IIP3 is -16.4 dBm at tt on the extracted core (two records at -41 and -38 dBm, IM3 slope 3.1) and -15.4 to -19.9 dBm over the corners on the schematic core, against -12 dBm at tt and -13.5 dBm elsewhere, and the input compression point is -26.6 dBm at tt against about -21 dBm. The mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 15 dB stands ahead of the gates (doc/failures/iip3-miss.md).
+- IIP3 is -14.4 to -18.1 dBm over the corners (model) against -12 dBm at tt and -13.5 dBm elsewhere, and the input compression point is -23.4 to -27.0 dBm (model) against about -21 dBm. The mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 15 dB stands ahead of the gates, and the quad and IF load set the IIP3 at every corner (doc/failures/iip3-miss.md).
 - The trimmed gain rises above the 23.5 dB edge of its window at three crossings at 1.20 V (tt at 85 C, tt with bcs resistors, tt with wcs caps, up to 24.2 dB) and in 7 of 30 mismatch samples at tt (up to 24.35 dB), and the main devices' gm moves about ±15% against the core's over temperature (doc/failures/gain-tracking-cold.md). The 2-bit trim of the core resistor that would take out the resistor part is not built (doc/failures/crossing-gain-collapse.md).
 - Bias legs, the LNA input pair, the transconductor and the quad at its LO peak keep less than 100 mV of headroom at some corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
 - The supply current is 16.06 mA at tt, 0.06 mA over its 16 mA target.
-
-The transistor two-tone of `make twotone` runs on the schematic core, because a 105 ns record of the extracted core takes about 13 minutes. The tail coil is tuned for the extracted core, so the schematic core puts about 1.3 dB more gain ahead of the gates and reads about 2 dB lower in IIP3 at tt than the two extracted records (scratch deck with the chain bench's sources, `signoff sim` at tt).
 
 ## Benches
 
@@ -79,17 +100,33 @@ The transistor two-tone of `make twotone` runs on the schematic core, because a 
 | stability | 4-port .sp, RF pins and tank, codes 0, 8, 15 | k_min, mu_cm_min | lna_k, lna_mu_cm |
 | offset | transient with the LO on and the RF port terminated | offset_mv | if_offset (30 samples) |
 | startup | op, then a 1 us supply ramp and a 10% iref step | error_pct, overshoot_pct | bias_startup, bias_settling |
+| model | trim search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
+| register | trim search, then the rx with the code shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code | code_sent, code_received, code_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
+| logic | self-checking Icarus testbench of the register (directed and 4000 random operations) and its reset test | failures, unknown_outputs | logic_failures, logic_unknown_outputs |
+| flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
 | mixer_core_dc | core alone, servo-biased, switched quad | gm_ms | gm_per_side (signoff/mixer_core.toml) |
 
 Every deck includes benches/rx_bench.sp, which holds the package supply (1 nH and 0.5 Ohm), the reference, the code levels, the IF load and the rx instance, and sets its own RF and LO ports. The trim bench (benches/trim.py) builds its decks from the match and chain decks.
 
-## Tank code
+## Block model
 
-The tank code comes from four static levels code0 to code3 (code3 the most significant bit), and its reset value is 8. The serial register that will hold it is not built yet. Its bit order is fixed now: code[3] is shifted in first, and a directed test sending 0011 in that order comes with it (pending row register_bit_order).
+model/ampvane.va holds three Verilog-A modules, compiled by OpenVAF (`make model`, build/model/ampvane.osdi). Each block is an odd polynomial of its input, held at its value beyond the range that its fit saw:
+
+| Module | Input to output | Terms |
+|---|---|---|
+| ampvane_lna | RF port (50 Ohm per side) to tank | a1, a3, a5 |
+| ampvane_buffer | tank to transconductor gates | a1, a3, a5 |
+| ampvane_mixer | gates to IF | transconductor g1, g3, g5 (current), multiplied by the LO at its pins over its nominal peak, two IF poles at 2 GHz, then the quad and IF load's own b3 and b5 on the IF voltage |
+
+The model bench fits the LNA and buffer from the fundamental amplitudes at the block boundaries of six chain records, the transconductor from a DC sweep of the drawn core with its pins held at the running chain's mean voltages, and the quad and IF load from what remains of the gates-to-IF compression. The model's gain is measured by running it, not computed from the fit, and is compared with a separate chain record at -40 dBm.
+
+## Tank code and register
+
+The register shifts four bits in on rising sclk, code[3] first, and copies them to code on the rising edge of le. rst_n clears the shift register and sets code to 8, the bank's centre, at once. The logic bench checks it against its own model of the register with directed cases (0011 sent code[3] first must load 3, reset in the middle of a shift, le after two bits) and 4000 random operations from a fixed seed. The register bench runs the same RTL inside the analog run and reads the code back from the bank's switch gates. The flow bench (flow/) takes it through ORFS on ihp-sg13g2 with slow and fast Liberty corners, a 20 ns clock and a 5% derate, and reads the figures from the flow's own reports and SDC.
 
 ## Commands
 
-The tools needed are ngspice (45), Python 3 with venv, KLayout, Magic and netgen (through signoff), and `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+The tools needed are ngspice (45) with its XSPICE d_cosim library for Icarus, Python 3 with venv, OpenVAF for the model, Icarus Verilog for the register, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME for the register's flow, KLayout, Magic and netgen (through signoff), and `signoff`, the project's sign-off. .ci/run installs what Debian packages and stops with a message when one of the others is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 Main job, the chain at tt, printing gain, supply current and the results table:
 
@@ -99,29 +136,32 @@ Tests (what CI runs, through .ci/run): the pytest tests of the measurement code,
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make test
 
-`make layout` writes build/layout/mixer_core.gds, `make plots` the PNGs in doc/plots/, and `make sizes` prints device sizes from gm/ID tables swept in ngspice (the tables are build output).
+`make layout` writes build/layout/mixer_core.gds, `make model` compiles the block model, `make plots` writes the PNGs in doc/plots/, `make datasheet` writes the datasheet's results table from the last `make signoff`, and `make sizes` prints device sizes from gm/ID tables swept in ngspice (the tables are build output).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: coil, lna, capbank, buffer, mixer_core, mixer, if_load, bias, rx |
-| benches/ | ngspice decks and their posts, the shared fragment rx_bench.sp, the trim command, and the long-run scripts |
+| benches/ | ngspice decks and their posts, the shared fragment rx_bench.sp, the trim, model and register commands, the logic testbench and the flow script, and the long-run scripts |
+| model/ | the Verilog-A block model |
+| rtl/ | the tank-code register |
+| flow/ | the register's ORFS configuration, constraints and power grid |
 | layout/ | the gdstk script of the mixer core and its plot |
-| rfmeas/ | measurement code: raw files, single-bin DFT gain, two-tone IIP3 and compression, mixed-mode K and mu, noise figure, trim choice |
+| rfmeas/ | measurement code: raw files, single-bin DFT gain, two-tone IIP3 and compression, mixed-mode K and mu, noise figure, trim choice, block polynomial fits |
 | sizing/ | gm/ID sweep deck and sizing script |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, failure notes, long-run tables, and plots with their generator |
+| doc/ | datasheet, error budget, design review table, failure notes, long-run tables, and plots with their generator |
 
-![IF of the chain at tt](doc/plots/chain_if_tt.png)
+![Compression, model against transistors](doc/plots/compression.png)
 
-![Trim search](doc/plots/trim_codes.png)
+![Two-tone of the model](doc/plots/two_tone.png)
 
 ![Drawn mixer core](doc/plots/mixer_core_layout.png)
 
-The plots come from `make plots` (doc/plots/plot_figures.py and layout/plot_layout.py): the IF of the chain bench at tt (code 8, extracted core), the AC gain from half the source EMF to the transconductor gates for each tank code at each corner (trim bench), and the drawn core.
+`make plots` writes these PNGs with doc/plots/plot_figures.py and layout/plot_layout.py: chain_if_tt.png (the IF of the chain bench at tt), gain_frequency.png (AC gain to the transconductor gates at code 8 over the band), trim_codes.png (that gain at 5.2 GHz for each tank code), s11.png, noise_figure.png (LNA), compression.png and two_tone.png (model bench), each at every corner on the extracted core, and mixer_core_layout.png (the drawn core). The datasheet shows all of them.
 
 ## CPU time
 
-The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record took 61 s on one thread against 9.6 s, and the trim search about 2.3 minutes a corner. In .ci/run on a fresh clone with an empty HOME, on 8 cores and with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 314 s and the whole run 378 s with its venv (526 s in an earlier run that shared the cores with `make mismatch`). `signoff run signoff/mixer_core.toml` took 28 s of wall time when timed alone.
+The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record takes about a minute on one thread against 10 s, the trim search about 2.3 minutes a corner, the model bench 5 to 11 minutes a corner (seven chain-length records, three at a time) and the register bench 5 to 10 minutes a corner (the register's XSPICE bridges make ngspice cut its time step). In .ci/run on a fresh clone of commit 1a0dc03 with an empty HOME, on 8 cores shared with `make twotone` (four ngspice runs), the spec check of `signoff run signoff/ampvane.toml` took 1146 s, its planted faults 239 s, and the whole run 1444 s with its venv. The model fault reruns only its row at ss_cold, so it costs one model bench.
