@@ -164,4 +164,4 @@ Tests (what CI runs, through .ci/run): the pytest tests of the measurement code,
 
 ## CPU time
 
-The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record takes about a minute on one thread against 10 s, the trim search about 2.3 minutes a corner, the model bench 5 to 11 minutes a corner (seven chain-length records, three at a time) and the register bench 5 to 10 minutes a corner (the register's XSPICE bridges make ngspice cut its time step). In .ci/run on a fresh clone of commit 1a0dc03 with an empty HOME, on 8 cores shared with `make twotone` (four ngspice runs), the spec check of `signoff run signoff/ampvane.toml` took 1146 s, its planted faults 239 s, and the whole run 1444 s with its venv. The model fault reruns only its row at ss_cold, so it costs one model bench.
+The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record takes about a minute on one thread against 10 s, the trim search about 2.3 minutes a corner, the model bench 5 to 11 minutes a corner (seven chain-length records, three at a time) and the register bench 5 to 10 minutes a corner (the register's XSPICE bridges make ngspice cut its time step). In .ci/run on a fresh clone of commit dd002d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 933 s, its planted faults 231 s, and the whole run 1216 s with its venv (1444 s on the commit before, with `make twotone` sharing the cores). The model fault reruns only its row at ss_cold, so it costs one model bench.
