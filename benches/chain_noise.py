@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
-                       generated_header, minutes, netlist_of, run_signoff, scratch_config)
+                       generated_header, minutes, netlist_of, run_signoff, scratch_config, trim_figures)
 from noise_post import F_RF, GAIN_TOLERANCE, SOURCE_OHM  # noqa: E402
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.noise import BOLTZMANN, noise_density_v2, noise_figure_db  # noqa: E402
@@ -198,14 +198,6 @@ def post(folder):
 
 # driver
 
-def trimmed(config, schematic):
-    out = WORK / "chain_noise" / "trim"
-    printout, seconds = run_signoff(config, ["trim"], out, corners=LOCKED, jobs=RUNS, quiet=True,
-                                    schematic=schematic)
-    found = {case: figures_in(out / "spec" / "trim" / case) for case in LOCKED}
-    return found, netlist_of(printout), seconds
-
-
 def noise_run(config, case, code, schematic):
     at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
     out = WORK / "chain_noise" / case
@@ -280,7 +272,8 @@ def main():
     state, commit = circuit_state(), commit_of()
     config = scratch_config(work / "chain_noise.toml", bench="chain_noise")
     schematic = "--schematic" in sys.argv[1:]
-    trims, netlist, trim_seconds = trimmed(config, schematic)
+    trims, netlist, trim_seconds = trim_figures(config, WORK / "chain_noise" / "trim", LOCKED,
+                                                schematic=schematic, jobs=RUNS, quiet=True)
 
     start = time.monotonic()
     cases = [case for case in LOCKED if "code" in trims[case]]

@@ -125,6 +125,13 @@ def run_signoff(config, benches, out, corners=None, samples=None, schematic=Fals
     return result.stdout, seconds
 
 
+def trim_figures(config, out, cases, schematic=False, jobs=JOBS, quiet=False):
+    """The trim bench at each case: its figures by case, the netlist it simulated and its wall time."""
+    printout, seconds = run_signoff(config, ["trim"], out, corners=cases, schematic=schematic, jobs=jobs,
+                                    quiet=quiet)
+    return {case: figures_in(out / "spec" / "trim" / case) for case in cases}, netlist_of(printout), seconds
+
+
 def figures_in(folder):
     """Every 'name = number' line of a run's logs, the last of each name."""
     figures = {}

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from chain_post import EMF_DIFF_PEAK, F_IF, T_START, T_STOP  # noqa: E402
 from rfmeas import RawFileError, find_plot, read_raw  # noqa: E402
 from rfmeas.tone import conversion_gain_db  # noqa: E402
+from startup_post import BenchError, spice_number  # noqa: E402
 from trim import (SimulationError, ac_gains, chain_gain, deck_circuit, pick_code,  # noqa: E402
                   run_ngspice, split_control)
 
@@ -27,21 +28,16 @@ RF_START_LINE = re.compile(r"^\.param t_rf=(\S+)\s*$", re.MULTILINE)
 # a d_cosim that cannot load its simulation or match its ports only warns, and ngspice runs on
 COSIM_TROUBLE = re.compile(r"^.*(?:unable to open input file|instance: \S+\s+message:).*$",
                            re.MULTILINE | re.IGNORECASE)
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.strip().lower())
-    if not match:
-        raise SimulationError(f"cannot read '{text}' as a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def rf_start(deck_text):
     found = RF_START_LINE.findall(deck_text)
     if len(found) != 1:
         raise SimulationError(f"expected one '.param t_rf=..' line, found {len(found)}")
-    return spice_number(found[0])
+    try:
+        return spice_number(found[0])
+    except BenchError:
+        raise SimulationError(f"cannot read '{found[0]}' as a number") from None
 
 
 def register_deck(code):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from crossings import (CROSSINGS, JOBS, WORK, circuit_state, command_of, commit_of,  # noqa: E402
                        figures_in, finish, generated_header, minutes, netlist_of, run_signoff,
-                       scratch_config)
+                       scratch_config, trim_figures)
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.tone import conversion_gain_db  # noqa: E402
 from rfmeas.twotone import (TwoTone, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
@@ -76,14 +76,13 @@ def post(folder):
 
 def trimmed_codes(config, cases, schematic):
     out = WORK / "twotone" / "trim"
-    printout, seconds = run_signoff(config, ["trim"], out, corners=cases, schematic=schematic)
+    found, netlist, seconds = trim_figures(config, out, cases, schematic=schematic)
     codes = {}
     for case in cases:
-        found = figures_in(out / "spec" / "trim" / case)
-        if "code" not in found:
+        if "code" not in found[case]:
             raise RuntimeError(f"the trim bench gave no code at {case}; see {out}")
-        codes[case] = int(found["code"])
-    return codes, netlist_of(printout), seconds
+        codes[case] = int(found[case]["code"])
+    return codes, netlist, seconds
 
 
 def sweep(config, case, code, kind, schematic):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import register_load  # noqa: E402
 from register_load import SimulationError  # noqa: E402
 from rfmeas import RawFileError  # noqa: E402
+from startup_post import spice_number  # noqa: E402
 
 VDD = 1.2
 T_RF = 80e-9
@@ -138,7 +139,7 @@ def pwl_points(deck, name, levels):
     known = dict(levels, vdd=VDD)
     values = [np.prod([known[factor] if factor in known else float(factor)
                        for factor in word.strip("{}").split("*")]) for word in words[1::2]]
-    return np.array([register_load.spice_number(word) for word in words[0::2]]), np.array(values)
+    return np.array([spice_number(word) for word in words[0::2]]), np.array(values)
 
 
 def rising_edges(times, values):
@@ -181,9 +182,9 @@ def test_code_pins_left_to_the_register(signoff_env):
 @pytest.mark.parametrize("text, value",
                          [("80n", 80e-9), ("4p", 4e-12), ("1.5e-9", 1.5e-9), ("20ns", 20e-9)])
 def test_spice_number(text, value):
-    assert register_load.spice_number(text) == pytest.approx(value)
+    assert spice_number(text) == pytest.approx(value)
 
 
 def test_unreadable_number_fails():
     with pytest.raises(SimulationError, match="cannot read"):
-        register_load.spice_number("80 ns")
+        register_load.rf_start(".param t_rf=n80\n")
