@@ -4,7 +4,10 @@ Run `make datasheet` after `make signoff`. The table lies between the two marker
 datasheet, and everything else there is written by hand.
 """
 
-import statistics
+import csv
+import hashlib
+import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,14 +53,29 @@ def corner_figures(bench, corner):
 
 
 def offset_sigma():
-    folders = sorted((RUN / "spec" / "offset").glob("tt_sample_*"))
-    values = [figures_in(folder).get("offset_mv") for folder in folders]
-    if not values or None in values:
-        raise SystemExit(f"the offset samples under {RUN / 'spec/offset'} are missing or incomplete")
-    return len(values), statistics.stdev(values)
+    """The offset row's sigma as signoff's own table gives it, with its sample count."""
+    with open(RUN / "spec" / "values.csv", newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row["row"] == "if_offset"]
+    if len(rows) != 1:
+        raise SystemExit(f"{RUN / 'spec/values.csv'} holds {len(rows)} if_offset rows, not one")
+    where = re.fullmatch(r"tt, sigma of (\d+) samples", rows[0]["where"])
+    if not where:
+        raise SystemExit(f"cannot read the offset row's place '{rows[0]['where']}'")
+    return int(where.group(1)), float(rows[0]["value"])
 
 
 def commit():
+    """HEAD, once the run's inputs are checked against this tree, so the table names the sources it ran."""
+    inputs = json.loads((RUN / "report.json").read_text())["inputs"]
+    changed = [path for path, digest in inputs.items()
+               if not (ROOT / path).is_file() or hashlib.sha256((ROOT / path).read_bytes()).hexdigest() != digest]
+    if changed:
+        raise SystemExit(f"the sign-off run in {RUN} was made on other sources ({', '.join(changed[:5])}); "
+                         f"run `make signoff` again")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *inputs], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+    if dirty:
+        raise SystemExit("the run's sources differ from HEAD; commit them first")
     return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
 
@@ -92,7 +110,8 @@ def table():
             raise SystemExit(f"the {bench} bench's figures are missing in {RUN}")
         text = ", ".join(f"{name} {found[name]:g}" for name in names)
         lines.append(f"| {bench.capitalize()} bench: {text} |" + " |" * len(CORNERS) + f" see its rows | {source} |")
-    note = (f"From `signoff run signoff/ampvane.toml` on commit {commit()}. \"Not run\" marks a corner "
+    note = (f"From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit {commit()}. "
+            f"\"Not run\" marks a corner "
             f"where the bench has no row. The offset row runs its samples at tt only, and the logic and "
             f"flow benches run once.")
     return "\n".join(lines) + "\n\n" + note
