@@ -25,6 +25,8 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
 | vdd, vss | supply | 1.08 to 1.32 V | 16.1 mA at tt, LO drive excluded |
 
+The levels come from these runs: S11 from the match bench, the supply current from the chain bench (both in the sign-off run of the results), the IF levels with the LO on from the model bench's sweep at -36 dBm in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+
 The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0.
 
 | Register port | Direction | Function |
@@ -164,4 +166,4 @@ Tests (what CI runs, through .ci/run): the pytest tests of the measurement code,
 
 ## CPU time
 
-The extracted core has one device for each finger, so its runs take about six times as long as the schematic's: a chain record takes about a minute on one thread against 10 s, the trim search about 2.3 minutes a corner, the model bench 5 to 11 minutes a corner (seven chain-length records, three at a time) and the register bench 5 to 10 minutes a corner (the register's XSPICE bridges make ngspice cut its time step). In .ci/run on a fresh clone of commit dd002d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 933 s, its planted faults 231 s, and the whole run 1216 s with its venv (1444 s on the commit before, with `make twotone` sharing the cores). The model fault reruns only its row at ss_cold, so it costs one model bench.
+The extracted core has one device for each finger, so its runs take about six times as long as the schematic's. In the fresh-clone CI run of commit 32b2d86 (run folders' times, all benches sharing the 8 cores), the chain bench took 73 s, the trim bench 3.0 to 3.4 minutes a corner, the model bench 8.9 to 9.4 minutes a corner (seven chain-length records, three at a time) and the register bench 4.4 to 9.0 minutes a corner (the register's XSPICE bridges make ngspice cut its time step, and the first three corners ran beside the model bench). In .ci/run on a fresh clone of commit dd002d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 933 s, its planted faults 231 s, and the whole run 1216 s with its venv (1444 s on the commit before, with `make twotone` sharing the cores). The model fault reruns only its row at ss_cold, so it costs one model bench.

@@ -2,7 +2,7 @@
 
 Ampvane converts one I path of a 5 GHz receiver from the antenna balun down to a 600 to 800 MHz IF. It is built in IHP SG13G2 from sg13_lv MOS devices only and runs from 1.08 to 1.32 V over -40 to 85 C. A differential cascode LNA with a 4-bit tank bank drives a common-source buffer, a current-bleeding Gilbert mixer and a resistive IF load. Every stage is biased from a 50 uA reference, and a small serial register sets the tank code.
 
-The mixer's transconductor runs at about 35 mS, and PMOS bleed sources take about half of its current before the switching quad. The quad then switches about 2 mA per tail, which keeps its noise and the IF load's drop down at 1.08 V. The LNA, the buffer and the transconductor take their currents from a constant-gm core on the same rppd resistor as their loads, so their gains hold over process, supply and temperature to within about 3.5 dB before the tank code is trimmed.
+The mixer's transconductor runs at about 35 mS, and PMOS bleed sources take about half of its current before the switching quad. The quad then switches about 2 mA per tail, which keeps its noise and the IF load's drop down at 1.08 V. The LNA, the buffer and the transconductor take their currents from a constant-gm core on the same rppd resistor as their loads, so their gains follow their loads over process, supply and temperature. After trim the chain gives 19.6 to 23.2 dB over the five corners (results table below).
 
 Figures below name the run that made them and say what was simulated. "Extracted" means the drawn mixer core extracted with capacitance only and the other blocks as schematics, which is what every sign-off bench simulates. "Model" means the Verilog-A block model, fitted at each corner from transistor sweeps of the extracted chain.
 
@@ -16,6 +16,8 @@ Figures below name the run that made them and say what was simulated. "Extracted
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS levels, code3 the most significant bit, 8 after reset | inverter gates |
 | vdd, vss | supply | 1.08 to 1.32 V | 16.1 mA at tt, LO drive excluded |
+
+The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels with the LO on from the model bench's sweep at -36 dBm in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank-code register is a separate logic block whose code[3:0] drive code3..code0.
 
@@ -76,7 +78,7 @@ With the LO running, the IF outputs sit at 0.65 V at tt, 0.51 to 0.56 V at 1.08 
 | Logic bench: failures 0, unknown_outputs 0 | | | | | | see its rows | RTL in Icarus |
 | Flow bench: violations 0, setup_slack_ns 15.2989, hold_slack_ns 0.1169, period_ns 20, derate_pct 5 | | | | | | see its rows | routed register |
 
-From `signoff run signoff/ampvane.toml` on commit e93abbf. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
+From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit cc78e83. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
 <!-- end of results table -->
 
 ## Linearity
