@@ -21,8 +21,9 @@ Rlo_n los_n lo_n 50
 
 .control
 set num_threads=1
-* quad current from the IF load resistors, which carry nothing else at DC
+* quad current from the IF load resistors and sources, which carry nothing else at DC
 save v(if_p) v(if_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) i(vsup) @n.xdut.xload.xrl_p.nr1[ibody] @n.xdut.xload.xrl_n.nr1[ibody]
+save @n.xdut.xload.xms_p.nsg13_lv_pmos[ids] @n.xdut.xload.xms_n.nsg13_lv_pmos[ids]
 tran 4p 20n 0 4p
 write chain.raw
 .endc

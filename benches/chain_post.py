@@ -23,6 +23,9 @@ GATE_N = "v(xdut.xmix.gm_n)"
 # resistors run from vdd to the IF node, so the quad current is minus ibody.
 LOAD_P = "i(@n.xdut.xload.xrl_p.nr1[ibody])"
 LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
+# PSP's ids of a PMOS is positive from source to drain, into the IF node
+SOURCE_P = "i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])"
+SOURCE_N = "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"
 
 
 def real_vector(plot, name):
@@ -44,8 +47,9 @@ def chain_figures(raw_path):
     # Supply current, minus the source's own
     idd = -window_mean(t, real_vector(plot, "i(vsup)"), T_START, T_STOP)
 
-    # Each load resistor carries the quad current of its IF side, so half the sum is one tail
+    # Each IF side's resistor and source carry its quad current, so half the sum is one tail
     load = -(real_vector(plot, LOAD_P) + real_vector(plot, LOAD_N))
+    load += real_vector(plot, SOURCE_P) + real_vector(plot, SOURCE_N)
     iq = 0.5 * window_mean(t, load, T_START, T_STOP)
 
     return {"gain_db": gain, "mixer_gain_db": mixer_gain, "idd_ma": idd * 1e3, "iq_ma": iq * 1e3}

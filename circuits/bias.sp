@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed vdd vss
+.subckt bias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref amp_tail vdd vss
 
 * constant-gm core
 * gm of Mc1 is 1/Rc with the 4:1 ratio, so the stages it feeds follow 1/R of the same rppd as their loads
@@ -21,6 +21,13 @@ XMn0 iref iref vss vss sg13_lv_nmos w=8u l=1u ng=4
 XMn1 ref_p iref vss vss sg13_lv_nmos w=8u l=1u ng=4
 XMp0 ref_p ref_p vdd vdd sg13_lv_pmos w=96u l=1u ng=8
 
+* IF loop: the error amplifier's tail, 50 uA of iref
+XMn3 amp_tail iref vss vss sg13_lv_nmos w=8u l=1u ng=4
+* IF loop: the drop reference, half iref and half core current
+* the core's share rises as the rppd loads fall, so the IF drop holds over the resistor corner
+XMn2 ifs_ref iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMn4 ifs_ref core_n vss vss sg13_lv_nmos w=2.5u l=2u ng=1
+
 * LNA replica, 1/40 of the input device under a 1/40 cascode
 * the cascode's drain sets vb_lna, so the replica sits at the main pair's drain voltage
 XMpl vb_lna core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8
@@ -33,20 +40,22 @@ XMcd vb_casc vb_casc casc_s vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XRcd casc_s vss vss rppd w=0.5u l=23u
 
 * buffer replica, 1/40 of the common-source device
-XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+* four fingers of the core mirror, about 1.45 mA a side, which sets the gain ahead of the mixer
+XMpb vb_buf core_p vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMrb vb_buf vb_buf vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * transconductor replica, 1/40 under quad units at the main quad's current density
 * the quad units hold the replica's drain at the tail voltage
 XMpg vb_gm core_p vdd vdd sg13_lv_pmos w=140u l=1u ng=14
-XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMrq vb_gm vb_lo gm_x vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMrg gm_x vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * quad gate
-* one quad unit at 37.5 uA above 10.7 kOhm puts the tail near 0.38 V at tt
+* one quad unit at the main quad's density, at 37.5 uA above 9.7 kOhm, puts the tail near 0.46 V
+* with the LO on at tt
 XMp4 lo_top ref_p vdd vdd sg13_lv_pmos w=72u l=1u ng=6
-XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-XRt lo_src vss vss rppd w=0.5u l=20.6u
+XMlo lo_top lo_top lo_src vss sg13_lv_nmos w=6u l=0.13u ng=3
+XRt lo_src vss vss rppd w=0.5u l=18.7u
 XRs lo_top vb_lo vss rppd w=0.5u l=19u
 
 * bleed replica stack, 1/40 of one side
@@ -54,7 +63,7 @@ XRs lo_top vb_lo vss rppd w=0.5u l=19u
 * XMp5 gives 9 units, 2 of them for the level shift below
 XMsg bleed_t vb_gm vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMsb bleed_t vb_bleed vdd vdd sg13_lv_pmos w=3u l=0.35u ng=2
-XMsq bleed_z vb_lo bleed_t vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMsq bleed_z vb_lo bleed_t vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMp5 bleed_z ref_p vdd vdd sg13_lv_pmos w=108u l=1u ng=9
 * 12.5 uA through 24 kOhm sets the bleed gate 0.3 V below bleed_z, so the quad units stay saturated
 XRsh bleed_z vb_bleed vss rppd w=0.5u l=46u

@@ -3,14 +3,15 @@
 .subckt buffer in_p in_n out_p out_n vb vdd vss
 
 * tank tap, the only coupling cap between LNA and buffer
-* about 0.45 of the tank swing reaches the gate with the device's own Cgg as the lower leg
-XCt_p in_p g_p cap_cmim w=9u l=9u
-XCt_n in_n g_n cap_cmim w=9u l=9u
+* with the device's own Cgg as the lower leg, about 0.4 of the tank swing reaches the gate, which
+* keeps the trimmed gain at ss_cold just over 18.5 dB and the mixer's gates as low as that allows
+XCt_p in_p g_p cap_cmim w=8.2u l=8.2u
+XCt_n in_n g_n cap_cmim w=8.2u l=8.2u
 XRb_p vb g_p vss rppd w=0.5u l=38u
 XRb_n vb g_n vss rppd w=0.5u l=38u
 
 * common-source pair
-* 40 x 2 um at about 1.8 mA at tt, the same finger as the replica in the bias generator
+* 40 x 2 um at about 1.45 mA at tt, the same finger as the replica in the bias generator
 XM_p out_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 

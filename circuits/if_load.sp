@@ -1,7 +1,42 @@
-* Resistive IF load
+* IF load with PMOS sources held by a common-mode loop
 
-.subckt if_load if_p if_n vdd vss
-* rppd, the resistor of the bias core, about 250 Ohm per side
+.subckt if_load if_p if_n cm_out ifs_gate ifs_ref amp_tail vdd vss
+
+* load resistors, rppd like the bias core, about 250 Ohm per side
 XRl_p vdd if_p vss rppd w=10u l=9.5u
 XRl_n vdd if_n vss rppd w=10u l=9.5u
+
+* IF sources
+* they carry the quad current that R_L does not, about 1 mA at tt, so the IF rests one reference drop below vdd
+* L = 0.3 um triples a minimum device's output resistance, and the width keeps vdsat near 0.18 V at 1 mA and 85 C
+XMs_p if_p ifs_gate vdd vdd sg13_lv_pmos w=500u l=0.3u ng=100
+XMs_n if_n ifs_gate vdd vdd sg13_lv_pmos w=500u l=0.3u ng=100
+
+* common-mode sense
+* 20 kOhm per side loads the 1 kOhm differential output by 2.5%
+XRs_p if_p cm vss rppd w=0.5u l=39u
+XRs_n if_n cm vss rppd w=0.5u l=39u
+
+* reference, about 27 uA from the bias generator in 11 kOhm, 0.3 V below vdd
+XRref vdd ifs_ref vss rppd w=0.5u l=21.5u
+
+* error amplifier input pair, 25 uA a side
+* its common mode sits only 0.28 V below vdd, so the pair is wide and the loads are mirrored
+* into a separate output branch, which keeps every device saturated at 1.08 V
+XMa1 amp_a cm amp_tail vss sg13_lv_nmos w=8u l=1u ng=4
+XMa2 amp_b ifs_ref amp_tail vss sg13_lv_nmos w=8u l=1u ng=4
+XMa3 amp_a amp_a vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMa4 amp_b amp_b vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+
+* output branch
+* a high common mode raises the sources' gate
+XMa5 cm_out amp_a vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMa6 amp_c amp_b vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMa7 amp_c amp_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMa8 cm_out amp_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+
+* dominant pole, about 2 pF with the sources' own gate capacitance
+* it holds the loop near 15 MHz, under the 20 MHz beat of a two-tone test, which a faster loop
+* follows and turns into IM3; the cap returns to vdd, so a supply step leaves the sources' current alone
+XCc ifs_gate vdd cap_cmim w=30u l=30u
 .ends if_load

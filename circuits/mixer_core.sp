@@ -13,9 +13,10 @@ XMb_p tail_p vb_bleed vdd vdd sg13_lv_pmos w=120u l=0.35u ng=80
 XMb_n tail_n vb_bleed vdd vdd sg13_lv_pmos w=120u l=0.35u ng=80
 
 * switching quad
-* 30 x 2 um each, about 0.9 mA each at the LO zero crossing, wide for a low gate-source voltage at 1.08 V
-XMq1 if_p lo_p tail_p vss sg13_lv_nmos w=60u l=0.13u ng=30
-XMq2 if_n lo_n tail_p vss sg13_lv_nmos w=60u l=0.13u ng=30
-XMq3 if_p lo_n tail_n vss sg13_lv_nmos w=60u l=0.13u ng=30
-XMq4 if_n lo_p tail_n vss sg13_lv_nmos w=60u l=0.13u ng=30
+* 80 x 2 um each, about 1 mA each at the LO zero crossing
+* wide for a low source impedance at the tails, whose RF swing sets the transconductor's IM3
+XMq1 if_p lo_p tail_p vss sg13_lv_nmos w=160u l=0.13u ng=80
+XMq2 if_n lo_n tail_p vss sg13_lv_nmos w=160u l=0.13u ng=80
+XMq3 if_p lo_n tail_n vss sg13_lv_nmos w=160u l=0.13u ng=80
+XMq4 if_n lo_p tail_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 .ends mixer_core

@@ -1,9 +1,13 @@
-* Chain stand-in: the kit's rppd as IF load, known tones at the gates and the IF
+* Chain stand-in: the kit's rppd and PMOS sources as IF load, known tones at the gates and the IF
 .lib cornerRES.lib res_typ
+.lib cornerMOSlv.lib mos_tt
 
 .subckt load if_p if_n vdd vss
 XRl_p vdd if_p vss rppd w=10u l=9.5u
 XRl_n vdd if_n vss rppd w=10u l=9.5u
+Vgate gate vss 0.62
+XMs_p if_p gate vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60
+XMs_n if_n gate vdd vdd sg13_lv_pmos w=300u l=0.2u ng=60
 .ends load
 
 * gates 20 mV differential at 5.2 GHz, IF 100 mV differential at 700 MHz, each
@@ -29,7 +33,7 @@ Xdut if_p if_n vdd 0 dut
 
 .control
 set num_threads=1
-save v(if_p) v(if_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) i(vsup) @n.xdut.xload.xrl_p.nr1[ibody] @n.xdut.xload.xrl_n.nr1[ibody] i(v.xdut.xmix.vq_p) i(v.xdut.xmix.vq_n)
+save v(if_p) v(if_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) i(vsup) @n.xdut.xload.xrl_p.nr1[ibody] @n.xdut.xload.xrl_n.nr1[ibody] @n.xdut.xload.xms_p.nsg13_lv_pmos[ids] @n.xdut.xload.xms_n.nsg13_lv_pmos[ids] i(v.xdut.xmix.vq_p) i(v.xdut.xmix.vq_n)
 tran 4p 20n 0 4p
 write chain.raw
 .endc
