@@ -4,6 +4,7 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +20,31 @@ TOP_CELL = "rx"
 TOP_PATH = "xdut"
 SUPPLY_PORT = "vdd"
 
-# the mixer's own devices are read by none, so its current is what the supply has left
-STAGE_OF_INSTANCE = {"xlna": "lna", "xbuf": "buffer", "xload": "quad", "xbias": "bias", "xmix": "mixer"}
-MEASURED_STAGES = ("lna", "buffer", "quad", "bias")
-REPORTED_STAGES = ("lna", "buffer", "transconductor", "quad")
+# stage of every device on vdd, by its path under rx
+# A device on vdd that no pattern places, or that two stages claim, stops the bench, so a new
+# device cannot move its current into another stage unnoticed.
+STAGE_OF_DEVICE = (
+    ("xlna.*", "lna"),
+    ("xbuf.*", "buffer"),
+    ("xbias.*", "bias"),
+    ("xload.xrl_*", "load"),
+    ("xload.xms_*", "if_sources"),
+    ("xload.xma*", "if_loop"),
+    ("xload.xrref", "if_loop"),
+    ("xload.xcc", "if_loop"),
+    ("xbank.*", "capbank"),
+    ("xcdec*", "decoupling"),
+)
+# The mixer is not walked, because its core may be the extracted netlist, whose device names the
+# schematic does not know. Its transconductor current is what the supply has left.
+REMAINDER_INSTANCE = "xmix"
+REMAINDER_STAGE = "transconductor"
+# the IF resistors and sources carry the whole quad current
+QUAD_STAGES = ("load", "if_sources")
+MEASURED_STAGES = ("lna", "buffer", "bias", "load", "if_sources", "if_loop")
+REPORTED_STAGES = ("lna", "buffer", "transconductor", "quad", "if_sources", "if_loop")
 STEP_STAGES = ("lna", "quad")
+IF_NODES = ("v(if_p)", "v(if_n)")
 
 MOS_CELLS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos",
              "sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
@@ -106,7 +127,27 @@ def instance_nodes(words):
     return plain[:-1], plain[-1]
 
 
-def device_taps(cells, instances, path, supply_nets, stage):
+def stage_of(device):
+    """Stage of a device given by its path from the rx instance: the one stage whose patterns match it."""
+    inside = device.removeprefix(f"{TOP_PATH}.")
+    stages = {stage for pattern, stage in STAGE_OF_DEVICE if fnmatchcase(inside, pattern)}
+    if not stages:
+        raise BenchError(f"{device} is on vdd and belongs to no stage")
+    if len(stages) > 1:
+        raise BenchError(f"{device} is claimed by the stages {', '.join(sorted(stages))}")
+    return stages.pop()
+
+
+def two_terminal_tap(device, nodes, supply_nets, save, vector, sign):
+    """Tap of a device whose current runs from nodes[0] to nodes[1] when sign times the vector is positive."""
+    if nodes[0] in supply_nets and nodes[1] not in supply_nets:
+        return [Tap(stage_of(device), device, save, vector, sign)]
+    if nodes[1] in supply_nets and nodes[0] not in supply_nets:
+        return [Tap(stage_of(device), device, save, vector, -sign)]
+    return []
+
+
+def device_taps(cells, instances, path, supply_nets):
     """Taps of the devices that touch a supply net, through the project's own subcircuits."""
     taps = []
     for words in instances:
@@ -116,8 +157,9 @@ def device_taps(cells, instances, path, supply_nets, stage):
 
         if kind == "x":
             nodes, child = instance_nodes(words)
-            on_supply = [index for index, node in enumerate(nodes) if node in supply_nets]
-            if not on_supply:
+            if not any(node in supply_nets for node in nodes):
+                continue
+            if here == f"{TOP_PATH}.{REMAINDER_INSTANCE}":
                 continue
             if child in MOS_CELLS:
                 drain, _, source, _ = nodes
@@ -125,69 +167,48 @@ def device_taps(cells, instances, path, supply_nets, stage):
                 # PSP gives ids positive in the on state of either type: drain to source for
                 # NMOS, source to drain for PMOS
                 polarity = -1.0 if "pmos" in child else 1.0
+                stage = stage_of(here)
                 if drain in supply_nets and source not in supply_nets:
                     taps.append(Tap(stage, here, inner, f"i({inner})", polarity))
                 elif source in supply_nets and drain not in supply_nets:
                     taps.append(Tap(stage, here, inner, f"i({inner})", -polarity))
             elif child in RESISTOR_CELLS:
-                inner = f"@n.{here}.nr1[ibody]"
                 # ibody runs from the second terminal to the first
-                if nodes[0] in supply_nets and nodes[1] not in supply_nets:
-                    taps.append(Tap(stage, here, inner, f"i({inner})", -1.0))
-                elif nodes[1] in supply_nets and nodes[0] not in supply_nets:
-                    taps.append(Tap(stage, here, inner, f"i({inner})", 1.0))
+                inner = f"@n.{here}.nr1[ibody]"
+                taps += two_terminal_tap(here, nodes, supply_nets, inner, f"i({inner})", -1.0)
             elif child in CAP_CELLS:
                 inner = f"@c.{here}.c1[i]"
-                if nodes[0] in supply_nets and nodes[1] not in supply_nets:
-                    taps.append(Tap(stage, here, inner, f"i({inner})", 1.0))
-                elif nodes[1] in supply_nets and nodes[0] not in supply_nets:
-                    taps.append(Tap(stage, here, inner, f"i({inner})", -1.0))
+                taps += two_terminal_tap(here, nodes, supply_nets, inner, f"i({inner})", 1.0)
             elif child == COIL_CELL:
                 # the coil's end capacitors go to vss and carry no stage current
-                inner = f"l.{here}.l1"
-                if nodes[0] in supply_nets and nodes[1] not in supply_nets:
-                    taps.append(Tap(stage, here, f"i({inner})", f"i({inner})", 1.0))
-                elif nodes[1] in supply_nets and nodes[0] not in supply_nets:
-                    taps.append(Tap(stage, here, f"i({inner})", f"i({inner})", -1.0))
+                inner = f"i(l.{here}.l1)"
+                taps += two_terminal_tap(here, nodes, supply_nets, inner, inner, 1.0)
             elif child in cells:
                 ports = cells[child][0]
                 if len(ports) != len(nodes):
                     raise BenchError(f"{here}: {len(nodes)} nodes for {child}, which has {len(ports)} ports")
                 inner_supply = {port for port, node in zip(ports, nodes) if node in supply_nets}
-                taps += device_taps(cells, cells[child][1], here, inner_supply, stage)
+                taps += device_taps(cells, cells[child][1], here, inner_supply)
             else:
                 raise BenchError(f"{here}: cell {child} touches vdd and is neither the kit's nor the project's")
         elif kind in "rcl":
-            nodes = words[1:3]
             vector = f"i(l.{here})" if kind == "l" else f"@{kind}.{here}[i]"
             raw_name = vector if kind == "l" else f"i({vector})"
-            if nodes[0] in supply_nets and nodes[1] not in supply_nets:
-                taps.append(Tap(stage, here, vector, raw_name, 1.0))
-            elif nodes[1] in supply_nets and nodes[0] not in supply_nets:
-                taps.append(Tap(stage, here, vector, raw_name, -1.0))
+            taps += two_terminal_tap(here, words[1:3], supply_nets, vector, raw_name, 1.0)
         elif any(node in supply_nets for node in words[1:3]):
             raise BenchError(f"{here}: element {name} touches vdd and cannot be read")
     return taps
 
 
 def supply_taps(folder=CIRCUITS):
-    """Taps on vdd of every block of rx except the mixer, grouped by stage."""
+    """Taps on vdd of every block of rx except the mixer, each with its stage."""
     cells = read_subcircuits(folder)
     ports, instances = cells[TOP_CELL]
     if SUPPLY_PORT not in ports:
         raise BenchError(f"{TOP_CELL} has no port {SUPPLY_PORT}")
-    taps = []
-    seen = set()
-    for words in instances:
-        name = words[0]
-        stage = STAGE_OF_INSTANCE.get(name, "other")
-        seen.add(name)
-        if stage == "mixer":
-            continue
-        taps += device_taps(cells, [words], TOP_PATH, {SUPPLY_PORT}, stage)
-    missing = set(STAGE_OF_INSTANCE) - seen
-    if missing:
-        raise BenchError(f"{TOP_CELL} lacks the instances {', '.join(sorted(missing))}")
+    if not any(words[0] == REMAINDER_INSTANCE for words in instances):
+        raise BenchError(f"{TOP_CELL} lacks the instance {REMAINDER_INSTANCE}, whose current is the remainder")
+    taps = device_taps(cells, instances, TOP_PATH, {SUPPLY_PORT})
     for stage in MEASURED_STAGES:
         if not any(tap.stage == stage for tap in taps):
             raise BenchError(f"no device of the {stage} stage has a terminal on vdd")
@@ -197,14 +218,21 @@ def supply_taps(folder=CIRCUITS):
 def save_script(taps):
     """An ngspice script that lists every tap in the variable startup_taps, for the deck to save."""
     # a save inside a sourced script does not reach the circuit, so the deck saves the list itself
-    names = " ".join(f'"{name}"' for name in ["i(vsup)"] + [tap.save for tap in taps])
+    names = " ".join(f'"{name}"' for name in ["i(vsup)", *IF_NODES] + [tap.save for tap in taps])
     return f"*ng_script\n.control\nset startup_taps = ( {names} )\n.endc\n"
 
 
 # measurement
 
+def read_vector(plot, name):
+    try:
+        return np.real(plot.vector(name))
+    except RawFileError as error:
+        raise BenchError(f"{name} is missing from the raw file") from error
+
+
 def stage_currents(plot, taps):
-    """Current from vdd of each stage, and the transconductor's as the supply current left over."""
+    """Current from vdd of each stage, the quad's from the IF load and the transconductor's as what the supply has left."""
     currents = {}
     for tap in taps:
         try:
@@ -212,12 +240,18 @@ def stage_currents(plot, taps):
         except RawFileError as error:
             raise BenchError(f"{tap.device}: {tap.vector} is missing from the raw file") from error
         currents[tap.stage] = currents.get(tap.stage, 0.0) + value
+
     # the supply source's current flows into its positive node
-    supply = -np.real(plot.vector("i(vsup)"))
-    transconductor = supply - sum(currents[stage] for stage in currents if stage != "quad")
-    currents["transconductor"] = transconductor
+    supply = -read_vector(plot, "i(vsup)")
+    currents["quad"] = sum(currents[stage] for stage in QUAD_STAGES)
+    others = [stage for stage in currents if stage not in QUAD_STAGES + ("quad",)]
+    currents[REMAINDER_STAGE] = supply - sum(currents[stage] for stage in others)
     currents["supply"] = supply
     return currents
+
+
+def if_common_mode(plot):
+    return sum(read_vector(plot, node) for node in IF_NODES) / len(IF_NODES)
 
 
 def spice_number(text):
@@ -267,17 +301,20 @@ def overshoot(t, current, before, after, reference, step_start):
     return max(0.0, float(np.max(excursion))) / abs(step) * 100
 
 
-def main():
-    if sys.argv[1:2] == ["--saves"]:
-        # ngspice takes '>' on a shell line as its own redirection, so the file is named here
-        Path(sys.argv[2]).write_text(save_script(supply_taps()))
-        return
+def settled_error(t, record, reference, settled_at, name, unit):
+    """Mean of the record just before settled_at, and its error in percent of the operating point."""
+    if not reference > 0:
+        raise BenchError(f"the {name} at the operating point is {reference:.4g} {unit}")
+    settled = window_mean(t, record, settled_at - SAMPLE_WINDOW, settled_at)
+    return settled, round((settled - reference) / reference * 100, 3) + 0.0
 
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    taps = supply_taps()
+
+def startup_figures(folder, taps):
+    """Figures of one run folder, in the order they are printed."""
+    folder = Path(folder)
     check_operating_point(folder / "run.log")
-
-    op = stage_currents(find_plot(read_raw(folder / "startup_op.raw"), "Operating"), taps)
+    op_plot = find_plot(read_raw(folder / "startup_op.raw"), "Operating")
+    op = stage_currents(op_plot, taps)
     ramp_end, step_start = deck_timing(folder / "run.sp")
     settled_at = ramp_end + SETTLE_TIME
     plot = find_plot(read_raw(folder / "startup.raw"), "Transient")
@@ -288,31 +325,52 @@ def main():
                          f"and well before the record's end at {record_end:.4g} s")
     tran = stage_currents(plot, taps)
 
+    # currents after the ramp
+    figures = {}
     errors = {}
     for stage in REPORTED_STAGES:
         reference = float(op[stage][0])
-        if not reference > 0:
-            raise BenchError(f"the {stage} current at the operating point is {reference:.4g} A")
-        settled = window_mean(t, tran[stage], settled_at - SAMPLE_WINDOW, settled_at)
-        errors[stage] = round((settled - reference) / reference * 100, 3) + 0.0
-        print(f"{stage}_op_ma = {reference * 1e3:.4f}")
-        print(f"{stage}_settled_ma = {settled * 1e3:.4f}")
-        print(f"{stage}_error_pct = {errors[stage]:.3f}")
-    for stage in ("bias", "supply"):
-        print(f"{stage}_op_ma = {float(op[stage][0]) * 1e3:.4f}")
+        settled, errors[stage] = settled_error(t, tran[stage], reference, settled_at, f"{stage} current", "A")
+        figures[f"{stage}_op_ma"] = reference * 1e3
+        figures[f"{stage}_settled_ma"] = settled * 1e3
+        figures[f"{stage}_error_pct"] = errors[stage]
 
+    # IF common mode after the ramp
+    # It is judged in percent of its operating point like the currents, so the row's 2% holds it
+    # within about 18 mV at tt without a bound of the bench's own.
+    reference = float(if_common_mode(op_plot)[0])
+    settled, errors["if_cm"] = settled_error(t, if_common_mode(plot), reference, settled_at, "IF common mode", "V")
+    figures["if_cm_op_v"] = reference
+    figures["if_cm_settled_v"] = settled
+    figures["if_cm_error_pct"] = errors["if_cm"]
+    for stage in ("load", "bias", "supply"):
+        figures[f"{stage}_op_ma"] = float(op[stage][0]) * 1e3
+
+    # iref step
     overshoots = {}
     for stage in STEP_STAGES:
         reference = float(op[stage][0])
         before = window_mean(t, tran[stage], step_start - SAMPLE_WINDOW, step_start)
         after = window_mean(t, tran[stage], record_end - FINAL_WINDOW, record_end)
-        print(f"{stage}_step_pct = {(after - before) / reference * 100:.3f}")
+        figures[f"{stage}_step_pct"] = (after - before) / reference * 100
         overshoots[stage] = overshoot(t, tran[stage], before, after, reference, step_start)
-        print(f"{stage}_overshoot_pct = {overshoots[stage]:.3f}")
+        figures[f"{stage}_overshoot_pct"] = overshoots[stage]
 
-    worst = max(errors, key=lambda stage: abs(errors[stage]))
-    print(f"error_pct = {abs(errors[worst]):.3f}")
-    print(f"overshoot_pct = {max(overshoots.values()):.3f}")
+    figures["error_pct"] = max(abs(error) for error in errors.values())
+    figures["overshoot_pct"] = max(overshoots.values())
+    return figures
+
+
+def main():
+    if sys.argv[1:2] == ["--saves"]:
+        # ngspice takes '>' on a shell line as its own redirection, so the file is named here
+        Path(sys.argv[2]).write_text(save_script(supply_taps()))
+        return
+
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    for name, value in startup_figures(folder, supply_taps()).items():
+        digits = 3 if name.endswith("_pct") else 4
+        print(f"{name} = {value:.{digits}f}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import chain_post  # noqa: E402
+import startup_post  # noqa: E402
 import trim  # noqa: E402
 
 
@@ -85,7 +86,8 @@ def test_chain_post_without_its_vectors_fails(chain_raw, write_raw, tmp_path):
 
 
 def test_supply_current_sign(write_raw, tmp_path):
-    # 4 mA from the supply, 1.7 and 1.3 mA into the quad through the load resistors
+    # 4 mA from the supply, 1.7 and 1.3 mA into the quad through the load resistors, 0.9 and
+    # 0.5 mA through the sources
     time = np.linspace(0, 20e-9, 5001)
     drive = 0.01 * np.sin(2 * np.pi * 5.2e9 * time)
     output = 0.05 * np.sin(2 * np.pi * 700e6 * time)
@@ -96,10 +98,12 @@ def test_supply_current_sign(write_raw, tmp_path):
         "i(vsup)": np.full_like(time, -4e-3),
         "i(@n.xdut.xload.xrl_p.nr1[ibody])": np.full_like(time, -1.7e-3),
         "i(@n.xdut.xload.xrl_n.nr1[ibody])": np.full_like(time, -1.3e-3),
+        "i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])": np.full_like(time, 0.9e-3),
+        "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])": np.full_like(time, 0.5e-3),
     })])
     figures = chain_post.chain_figures(path)
     assert figures["idd_ma"] == pytest.approx(4.0, abs=1e-9)
-    assert figures["iq_ma"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["iq_ma"] == pytest.approx(2.2, abs=1e-9)
     assert figures["mixer_gain_db"] == pytest.approx(20 * np.log10(5), abs=0.02)
 
 
@@ -206,6 +210,211 @@ def test_noise_post_refuses_gain_mismatch(write_raw, tmp_path):
         "frequency": NOISE_FREQS + 0j, "v(xdut.tank_p)": np.full(5, 4.0 + 0j), "v(xdut.tank_n)": np.zeros(5, complex)})])
     result = run_post("noise_post.py", tmp_path)
     assert result.returncode != 0 and "gain from the EMF differs by 50.00%" in result.stderr
+
+
+# Start-up post
+
+STARTUP_NETLIST = ROOT / "tests" / "cases" / "startup_netlist"
+STARTUP_TAPS = {
+    "xdut.xlna.xrq_p": ("lna", 1.0),
+    "xdut.xlna.xrq_n": ("lna", -1.0),
+    "xdut.xlna.xld_p": ("lna", -1.0),
+    "xdut.xbuf.rl": ("buffer", 1.0),
+    "xdut.xbuf.xmf": ("buffer", 1.0),
+    "xdut.xload.xrl_p": ("load", -1.0),
+    "xdut.xload.xrl_n": ("load", -1.0),
+    "xdut.xload.xms_p": ("if_sources", 1.0),
+    "xdut.xload.xms_n": ("if_sources", 1.0),
+    "xdut.xload.xrref": ("if_loop", -1.0),
+    "xdut.xload.xma3": ("if_loop", 1.0),
+    "xdut.xload.xma4": ("if_loop", 1.0),
+    "xdut.xload.xcc": ("if_loop", -1.0),
+    "xdut.xbias.xmp0": ("bias", 1.0),
+    "xdut.xcdec1": ("decoupling", 1.0),
+}
+
+STARTUP_OP = {"lna": 1.8e-3, "buffer": 0.6e-3, "bias": 0.1e-3, "load": 2.0e-3, "if_sources": 1.5e-3,
+              "if_loop": 50e-6}
+TRANSCONDUCTOR = 4.7e-3
+IF_CM = 0.9
+RAMP_END = 1e-6
+STEP_TIME = 3.2e-6
+STARTUP_TIME = np.linspace(0, 5e-6, 5001)
+
+
+def small_netlist(tmp_path, *edits):
+    text = (STARTUP_NETLIST / "rx.sp").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    (tmp_path / "rx.sp").write_text(text)
+    return tmp_path
+
+
+def step_record(op, settled, final=None, peak=None):
+    """Ramp to settled by the ramp's end, then from the iref step a triangle to peak 100 ns on and final after."""
+    t = STARTUP_TIME
+    record = np.where(t < RAMP_END, op * t / RAMP_END, settled)
+    if final is not None:
+        bump = np.clip(1 - np.abs(t - STEP_TIME - 100e-9) / 50e-9, 0, None) * (peak - final)
+        record = np.where(t < STEP_TIME, record, final + bump)
+    return record
+
+
+def tap_values(taps, stage_values):
+    """Each stage's current split 70/30 over its first tap and the rest, in the sign each tap reads."""
+    values = {}
+    for stage, current in stage_values.items():
+        own = [tap for tap in taps if tap.stage == stage]
+        for index, tap in enumerate(own):
+            share = 1.0 if len(own) == 1 else 0.7 if index == 0 else 0.3 / (len(own) - 1)
+            values[tap.vector] = current * share / tap.sign
+    return values
+
+
+def write_startup_run(write_raw, folder, taps, settled=None, cm_settled=IF_CM, steps=None):
+    """Run folder of the start-up bench: op and transient raw files, deck and log; steps gives (final, peak) a stage."""
+    settled = settled or {}
+    steps = steps or {}
+    stages = {tap.stage for tap in taps}
+    op = {stage: STARTUP_OP.get(stage, 0.0) for stage in stages}
+
+    # the quad current reaches the supply through the IF load, and the bleed beside it
+    bleed = TRANSCONDUCTOR - sum(op[stage] for stage in startup_post.QUAD_STAGES)
+    op_vectors = {"i(vsup)": np.array([-(sum(op.values()) + bleed)]),
+                  "v(if_p)": np.array([IF_CM + 0.02]), "v(if_n)": np.array([IF_CM - 0.02])}
+    op_vectors.update({name: np.array([value]) for name, value in tap_values(taps, op).items()})
+    write_raw(folder / "startup_op.raw", [("Operating Point", op_vectors)], types={"i(vsup)": "current"})
+
+    records = {stage: step_record(op[stage], settled.get(stage, op[stage]), *steps.get(stage, ()))
+               for stage in stages}
+    supply = sum(records.values()) + step_record(bleed, bleed)
+    common_mode = step_record(IF_CM, cm_settled)
+    vectors = {"time": STARTUP_TIME, "i(vsup)": -supply,
+               "v(if_p)": common_mode + 0.03, "v(if_n)": common_mode - 0.03}
+    vectors.update(tap_values(taps, records))
+    write_raw(folder / "startup.raw", [("Transient Analysis", vectors)])
+
+    (folder / "run.sp").write_text("* start-up\n.param supply_start=0 supply_ramp=1u iref_step=0.1 iref_step_time=3.2u\n")
+    (folder / "run.log").write_text("operating point at full supply\nNo. of Data Rows : 1\nsupply ramp from zero\n")
+    return folder
+
+
+def test_startup_stages_of_small_netlist():
+    taps = startup_post.supply_taps(STARTUP_NETLIST)
+    assert {tap.device: (tap.stage, tap.sign) for tap in taps} == STARTUP_TAPS
+
+
+def test_startup_currents_of_small_netlist(run_ngspice, tmp_path):
+    taps = startup_post.supply_taps(STARTUP_NETLIST)
+    (tmp_path / "startup_saves.ngs").write_text(startup_post.save_script(taps))
+    folder = run_ngspice("startup_taps.cir", kit=True)
+    plot = find_plot(read_raw(folder / "startup_op.raw"), "Operating")
+    currents = startup_post.stage_currents(plot, taps)
+
+    # every current is set by an ideal sink of the small rx
+    expected = {"lna": 1.8e-3, "buffer": 0.6e-3, "quad": 3.5e-3, "transconductor": 4.7e-3,
+                "if_loop": 50e-6, "bias": 0.1e-3}
+    assert {stage: float(currents[stage][0]) for stage in expected} == pytest.approx(expected, rel=1e-5)
+    assert 0.2 < currents["if_sources"][0] / currents["quad"][0] < 0.8
+    assert 0.8 < startup_post.if_common_mode(plot)[0] < 1.1
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("XCc ifs_gate vdd", "XMx if_p ifs_gate vdd vdd sg13_lv_pmos w=1u l=1u\nXCc ifs_gate vdd")],
+     "xdut.xload.xmx is on vdd and belongs to no stage"),
+    ([("XCdec1 vdd vss", "XRx vdd tank_n vss rppd w=1u l=1u\nXCdec1 vdd vss")],
+     "xdut.xrx is on vdd and belongs to no stage"),
+    ([("ifs_gate vdd vdd sg13_lv_pmos w=300u", "ifs_gate vss vss sg13_lv_nmos w=300u")],
+     "no device of the if_sources stage"),
+    ([("Xmix if_p", "Xmixer if_p")], "lacks the instance xmix"),
+])
+def test_startup_netlist_faults(tmp_path, edits, message):
+    with pytest.raises(startup_post.BenchError, match=message):
+        startup_post.supply_taps(small_netlist(tmp_path, *edits))
+
+
+@pytest.mark.parametrize("sources, common_mode, lna_peak, quad_peak", [
+    (0.90, 1.04, 0.30, 0.10),
+    (0.96, 1.10, 0.10, 0.30),
+])
+def test_startup_figures(write_raw, tmp_path, sources, common_mode, lna_peak, quad_peak):
+    # the load makes up what the sources lack, so the quad total is right and only the sources show
+    taps = startup_post.supply_taps(STARTUP_NETLIST)
+    missing = (1 - sources) * STARTUP_OP["if_sources"]
+    lna_final = 1.01 * STARTUP_OP["lna"]
+    load_settled = STARTUP_OP["load"] + missing
+    load_final = load_settled + 0.3e-3
+    steps = {"lna": (lna_final, lna_final + lna_peak * 0.01 * STARTUP_OP["lna"]),
+             "load": (load_final, load_final + quad_peak * 0.3e-3)}
+    settled = {"if_sources": sources * STARTUP_OP["if_sources"], "load": load_settled}
+    folder = write_startup_run(write_raw, tmp_path, taps, settled, common_mode * IF_CM, steps)
+    figures = startup_post.startup_figures(folder, taps)
+
+    assert figures["if_sources_op_ma"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["if_sources_error_pct"] == pytest.approx((sources - 1) * 100, abs=1e-3)
+    assert figures["quad_op_ma"] == pytest.approx(3.5, abs=1e-9)
+    assert figures["quad_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["transconductor_op_ma"] == pytest.approx(4.7, abs=1e-9)
+    assert figures["if_loop_op_ma"] == pytest.approx(0.05, abs=1e-9)
+    assert figures["if_cm_op_v"] == pytest.approx(IF_CM, abs=1e-9)
+    assert figures["if_cm_error_pct"] == pytest.approx((common_mode - 1) * 100, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(10, abs=1e-3)
+    assert figures["quad_step_pct"] == pytest.approx(0.3 / 3.5 * 100, abs=1e-3)
+    assert figures["lna_overshoot_pct"] == pytest.approx(lna_peak * 100, abs=1e-3)
+    assert figures["quad_overshoot_pct"] == pytest.approx(quad_peak * 100, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(30, abs=1e-3)
+
+
+def test_startup_post_prints_figures(write_raw, tmp_path):
+    # the project's own circuits, with the IF sources settling 3% low
+    taps = startup_post.supply_taps()
+    steps = {"lna": (1.01 * STARTUP_OP["lna"], 1.011 * STARTUP_OP["lna"]), "load": (2.3e-3, 2.33e-3)}
+    write_startup_run(write_raw, tmp_path, taps, {"if_sources": 0.97 * STARTUP_OP["if_sources"]}, steps=steps)
+    result = run_post("startup_post.py", tmp_path)
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names[-2:] == ["error_pct", "overshoot_pct"]
+    assert {"if_sources_error_pct", "if_loop_error_pct", "if_cm_error_pct"} <= set(names)
+    figures = printed(result)
+    assert figures["if_sources_error_pct"] == pytest.approx(-3, abs=1e-3)
+    assert figures["error_pct"] == pytest.approx(3, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(10, abs=1e-2)
+
+
+def drop_vector(write_raw, path, name, flip=None):
+    """Rewrite a raw file without one vector, or with the vectors in flip negated."""
+    plot = read_raw(path)[0]
+    vectors = {key: np.real(plot.data[key]) for key in plot.variables if key != name}
+    for key in flip or ():
+        vectors[key] = -vectors[key]
+    write_raw(path, [(plot.name, vectors)], types={"i(vsup)": "current"} if "Operating" in plot.name else None)
+
+
+@pytest.mark.parametrize("raw_name, dropped, flipped, message", [
+    ("startup.raw", "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])", None, "xdut.xload.xms_n"),
+    ("startup.raw", "v(if_n)", None, r"v\(if_n\) is missing"),
+    ("startup_op.raw", None, ["i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])", "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"],
+     "the if_sources current at the operating point is -"),
+])
+def test_startup_post_refuses_bad_records(write_raw, tmp_path, raw_name, dropped, flipped, message):
+    taps = startup_post.supply_taps(STARTUP_NETLIST)
+    folder = write_startup_run(write_raw, tmp_path, taps, steps={"lna": (1.9e-3, 1.95e-3), "load": (2.3e-3, 2.33e-3)})
+    startup_post.startup_figures(folder, taps)
+    drop_vector(write_raw, folder / raw_name, dropped, flipped)
+    with pytest.raises(startup_post.BenchError, match=message):
+        startup_post.startup_figures(folder, taps)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("operating point at full supply\ngmin stepping failed\nsupply ramp from zero\n", "did not converge"),
+    ("supply ramp from zero\n", "did not run"),
+])
+def test_startup_post_refuses_failed_operating_point(write_raw, tmp_path, log, message):
+    taps = startup_post.supply_taps(STARTUP_NETLIST)
+    folder = write_startup_run(write_raw, tmp_path, taps, steps={"lna": (1.9e-3, 1.95e-3), "load": (2.3e-3, 2.33e-3)})
+    (folder / "run.log").write_text(log)
+    with pytest.raises(startup_post.BenchError, match=message):
+        startup_post.startup_figures(folder, taps)
 
 
 # find_plot
