@@ -7,6 +7,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,8 +22,8 @@ from startup_post import deck_params, spice_number  # noqa: E402
 from trim import bits  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
-# other jobs share the machine, so at most three ngspice runs at once
-RUNS = 3
+# other jobs share the machine, so at most two ngspice runs at once
+RUNS = 2
 T0 = 290.0
 F_IF = 700e6
 F_IMAGE = F_RF - 2 * F_IF
@@ -35,6 +37,13 @@ TANK = ("v(xdut.tank_p)", "v(xdut.tank_n)")
 IF_NODES = ("v(if_p)", "v(if_n)")
 LOADS = ("onoise_n.xdut.xload.xrl_p.nr1", "onoise_n.xdut.xload.xrl_n.nr1")
 EXTERNAL = "onoise_rif"
+# device totals in the IF noise run; a device's parts, where listed, must add up to its total
+IF_SOURCES = ("onoise_n.xdut.xload.xms_p.nsg13_lv_pmos", "onoise_n.xdut.xload.xms_n.nsg13_lv_pmos")
+LOOP = ("onoise_n.xdut.xload.xma1.nsg13_lv_nmos", "onoise_n.xdut.xload.xma2.nsg13_lv_nmos",
+        "onoise_n.xdut.xload.xma3.nsg13_lv_pmos", "onoise_n.xdut.xload.xma4.nsg13_lv_pmos",
+        "onoise_n.xdut.xload.xrs_p.nr1", "onoise_n.xdut.xload.xrs_n.nr1", "onoise_n.xdut.xload.xrref.nr1",
+        "onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos", "onoise_n.xdut.xbias.xmn3.nsg13_lv_nmos")
+PARTS_TOLERANCE = 0.01
 
 
 # arithmetic
@@ -127,6 +136,28 @@ def density(plot, name):
     return checked(noise_density_v2(plot, name)[0], f"{name} of {plot.source}")
 
 
+def device_density(plot, device):
+    """A device's total output density, checked against the sum of its listed parts.
+
+    The parts carry the total's unit, but their type names the noise source (thermal, 1/f), so
+    they are squared by the total's type.
+    """
+    total = density(plot, device)
+    squared = plot.vector_type(device).lower() == "voltage-density"
+    parts = [name for name in plot.variables if name.lower().startswith(f"{device.lower()}_")]
+    if parts:
+        values = [float(np.real(plot.vector(name))[0]) for name in parts]
+        summed = sum(value ** 2 if squared else checked(value, f"{device} part") for value in values)
+        if not abs(summed - total) <= PARTS_TOLERANCE * total:
+            raise ValueError(f"{plot.source}: the parts of {device} add up to {summed:.4g} V^2/Hz, "
+                             f"its total is {total:.4g}")
+    return total
+
+
+def devices_density(plot, devices):
+    return sum(device_density(plot, device) for device in devices)
+
+
 def differential(folder, name, freq, nodes):
     plot = find_plot(read_raw(folder / f"{name}.raw"), "AC")
     if len(plot.scale) != 1 or abs(plot.scale[0] - freq) > 1.0:
@@ -179,6 +210,8 @@ def post(folder):
     if_total = density(plot, "onoise_spectrum")
     loads_simulated = sum(density(plot, name) for name in LOADS)
     external_simulated = density(plot, EXTERNAL)
+    sources_simulated = devices_density(plot, IF_SOURCES)
+    loop_simulated = devices_density(plot, LOOP)
     load_if = load_density_at_if(load_ohm, if_ohm, temp_c)
 
     print(f"code = {code}")
@@ -193,7 +226,10 @@ def post(folder):
     print(f"load_if_v2 = {load_if:.6e}")
     print(f"external_if_v2 = {external_density_at_if(EXTERNAL_OHM, if_ohm, temp_c):.6e}")
     print(f"load_noise_ratio = {loads_simulated / load_if:.4f}")
-    print(f"if_rest_v2 = {if_total - loads_simulated - external_simulated:.6e}")
+    print(f"sources_if_v2 = {sources_simulated:.6e}")
+    print(f"loop_if_v2 = {loop_simulated:.6e}")
+    rest = if_total - loads_simulated - external_simulated - sources_simulated - loop_simulated
+    print(f"if_rest_v2 = {rest:.6e}")
 
 
 # driver
@@ -211,7 +247,7 @@ def noise_run(config, case, code, schematic):
 
 POST_FIGURES = ("code", "lna_nf_db", "gate_nf_db", "gate_input_v2", "tail_input_v2", "mixer_image_v2",
                 "upstream_image_v2", "load_ohm", "if_ohm", "load_if_v2", "external_if_v2",
-                "load_noise_ratio", "if_rest_v2")
+                "load_noise_ratio", "sources_if_v2", "loop_if_v2", "if_rest_v2")
 
 
 def estimate(case, trim, figures):
@@ -234,12 +270,14 @@ def estimate(case, trim, figures):
         gates = figures["gate_input_v2"]
         mixer = mixer_density(figures["tail_input_v2"], gates)
         load = referred(figures["load_if_v2"], conversion)
+        sources = referred(figures["sources_if_v2"], conversion)
+        loop = referred(figures["loop_if_v2"], conversion)
         image = checked(figures["upstream_image_v2"], "image band noise")
         result.update(
             lna_nf=figures["lna_nf_db"], gate_nf=figures["gate_nf_db"],
-            mixer=share(mixer), load=share(load), image=share(image),
-            chain_nf=chain_nf_db([gates, mixer, load]),
-            chain_image_nf=chain_nf_db([gates, mixer, load, image]),
+            mixer=share(mixer), load=share(load), sources=share(sources), loop=share(loop), image=share(image),
+            chain_nf=chain_nf_db([gates, mixer, load, sources, loop]),
+            chain_image_nf=chain_nf_db([gates, mixer, load, sources, loop, image]),
             mixer_signal=share(mixer / SIDEBANDS), mixer_image=share(figures["mixer_image_v2"]),
             external=share(referred(figures["external_if_v2"], conversion)),
             if_rest=share(referred(figures["if_rest_v2"], conversion)),
@@ -292,13 +330,17 @@ def main():
         main_rows.append("| " + " | ".join([
             result["case"], cell(result, "code", "{}"), cell(result, "gain", "{:.2f}"),
             cell(result, "lna_nf", "{:.2f}"), cell(result, "gate_nf", "{:.2f}"), cell(result, "mixer", "{:.3f}"),
-            cell(result, "load", "{:.3f}"), cell(result, "chain_nf", "{:.2f}"), cell(result, "image", "{:.3f}"),
+            cell(result, "load", "{:.3f}"), cell(result, "sources", "{:.3f}"), cell(result, "loop", "{:.4f}"),
+            cell(result, "chain_nf", "{:.2f}"), cell(result, "image", "{:.3f}"),
             cell(result, "chain_image_nf", "{:.2f}"), "; ".join(result["notes"]) or "none"]) + " |")
         check_rows.append("| " + " | ".join([
             result["case"], cell(result, "mixer_signal", "{:.3f}"), cell(result, "mixer_image", "{:.3f}"),
             cell(result, "external", "{:.3f}"), cell(result, "if_rest", "{:.3f}"), cell(result, "load_ohm", "{:.1f}"),
             cell(result, "ratio", "{:.3f}")]) + " |")
         print(main_rows[-1])
+        if "sources" in result:
+            print(f"{result['case']}: IF sources {result['sources']:.4f}, IF loop {result['loop']:.4f} "
+                  f"of added noise factor")
 
     text = generated_header("Chain noise figure, estimated with the LO off", command_of("make chain-noise"),
                             netlist, commit)
@@ -325,13 +367,20 @@ def main():
         f"IF. That impedance comes from an AC run with a test current across the IF, with the 1 kOhm || 200 fF "
         f"load and the quad in place. It is referred to the source through the conversion gain that the trim "
         f"bench measured with the LO on at the same corner and code (the Gain column, over half the EMF as "
-        f"in the chain bench).\n\n"
+        f"in the chain bench).\n"
+        f"- IF sources and IF loop. The IF load's PMOS sources (xload.xms_p and xms_n) and the common-mode "
+        f"loop (the error amplifier xload.xma1 to xma4, the sense resistors xload.xrs_p and xrs_n, the "
+        f"reference resistor xload.xrref and the bias legs xbias.xmn2 and xmn3) are read from the "
+        f"contribution of each device to the differential IF noise in the same .noise run, referred to the "
+        f"source through the same conversion gain. These are IF-side densities at {F_IF / 1e6:g} MHz with "
+        f"the LO off. Both sit at the IF nodes or drive them through the sources' gate, so the quad's "
+        f"switching should leave them nearly as they are.\n\n"
         f"The shares are added noise factors, so the chain's noise factor is 1 plus the share ahead of the "
-        f"gates plus the other two. LNA NF is the noise bench's figure (input-referred noise at the tank), "
+        f"gates plus the other four. LNA NF is the noise bench's figure (input-referred noise at the tank), "
         f"here at the trimmed code.\n\n")
     text += table(["Corner", "Code", "Gain (dB)", "LNA NF (dB)", "NF to the gates (dB)",
-                   "Mixer RF side, both sidebands", "IF load", "Chain NF (dB)", "Image band ahead of the tails",
-                   "Chain NF with the image band (dB)", "Notes"], main_rows)
+                   "Mixer RF side, both sidebands", "IF load", "IF sources", "IF loop", "Chain NF (dB)",
+                   "Image band ahead of the tails", "Chain NF with the image band (dB)", "Notes"], main_rows)
     text += (
         f"\nThe image band ahead of the tails is the noise of the source, the LNA and the buffer at "
         f"{F_IMAGE / 1e9:g} GHz that the tank lets through to the tails, referred to the EMF through the "
@@ -341,7 +390,8 @@ def main():
         f"RF-side share in the signal band with the one measured at {F_IMAGE / 1e9:g} GHz in the same way as "
         f"the image band, which tests the doubling. The 1 kOhm external load stands for the next stage's "
         f"input, and its noise belongs to that stage's noise figure rather than to this one. The rest of the IF "
-        f"noise is the differential noise at {F_IF / 1e6:g} MHz from everything other than the loads, with "
+        f"noise is the differential noise at {F_IF / 1e6:g} MHz from everything other than the loads, the IF "
+        f"sources and the loop, with "
         f"the LO off. At tt all of it comes from the mixer core's devices, and with the pairs balanced that "
         f"is the quad's own noise. The LO passes the balanced state only briefly, so the term with the LO on "
         f"should be smaller. Load R is the IF "

@@ -170,14 +170,51 @@ def netlist_of(printout):
     raise RuntimeError("signoff printed no closing line, so the netlist is unknown")
 
 
-def commit_of():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "rfmeas", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.split("\n")
-    changed = sorted({line[3:].split("/")[0] + "/" for line in changed if line.strip()})
+def git(root, *arguments):
+    """Output of one git command in root; a missing git or a failing command raises."""
+    try:
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"git could not run: {error}") from error
+    if result.returncode != 0:
+        raise RuntimeError(f"git {' '.join(arguments)} failed in {root}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def uncommitted_paths(root=ROOT):
+    """Every path that git status reports as modified, staged, deleted or untracked, outside build/."""
+    fields = git(root, "status", "--porcelain=v1", "-z", "--untracked-files=all").split("\0")
+    paths = []
+    index = 0
+    while index < len(fields):
+        entry = fields[index]
+        index += 1
+        if not entry:
+            continue
+        if len(entry) < 4 or entry[2] != " ":
+            raise RuntimeError(f"git status printed an entry it cannot parse: {entry!r}")
+        # a rename or copy is followed by its source path, which is reported as well
+        if {"R", "C"} & set(entry[:2]):
+            paths.append(fields[index])
+            index += 1
+        paths.append(entry[3:])
+    return sorted({path for path in paths if path != "build" and not path.startswith("build/")})
+
+
+def spoken_list(words):
+    if len(words) < 3:
+        return " and ".join(words)
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def commit_of(root=ROOT):
+    """The short hash of HEAD, and every file that differs from it."""
+    head = git(root, "rev-parse", "--short", "HEAD").strip()
+    if not head:
+        raise RuntimeError(f"git gave no commit for {root}")
+    changed = uncommitted_paths(root)
     if changed:
-        return f"{head}, with uncommitted changes under {', '.join(changed)}"
+        return f"{head}, with uncommitted changes in {spoken_list(changed)}"
     return head
 
 

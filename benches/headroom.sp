@@ -1,10 +1,18 @@
-* Ampvane headroom, vds over vdsat with the LO on and no RF
+* Ampvane headroom, vds over vdsat with the LO on, without RF or with two tones
 
 .include benches/rx_bench.sp
 
-* RF port terminated, 50 Ohm and 50 fF pad per side
-Rrf_p rf_p 0 50
-Rrf_n rf_n 0 50
+* tones=0 terminates the RF port; tones=1 gives two tones at pin_dbm each, as in the two-tone bench
+.param tones=0 pin_dbm=-38 record=40n
+.param emf_side={0.5*sqrt(0.8*pow(10,pin_dbm/10))*tones}
+
+* RF source, two tones in series, 50 Ohm and 50 fF pad per side
+Vrf1_p rfs_p rfm_p sin(0 {emf_side} 5.2g)
+Vrf2_p rfm_p 0 sin(0 {emf_side} 5.22g)
+Vrf1_n rfs_n rfm_n sin(0 {-emf_side} 5.2g)
+Vrf2_n rfm_n 0 sin(0 {-emf_side} 5.22g)
+Rrf_p rfs_p rf_p 50
+Rrf_n rfs_n rf_n 50
 Cpad_p rf_p 0 50f
 Cpad_n rf_n 0 50f
 
@@ -17,16 +25,17 @@ Rlo_n los_n lo_n 50
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1
 
+.tran 2p {record} 0 2p
+
 .control
 set num_threads=1
 
 * the device list comes from circuits/*.sp, so it follows the schematic
 shell python3 $ROOT/benches/headroom.py --saves headroom_saves.ngs
 source headroom_saves.ngs
-save $headroom_probes
+save v(if_p) v(if_n) $headroom_probes
 
-* 5 ns of settling, then one LO period and a little more
-tran 2p 5.3n 0 2p
+run
 write headroom.raw
 .endc
 .end

@@ -37,6 +37,10 @@ COMPRESSION_SETTLING = 10e-9
 # a fitted IM3 slope outside this range is not on the 3:1 line
 SLOPE_RANGE = (2.7, 3.3)
 IIP3_LIMIT = -14.0
+# design targets, tighter than the limit: IIP3 at every case, P1dB at tt only
+IIP3_TARGET = -12.0
+P1DB_TARGET = -21.0
+P1DB_TARGET_CASE = "tt"
 MODEL_AGREEMENT = 1.0
 TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
 
@@ -118,7 +122,9 @@ def evaluate(case, code, two_tone, compression):
             if not SLOPE_RANGE[0] <= fit.im3_slope <= SLOPE_RANGE[1]:
                 result["notes"].append(f"IM3 slope {fit.im3_slope:.2f} is off the 3:1 line")
             if fit.iip3_dbm < IIP3_LIMIT:
-                result["notes"].append(f"IIP3 under {IIP3_LIMIT:g} dBm")
+                result["notes"].append(f"IIP3 under the {IIP3_LIMIT:g} dBm limit")
+            if fit.iip3_dbm < IIP3_TARGET:
+                result["notes"].append(f"IIP3 under the {IIP3_TARGET:g} dBm target")
         except ValueError as error:
             result["notes"].append(f"IIP3 fit failed ({error})")
 
@@ -132,6 +138,8 @@ def evaluate(case, code, two_tone, compression):
         try:
             p1db = input_p1db_dbm(levels, gains)
             result["p1db"] = p1db
+            if case == P1DB_TARGET_CASE and p1db < P1DB_TARGET:
+                result["notes"].append(f"P1dB under the {P1DB_TARGET:g} dBm target")
             tails = [records[level]["tail_min_v"] for level in levels]
             windows = [records[level]["tail_min_window_v"] for level in levels]
             result["tail"] = float(np.interp(p1db, levels, tails))
@@ -208,7 +216,10 @@ def main():
         f"v(xdut.xmix.tail_p) and v(xdut.xmix.tail_n), the transconductor drains, interpolated to P1dB, "
         f"over the whole record and over the read window.\n\n")
     text += "| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n" + "\n".join(rows) + "\n"
-    text += f"\nThe notes name every limit missed and every figure that could not be measured (IIP3 limit {IIP3_LIMIT:g} dBm).\n"
+    text += (f"\nThe notes name every limit and design target missed and every figure that could not be "
+             f"measured. The IIP3 limit is {IIP3_LIMIT:g} dBm, the design target for IIP3 is at least "
+             f"{IIP3_TARGET:g} dBm at every case, and the design target for P1dB is at least {P1DB_TARGET:g} dBm "
+             f"at {P1DB_TARGET_CASE}.\n")
 
     # model beside the transistors
     model_rows = []
