@@ -8,7 +8,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: test
 
 # main job: the chain at tt, then the results table
-chain:
+# Every signoff run needs the drawn core and the compiled model that signoff/ampvane.toml names.
+chain: layout model
 	signoff sim signoff/ampvane.toml chain --corner tt
 	cat build/signoff/ampvane.sim.chain/spec/table.md
 
@@ -60,19 +61,19 @@ test: pytest signoff
 # long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
 .PHONY: crossings twotone mismatch headroom chain-noise
 
-crossings:
+crossings: layout model
 	$(PYTHON) benches/crossings.py $(ARGS)
 
-twotone:
+twotone: layout model
 	$(PYTHON) benches/twotone.py $(ARGS)
 
-mismatch:
+mismatch: layout model
 	$(PYTHON) benches/mismatch.py $(ARGS)
 
-headroom:
+headroom: layout model
 	$(PYTHON) benches/headroom.py
 
-chain-noise:
+chain-noise: layout model
 	$(PYTHON) benches/chain_noise.py $(ARGS)
 
 clean:
