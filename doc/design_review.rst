@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps the findings of the design review of the front end (R1 to R8), of a second reading of the same design (C1 to C3), and of the review of the first chain measured over corners, crossings and two-tone runs (R9 to R19), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from `signoff run signoff/ampvane.toml` on this commit (mixer core extracted with capacitance only, the other blocks schematic) unless the row names another run. The failing cases of R1 to R8 and C1 to C2 are the review's own estimates, and those of R9 to R19 are the measurements of the first chain that the review reported.
+The table keeps the findings of the design review of the front end (R1 to R8), of a second reading of the same design (C1 to C3), of the review of the first chain measured over corners, crossings and two-tone runs (R9 to R19), and of the review of the built specification with its revised plan (R20 to R29), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from `signoff run signoff/ampvane.toml` on this commit (mixer core extracted with capacitance only, the other blocks schematic) unless the row names another run. The failing cases of R1 to R8 and C1 to C2 are the review's own estimates, those of R9 to R19 are the measurements of the first chain that the review reported, and those of R20 to R29 are the review's measurements of the built chain (extracted core, tt unless named).
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - high
      - Core at L = 2 um, LNA on the core through a cascode replica. The main devices' gm still moves about ±15% against the core's (doc/failures/gain-tracking-cold.md), and the resistor trim was not built because the process part is 0.7 dB at 27 C.
      - conversion_gain at every corner, `make crossings`.
+   * - R20
+     - IM3 rises from -71.7 dBc at the transconductor gates to -43.2 dBc in the IF current, because the conducting quad device sits 224 mV inside triode at its LO peak with the IF at 0.66 V. IIP3 -17.2 to -18.1 dBm at tt and ss_hot (model).
+     - high
+     - A PMOS source beside each IF load resistor and a common-mode loop hold the IF about 0.3 V below vdd, the quad is 160 um a device on a 1.7 nH tail coil, and the gain ahead of the mixer is 1.5 dB lower. The model gives -12.9 to -10.6 dBm over the corners, and `make twotone` -12.7 to -6.5 dBm on transistors, short of the -12 dBm design target at five of six cases (doc/failures/iip3-miss.md).
+     - the model's iip3 row at every corner, `make twotone` (doc/twotone.md).
+   * - R21
+     - The trimmed gain at tt spans 21.35 to 23.73 dB from -40 to 85 C, which a trim at one temperature cannot take out.
+     - high
+     - Not built yet. The main devices' gm is to follow 1/R over temperature with a core of short devices at the mains' density.
+     - signoff/pending (gain_tracking), `make crossings`.
+   * - R22
+     - A +100 mV supply step with a 1 ns edge pulls the IF common mode to 0.36 V and the gain 2.2 to 2.8 dB low for 6 ns.
+     - medium
+     - The IF loop is built and its sources' gate returns to vdd. The shorter gate-bias time constant and the supply-step runs are not built yet.
+     - signoff/pending (supply_steps).
+   * - R23
+     - Open-mirror IF sources sit in triode with bcs resistors at 85 C, because their vds is (I_q - I_ifs) R_L.
+     - high
+     - The loop sets the sources' current, so their vds is the loop's drop in volts. The drop's reference is half iref and half core current, so it holds over the resistor corner (doc/failures/if-drop-resistor-corner.md).
+     - if_loop bench (if_loop_stability), `make headroom` with and without tones (doc/headroom.md), `make twotone` at ss_hot_bcs.
+   * - R24
+     - A 2-bit trim cannot hold a 2.5 dB window, and the gain table did not add up.
+     - medium
+     - Not built yet. A 3-bit trim of the core resistor chosen at 27 C and 1.20 V comes with the gain-tracking work. The gain ahead of the mixer was set so that the trimmed gain keeps 18.67 dB at ss_cold.
+     - signoff/pending (production_trim), trim bench (conversion_gain).
+   * - R25
+     - A -100 mV supply step starves the quad below the IF sources' current for about 6 ns.
+     - medium
+     - The loop is built. The step runs of both signs are not built yet.
+     - signoff/pending (supply_steps).
+   * - R26
+     - A 2-bit trim field has no middle step to reset to.
+     - low
+     - Not built yet. The trim field comes with the seven-bit register.
+     - signoff/pending (production_trim).
+   * - R27
+     - On a fresh clone the README's main job stops with "spice.osdi: there is no file build/model/ampvane.osdi".
+     - medium
+     - `make chain` depends on the layout and the model, and CI runs the README's main job before its tests.
+     - .ci/run.
+   * - R28
+     - The model's IIP3 is held by nothing, its transconductor comes from a DC sweep, and a fifth-order LNA term outweighs the third.
+     - medium
+     - Not built yet. The model's IIP3 is compared with `make twotone` in doc/twotone.md.
+     - signoff/pending (model_single_tone_fit, model_iip3_agreement).
+   * - R29
+     - The chain at tt spans 21.27 to 24.89 dB from 1.08 to 1.32 V, which the per-corner trim hid.
+     - high
+     - Not built yet. The IF loop is meant to take out the quad's part of the supply dependence, which has not been measured again, and the core's part comes with the gain-tracking work.
+     - signoff/pending (gain_tracking).
