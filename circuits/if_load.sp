@@ -21,17 +21,18 @@ XRs_n if_n cm vss rppd w=0.5u l=39u
 XRref vdd ifs_ref vss rppd w=0.5u l=21.5u
 
 * error amplifier input pair, 25 uA a side
-* its common mode sits only 0.28 V below vdd, so the pair is wide and the loads are mirrored
-* into a separate output branch, which keeps every device saturated at 1.08 V
+* its common mode sits only 0.3 V below vdd, so the pair is wide, its diode loads are wide enough to
+* run near weak inversion, and they are mirrored into a separate output branch, which keeps every
+* device saturated at 1.08 V
 XMa1 amp_a cm amp_tail vss sg13_lv_nmos w=8u l=1u ng=4
 XMa2 amp_b ifs_ref amp_tail vss sg13_lv_nmos w=8u l=1u ng=4
-XMa3 amp_a amp_a vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMa4 amp_b amp_b vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMa3 amp_a amp_a vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMa4 amp_b amp_b vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 
 * output branch
 * a high common mode raises the sources' gate
-XMa5 cm_out amp_a vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMa6 amp_c amp_b vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMa5 cm_out amp_a vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+XMa6 amp_c amp_b vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 XMa7 amp_c amp_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMa8 cm_out amp_c vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 
