@@ -18,7 +18,8 @@ from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, f
 from noise_post import F_RF, GAIN_TOLERANCE, SOURCE_OHM  # noqa: E402
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.noise import BOLTZMANN, noise_density_v2, noise_figure_db  # noqa: E402
-from startup_post import deck_params, spice_number  # noqa: E402
+from startup_post import (CAP_CELLS, MOS_CELLS, RESISTOR_CELLS, TOP_CELL, TOP_PATH, deck_params,  # noqa: E402
+                          instance_nodes, read_subcircuits, spice_number)
 from trim import bits  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
@@ -39,10 +40,49 @@ LOADS = ("onoise_n.xdut.xload.xrl_p.nr1", "onoise_n.xdut.xload.xrl_n.nr1")
 EXTERNAL = "onoise_rif"
 # device totals in the IF noise run; a device's parts, where listed, must add up to its total
 IF_SOURCES = ("onoise_n.xdut.xload.xms_p.nsg13_lv_pmos", "onoise_n.xdut.xload.xms_n.nsg13_lv_pmos")
-LOOP = ("onoise_n.xdut.xload.xma1.nsg13_lv_nmos", "onoise_n.xdut.xload.xma2.nsg13_lv_nmos",
-        "onoise_n.xdut.xload.xma3.nsg13_lv_pmos", "onoise_n.xdut.xload.xma4.nsg13_lv_pmos",
-        "onoise_n.xdut.xload.xrs_p.nr1", "onoise_n.xdut.xload.xrs_n.nr1", "onoise_n.xdut.xload.xrref.nr1",
-        "onoise_n.xdut.xbias.xmn2.nsg13_lv_nmos", "onoise_n.xdut.xbias.xmn3.nsg13_lv_nmos")
+LOAD_INSTANCE = "xload"
+BIAS_INSTANCE = "xbias"
+
+
+def loop_vectors(cells=None):
+    """Noise vectors of the IF loop: every noisy device of the IF load but its resistors and sources
+    to the IF, and the bias legs that drive the IF load's own pins."""
+    cells = cells or read_subcircuits()
+    top_ports, top = cells[TOP_CELL]
+    instances = {words[0]: words for words in top}
+    for name in (LOAD_INSTANCE, BIAS_INSTANCE):
+        if name not in instances:
+            raise ValueError(f"{TOP_CELL} has no instance {name}")
+    load_nodes, load_cell = instance_nodes(instances[LOAD_INSTANCE])
+    bias_nodes, bias_cell = instance_nodes(instances[BIAS_INSTANCE])
+    bias_ports = dict(zip(cells[bias_cell][0], bias_nodes))
+    shared = set(load_nodes) - set(top_ports)
+
+    vectors = []
+    for words in cells[load_cell][1]:
+        nodes, child = instance_nodes(words)
+        here = f"onoise_n.{TOP_PATH}.{LOAD_INSTANCE}.{words[0]}"
+        if child in MOS_CELLS:
+            vector = f"{here}.{MOS_CELLS[child]}"
+        elif child in RESISTOR_CELLS:
+            vector = f"{here}.nr1"
+        elif child in CAP_CELLS:
+            continue
+        else:
+            raise ValueError(f"{words[0]} of the IF load is a {child}, whose noise this script cannot read")
+        if vector not in IF_SOURCES and vector not in LOADS:
+            vectors.append(vector)
+    for words in cells[bias_cell][1]:
+        nodes, child = instance_nodes(words)
+        drain = bias_ports.get(nodes[0])
+        if child in MOS_CELLS and nodes[0] in bias_ports and drain in shared:
+            vectors.append(f"onoise_n.{TOP_PATH}.{BIAS_INSTANCE}.{words[0]}.{MOS_CELLS[child]}")
+    if not vectors:
+        raise ValueError("the IF load holds no loop device")
+    return tuple(vectors)
+
+
+LOOP = loop_vectors()
 PARTS_TOLERANCE = 0.01
 
 
@@ -232,6 +272,10 @@ def post(folder):
     print(f"if_rest_v2 = {rest:.6e}")
 
 
+def loop_names():
+    return ", ".join(name.split(".")[3] for name in LOOP if name.split(".")[2] == BIAS_INSTANCE)
+
+
 # driver
 
 def noise_run(config, case, code, schematic):
@@ -369,8 +413,8 @@ def main():
         f"bench measured with the LO on at the same corner and code (the Gain column, over half the EMF as "
         f"in the chain bench).\n"
         f"- IF sources and IF loop. The IF load's PMOS sources (xload.xms_p and xms_n) and the common-mode "
-        f"loop (the error amplifier xload.xma1 to xma4, the sense resistors xload.xrs_p and xrs_n, the "
-        f"reference resistor xload.xrref and the bias legs xbias.xmn2 and xmn3) are read from the "
+        f"loop (every other device of the IF load, that is the error amplifier, the sense resistors and the "
+        f"reference resistor, and the bias legs that drive the IF load's pins, {loop_names()}) are read from the "
         f"contribution of each device to the differential IF noise in the same .noise run, referred to the "
         f"source through the same conversion gain. These are IF-side densities at {F_IF / 1e6:g} MHz with "
         f"the LO off. Both sit at the IF nodes or drive them through the sources' gate, so the quad's "

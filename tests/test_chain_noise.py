@@ -157,7 +157,7 @@ def test_post_fails_on_a_garbled_or_missing_run(tmp_path, write_raw, monkeypatch
 
 def test_post_fails_on_a_missing_device_or_parts_that_do_not_add_up(tmp_path, write_raw, monkeypatch, capsys):
     write_run(tmp_path, write_raw, drop=[chain_noise.LOOP[-1]])
-    with pytest.raises(ValueError, match="xmn3.*not found"):
+    with pytest.raises(ValueError, match=f"{chain_noise.LOOP[-1].split('.')[3]}.*not found"):
         post_figures(tmp_path, monkeypatch, capsys)
     write_run(tmp_path, write_raw, drop=[chain_noise.IF_SOURCES[0]])
     with pytest.raises(ValueError, match="xms_p.*not found"):
@@ -198,3 +198,13 @@ def test_missing_or_garbled_if_terms_leave_the_corner_unmeasured(sources, loop):
     result = estimate("tt", {"code": 7, "gain_db": 20.0}, figures)
     assert "chain_nf" not in result and "sources" not in result
     assert result["notes"]
+
+
+def test_loop_devices_come_from_the_netlist():
+    names = {name.split(".", 2)[2] for name in chain_noise.LOOP}
+    assert "xload.xma1.nsg13_lv_nmos" in names
+    assert "xload.xrref.nr1" in names
+    assert {"xbias.xmn2.nsg13_lv_nmos", "xbias.xmn3.nsg13_lv_nmos"} <= names
+    # the IF load's own resistors and sources are counted apart, and nothing else of the bias
+    assert not set(chain_noise.LOOP) & set(chain_noise.IF_SOURCES + chain_noise.LOADS)
+    assert not any(".xbias.xmc" in name or ".xbias.xmn0" in name for name in chain_noise.LOOP)
