@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -517,7 +518,8 @@ def main():
     args = parser.parse_args()
     lib = build(args.schematic)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(args.output)
+    # a fixed date, so the same sources give the same bytes and a sign-off run can be matched to them
+    lib.write_gds(args.output, timestamp=datetime(2000, 1, 1))
     print(f"wrote {args.output}")
 
 
