@@ -3,6 +3,7 @@
 import csv
 import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ from crossings import (WORK, circuit_state, commit_of, figures_in, finish, gener
                        minutes, netlist_of, run_signoff, scratch_config)
 from rfmeas import find_plot, read_raw  # noqa: E402
 from startup_post import (MOS_CELLS, TOP_CELL, TOP_PATH, deck_params, instance_nodes,  # noqa: E402
-                          read_subcircuits, spice_number)
+                          logical_lines, read_subcircuits, spice_number)
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 # the bank's switches and inverters work as switches, so they are left out
@@ -31,6 +32,18 @@ RUNS = {"no tones": (0, 40e-9, LO_PERIOD, 35e-9), "two tones": (1, 100e-9, BEAT_
 SETTLE_SHIFT = 5e-9
 SETTLE_LIMIT_MV = 2.0
 MARGINS_FILE = "margins.csv"
+# the record is written from this long before the earlier settling window
+RECORD_LEAD = 1e-9
+
+# signoff writes the cells it simulates into every run folder
+NETLIST_FILE = "cells.spice"
+EXTRACTED_CELL = "mixer_core"
+EXTRACTED = ROOT / "build/extracted" / f"{EXTRACTED_CELL}.spice"
+RAILS = ("vdd", "vss")
+# ngspice takes at most 1000 words in one command, and a save command in a sourced script does not reach the
+# deck's run, so the deck saves the vectors from this many lists
+PROBE_LISTS = 6
+PROBES_PER_LIST = 400
 
 # least vds - vdsat in mV, without tones and with them
 TARGETS = {"signal path": (100.0, 100.0), "bias replica": (100.0, 100.0), "IF source": (100.0, 0.0),
@@ -40,8 +53,8 @@ ROLE_DEVICES = {
     "bias replica": "bias XMrl, XMrc, XMrb, XMrg, XMrq, XMsg, XMsb, XMsq and XMlo",
     "IF source": "IF load XMs_p and XMs_n",
     "quad": "xmq1 to xmq4, at the LO peak",
-    "bias leg": ("the core, its mirrors, the start-up device, XMpc, XMcd, XMp4, XMp5, XMsh, XMn0 to XMn3, "
-                 "and the IF load's error amplifier XMa1 to XMa4"),
+    "bias leg": ("the core, its mirrors, the start-up device, XMpc, XMcd, XMp4, XMp5, XMsh, XMn0 to XMn4, "
+                 "and the IF load's error amplifier XMa1 to XMa8"),
 }
 
 
@@ -69,8 +82,97 @@ def short_name(path):
     return path.removeprefix(f"{TOP_PATH}.")
 
 
-def mos_devices():
-    """(block, path, PSP instance) of every MOS device in the listed blocks of rx."""
+# fingers of the mixer core
+
+def read_cell(path, cell):
+    """Ports and instance lines of one .subckt in a netlist file, in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"the netlist {path} is missing")
+    found, current = None, None
+    for line in logical_lines(path.read_text(errors="replace")):
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == cell:
+            if found is not None or current is not None:
+                raise RuntimeError(f"{path} defines {cell} twice")
+            current = ([word for word in words[2:] if "=" not in word], [])
+        elif current is not None and words[0] == ".ends":
+            found, current = current, None
+        elif current is not None and not words[0].startswith("."):
+            current[1].append(words)
+    if found is None:
+        raise RuntimeError(f"{path} holds no complete .subckt {cell}")
+    return found
+
+
+def is_dummy(drain, gate, source):
+    """A finger that cannot conduct: drain and source shorted, the gate on a rail or on that same net."""
+    return drain == source and gate in (drain, *RAILS)
+
+
+def core_fingers(path):
+    """Fingers of every schematic device of the mixer core in a netlist, and the number of dummies.
+
+    A finger belongs to the device with its gate, its drain and source in either order, and its model.
+    """
+    schematic_ports, schematic = read_subcircuits()[EXTRACTED_CELL]
+    ports, lines = read_cell(path, EXTRACTED_CELL)
+    if ports != schematic_ports:
+        raise RuntimeError(f"{path}: the ports of {EXTRACTED_CELL} are {' '.join(ports)}, "
+                           f"not the schematic's {' '.join(schematic_ports)}")
+
+    device_of = {}
+    for words in schematic:
+        (drain, gate, source, _), cell = instance_nodes(words)
+        key = (cell, gate, frozenset((drain, source)))
+        if key in device_of:
+            raise RuntimeError(f"{device_of[key]} and {words[0]} of {EXTRACTED_CELL} share their terminals, "
+                               "so their fingers cannot be told apart")
+        device_of[key] = words[0]
+
+    fingers = {name: [] for name in device_of.values()}
+    dummies = 0
+    for words in lines:
+        if not words[0].startswith("x"):
+            continue
+        nodes, cell = instance_nodes(words)
+        if cell not in MOS_CELLS or len(nodes) != 4:
+            raise RuntimeError(f"{path}: {words[0]} of {EXTRACTED_CELL} is no MOS device ({' '.join(words)})")
+        drain, gate, source, _ = nodes
+        if is_dummy(drain, gate, source):
+            dummies += 1
+            continue
+        name = device_of.get((cell, gate, frozenset((drain, source))))
+        if name is None:
+            raise RuntimeError(f"{path}: finger {words[0]} ({cell}, drain {drain}, gate {gate}, source {source}) "
+                               f"matches no device of the schematic {EXTRACTED_CELL}")
+        fingers[name].append(words[0])
+    bare = [name for name, found in fingers.items() if not found]
+    if bare:
+        raise RuntimeError(f"{path}: no finger of {', '.join(bare)}")
+    return fingers, dummies
+
+
+def extracted_fingers(config):
+    """Fingers of the extracted mixer core, which signoff extracts here as it does for a run."""
+    EXTRACTED.unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config.relative_to(ROOT)), EXTRACTED_CELL]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"signoff could not run: {error}") from error
+    if result.returncode != 0 or not EXTRACTED.is_file():
+        raise RuntimeError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip()}")
+    return core_fingers(EXTRACTED)
+
+
+# devices and roles
+
+def mos_devices(fingers=None):
+    """(block, path, PSP instances) of every MOS device in the listed blocks of rx.
+
+    With fingers, a device of the mixer core has the instances of its fingers, named as in that netlist.
+    """
     cells = read_subcircuits()
     found = []
 
@@ -81,7 +183,12 @@ def mos_devices():
             _, child = instance_nodes(words)
             here = f"{path}.{words[0]}"
             if child in MOS_CELLS:
-                found.append((block, here, f"n.{here}.{MOS_CELLS[child]}"))
+                found.append((block, here, (f"n.{here}.{MOS_CELLS[child]}",)))
+            elif child == EXTRACTED_CELL and fingers is not None:
+                for device in cells[child][1]:
+                    model = MOS_CELLS[instance_nodes(device)[1]]
+                    found.append((block, f"{here}.{device[0]}",
+                                  tuple(f"n.{here}.{finger}.{model}" for finger in fingers[device[0]])))
             elif child in cells:
                 walk(cells[child][1], here, block)
 
@@ -116,9 +223,26 @@ def target_of(role, tones):
     return TARGETS[role][1 if tones else 0]
 
 
-def save_script(devices):
-    names = " ".join(f'"@{instance}[{value}]"' for _, _, instance in devices for value in ("vds", "vdss"))
-    return f"*ng_script\n.control\nset headroom_probes = ( {names} )\n.endc\n"
+def save_script(devices, per_line=8):
+    """An ngspice script that spreads the vectors to save over $headroom_probes1 to the last list."""
+    names = [f'"@{instance}[{value}]"' for _, _, instances in devices for instance in instances
+             for value in ("vds", "vdss")]
+    if len(names) > PROBE_LISTS * PROBES_PER_LIST:
+        raise RuntimeError(f"{len(names)} vectors do not fit the deck's {PROBE_LISTS} lists of {PROBES_PER_LIST}")
+    lines = []
+    for number in range(1, PROBE_LISTS + 1):
+        variable = f"headroom_probes{number}"
+        part = names[(number - 1) * PROBES_PER_LIST:number * PROBES_PER_LIST]
+        # a list the deck does not need names a node it saves anyway
+        lines.append(f"set {variable} = ( {'' if part else 'v(if_p)'} )")
+        lines += [f"set {variable} = ( ${variable} {' '.join(part[first:first + per_line])} )"
+                  for first in range(0, len(part), per_line)]
+    return "*ng_script\n.control\n" + "".join(f"{line}\n" for line in lines) + ".endc\n"
+
+
+def record_start(record, window):
+    """Where the written record begins: ahead of the read window and of the settling check's earlier one."""
+    return max(0.0, record - window - SETTLE_SHIFT - RECORD_LEAD)
 
 
 # post of one run
@@ -139,21 +263,31 @@ def common_mode_drift(t, if_p, if_n, window, shift=SETTLE_SHIFT):
 
 
 def least_margins(t, vectors, devices, window):
-    """(block, path, margin, vds, vdss, time) in mV and s at each device's least vds - vdss over the last window."""
+    """(block, path, margin, vds, vdss, time, instance) in mV and s at each device's least vds - vdss.
+
+    The least is taken over the last window and over every instance (finger) of the device.
+    """
     inside = t >= float(t[-1]) - window
     if inside.sum() < 20:
         raise ValueError("the record holds too few points in its window")
     rows = []
-    for block, path, instance in devices:
-        # PSP gives vds and vdss of either type with the sign of an NMOS in forward operation
-        vds = np.real(vectors(f"@{instance}[vds]"))[inside]
-        vdss = np.real(vectors(f"@{instance}[vdss]"))[inside]
-        margin = vds - vdss
-        if not np.all(np.isfinite(margin)):
-            raise ValueError(f"{short_name(path)} has a margin that is not a number")
-        index = int(np.argmin(margin))
-        rows.append((block, path, 1e3 * float(margin[index]), 1e3 * float(vds[index]), 1e3 * float(vdss[index]),
-                     float(t[inside][index])))
+    for block, path, instances in devices:
+        if not instances:
+            raise ValueError(f"{short_name(path)} has no instance to read")
+        least = None
+        for instance in instances:
+            # PSP gives vds and vdss of either type, and of a finger in either order, as an NMOS in forward operation
+            vds = np.real(vectors(f"@{instance}[vds]"))[inside]
+            vdss = np.real(vectors(f"@{instance}[vdss]"))[inside]
+            margin = vds - vdss
+            if not np.all(np.isfinite(margin)):
+                raise ValueError(f"{short_name(path)} has a margin that is not a number at {instance}")
+            index = int(np.argmin(margin))
+            if least is None or margin[index] < least[0]:
+                least = (float(margin[index]), float(vds[index]), float(vdss[index]), float(t[inside][index]),
+                         instance)
+        margin, vds, vdss, time, instance = least
+        rows.append((block, path, 1e3 * margin, 1e3 * vds, 1e3 * vdss, time, instance))
     return rows
 
 
@@ -179,20 +313,23 @@ def post(folder):
     t = plot.scale
     if float(t[-1]) - window < settling:
         raise ValueError(f"the record of {t[-1]:.4g} s leaves no {settling:.4g} s of settling before its window")
-    devices = mos_devices()
+    fingers, dummies = core_fingers(folder / NETLIST_FILE)
+    devices = mos_devices(fingers)
     check_roles(devices)
     rows = least_margins(t, plot.vector, devices, window)
     drift_mv = 1e3 * common_mode_drift(t, np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)")), window)
 
     with open(folder / MARGINS_FILE, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["block", "device", "margin_mv", "vds_mv", "vdss_mv", "time_s"])
+        writer.writerow(["block", "device", "margin_mv", "vds_mv", "vdss_mv", "time_s", "instance"])
         writer.writerows(rows)
-    for block, path, margin, _, _, _ in rows:
-        print(f"{block} {short_name(path)}: least margin {margin:.1f} mV")
+    for block, path, margin, *_, instance in rows:
+        print(f"{block} {short_name(path)}: least margin {margin:.1f} mV ({instance})")
     worst = min(rows, key=lambda row: row[2])
     print(f"least margin at {short_name(worst[1])}")
     print(f"tones = {tones}")
+    print(f"fingers = {sum(len(found) for found in fingers.values())}")
+    print(f"dummies = {dummies}")
     print(f"margin_min_mv = {worst[2]:.2f}")
     print(f"if_source_min_mv = {least_of_role(rows, 'IF source'):.2f}")
     print(f"quad_min_mv = {least_of_role(rows, 'quad'):.2f}")
@@ -269,8 +406,16 @@ def figure_cell(figures, corner, name, form="{:.0f}"):
 
 def main():
     if sys.argv[1:2] == ["--saves"]:
-        # ngspice takes '>' on a shell line as its own redirection, so the file is named here
-        Path(sys.argv[2]).write_text(save_script(mos_devices()))
+        # ngspice takes '>' on a shell line as its own redirection, so the file is named here, and a run
+        # whose cells cannot be matched gets no file and stops at the deck's source command
+        saves = Path(sys.argv[2]).resolve()
+        saves.unlink(missing_ok=True)
+        try:
+            fingers, _ = core_fingers(saves.parent / NETLIST_FILE)
+            script = save_script(mos_devices(fingers))
+        except RuntimeError as error:
+            sys.exit(f"headroom saves failed: {error}")
+        saves.write_text(script)
         return
     if sys.argv[1:2] == ["--post"]:
         try:
@@ -282,22 +427,27 @@ def main():
     corners = [corner for corner in sys.argv[1:] if not corner.startswith("-")] or list(LOCKED)
     work = WORK / "headroom"
     state, commit = circuit_state(), commit_of()
-    devices = mos_devices()
-    check_roles(devices)
     config = scratch_config(work / "headroom.toml", bench="headroom")
 
+    # fingers before the runs
+    fingers, dummies = extracted_fingers(config)
+    finger_count = sum(len(found) for found in fingers.values())
+    devices = mos_devices(fingers)
+    check_roles(devices)
+    print(f"extracted mixer core: {finger_count} fingers of {len(fingers)} devices and {dummies} dummies")
+
     results, seconds, netlists = {}, {}, set()
-    for run, (tones, record, _, _) in RUNS.items():
+    for run, (tones, record, window, _) in RUNS.items():
         out = work / run.replace(" ", "_")
         # signoff keeps folders of earlier sweeps, and a stale one would read as a second run of its corner
         shutil.rmtree(out, ignore_errors=True)
-        at = [("tones", [tones]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", [f"{TONE_DBM:g}"])]
-        printout, seconds[run] = run_signoff(config, ["headroom"], out, corners=corners, schematic=True, at=at,
-                                             jobs=2)
+        at = [("tones", [tones]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", [f"{TONE_DBM:g}"]),
+              ("start", [f"{record_start(record, window) * 1e9:.2f}n"])]
+        printout, seconds[run] = run_signoff(config, ["headroom"], out, corners=corners, at=at, jobs=2)
         netlists.add(netlist_of(printout))
         results[run] = collect(out, devices)
-    if len(netlists) != 1:
-        raise RuntimeError(f"the two runs simulated {' and '.join(sorted(netlists))}")
+    if netlists != {"the extracted mixer core"}:
+        raise RuntimeError(f"the runs simulated {' and '.join(sorted(netlists))}, not the extracted mixer core")
     netlist = netlists.pop()
 
     failures = []
@@ -326,6 +476,11 @@ def main():
         f"common mode, half of v(if_p) + v(if_n), over the window must lie within {SETTLE_LIMIT_MV:g} mV of "
         f"its mean over the same window {SETTLE_SHIFT * 1e9:g} ns earlier, or the corner fails. The runs "
         f"took {minutes(seconds['no tones'])} and {minutes(seconds['two tones'])}.\n\n"
+        f"The mixer core is the extracted netlist, which holds one device for each finger. Each finger is "
+        f"given to the schematic device with the same gate, drain and source (in either order) and model, and "
+        f"a device's figure is the least over its fingers. The {dummies} dummies, whose drain and source are "
+        f"one net and whose gate is on a rail or on that net, carry no current and are left out. The other "
+        f"{finger_count} fingers make up the {len(fingers)} devices of the core.\n\n"
         f"Every MOS device of the LNA, the buffer, the mixer, the IF load and the bias generator is listed, "
         f"and each has a role with its own target:\n\n")
     text += table(["Role", "Devices", "Target without tones (mV)", "Target with tones (mV)"],
@@ -346,6 +501,8 @@ def main():
         rows, missed = device_rows(devices, margins, RUNS[run][0])
         unsettled = [corner for corner in figures
                      if not abs(figures[corner].get("cm_drift_mv", float("inf"))) <= SETTLE_LIMIT_MV]
+        other_core = [corner for corner in figures
+                      if (figures[corner].get("fingers"), figures[corner].get("dummies")) != (finger_count, dummies)]
         text += f"\n## {run.capitalize()}\n\n"
         worst = min(((float(row["margin_mv"]), corner, device) for corner, by_device in margins.items()
                      for device, row in by_device.items()), default=None)
@@ -361,6 +518,10 @@ def main():
         if unsettled:
             text += f"\nThe IF common mode had not settled at {', '.join(unsettled)}.\n"
             failures.append(f"IF common mode unsettled {run} at {', '.join(unsettled)}")
+        if other_core:
+            text += (f"\nThe run at {', '.join(other_core)} simulated a mixer core other than the one extracted "
+                     f"before the runs.\n")
+            failures.append(f"another mixer core {run} at {', '.join(other_core)}")
         if worst:
             print(f"{run}: least margin {worst[0]:.1f} mV at {worst[1]} ({short_name(worst[2])})")
     finish("headroom", text, state, "; ".join(failures) or None)

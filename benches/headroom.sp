@@ -3,7 +3,7 @@
 .include benches/rx_bench.sp
 
 * tones=0 terminates the RF port; tones=1 gives two tones at pin_dbm each, as in the two-tone bench
-.param tones=0 pin_dbm=-38 record=40n
+.param tones=0 pin_dbm=-38 record=40n start=0
 .param emf_side={0.5*sqrt(0.8*pow(10,pin_dbm/10))*tones}
 
 * RF source, two tones in series, 50 Ohm and 50 fF pad per side
@@ -25,15 +25,24 @@ Rlo_n los_n lo_n 50
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1
 
-.tran 2p {record} 0 2p
+* written from start on, because every finger of the mixer core adds two vectors
+.tran 2p {record} {start} 2p
 
 .control
 set num_threads=1
 
-* the device list comes from circuits/*.sp, so it follows the schematic
+* the device list comes from circuits/*.sp, and that of the mixer core from the cells simulated here
 shell python3 $ROOT/benches/headroom.py --saves headroom_saves.ngs
 source headroom_saves.ngs
-save v(if_p) v(if_n) $headroom_probes
+
+* as many lists as headroom.py fills
+save v(if_p) v(if_n)
+save $headroom_probes1
+save $headroom_probes2
+save $headroom_probes3
+save $headroom_probes4
+save $headroom_probes5
+save $headroom_probes6
 
 run
 write headroom.raw

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import headroom  # noqa: E402
@@ -163,13 +165,124 @@ def test_every_device_of_rx_has_a_headroom_role():
 def test_unknown_or_stale_device_fails():
     devices = headroom.mos_devices()
     with pytest.raises(RuntimeError, match="xload.xmnew has no headroom role"):
-        headroom.check_roles([*devices, ("IF load", "xdut.xload.xmnew", "n.xdut.xload.xmnew.nsg13_lv_pmos")])
+        headroom.check_roles([*devices, ("IF load", "xdut.xload.xmnew", ("n.xdut.xload.xmnew.nsg13_lv_pmos",))])
     with pytest.raises(RuntimeError, match="does not hold: xbias.xmn2"):
         headroom.check_roles([device for device in devices if device[1] != "xdut.xbias.xmn2"])
 
 
-def record(stop=40e-9, step=5e-12):
-    return np.arange(0.0, stop + step / 2, step)
+# fingers of the extracted mixer core
+
+CORE_FINGERS = {"xmq1": ["x0", "x1"], "xmq2": ["x2"], "xmq3": ["x3"], "xmq4": ["x4"],
+                "xmg_p": ["x5", "x6"], "xmg_n": ["x7"], "xmb_p": ["x8"], "xmb_n": ["x9"]}
+
+
+def core_case(tmp_path, drop=None, replace=None):
+    """The extracted-style core of tests/cases, less the lines that start with drop, or with one change."""
+    text = (CASES / "headroom_core.spice").read_text()
+    if drop:
+        text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(drop))
+    if replace:
+        text = text.replace(*replace)
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_fingers_are_given_to_their_devices_in_either_order():
+    fingers, dummies = headroom.core_fingers(CASES / "headroom_core.spice")
+    assert fingers == CORE_FINGERS
+    # vss and vdd everywhere, and drain, gate and source on tail_n
+    assert dummies == 3
+
+
+def test_schematic_core_maps_onto_itself(tmp_path):
+    schematic = tmp_path / "cells.spice"
+    shutil.copy(ROOT / "circuits" / "mixer_core.sp", schematic)
+    fingers, dummies = headroom.core_fingers(schematic)
+    assert fingers == {name: [name] for name in CORE_FINGERS}
+    assert dummies == 0
+
+
+def test_unknown_finger_fails():
+    with pytest.raises(RuntimeError, match="finger x13 .*drain if_p, gate lo_p, source tail_n.* matches no device"):
+        headroom.core_fingers(CASES / "headroom_core_unknown.spice")
+
+
+def test_device_without_a_finger_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no finger of xmg_n"):
+        headroom.core_fingers(core_case(tmp_path, drop="X7 "))
+
+
+def test_finger_of_another_model_fails(tmp_path):
+    netlist = core_case(tmp_path, replace=("X8 tail_p vb_bleed vdd vdd sg13_lv_pmos",
+                                           "X8 tail_p vb_bleed vdd vdd sg13_lv_nmos"))
+    with pytest.raises(RuntimeError, match="finger x8 \\(sg13_lv_nmos"):
+        headroom.core_fingers(netlist)
+
+
+def test_missing_or_garbled_core_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="is missing"):
+        headroom.core_fingers(tmp_path / "nothing.spice")
+    with pytest.raises(RuntimeError, match="no complete .subckt mixer_core"):
+        headroom.core_fingers(core_case(tmp_path, drop=".ends mixer_core"))
+    with pytest.raises(RuntimeError, match="not the schematic's"):
+        headroom.core_fingers(core_case(tmp_path, replace=("vb_bleed vdd vss\n", "vb_bleed vss vdd\n")))
+    with pytest.raises(RuntimeError, match="is no MOS device"):
+        headroom.core_fingers(core_case(tmp_path, replace=("X7 tail_n g_n vss vss sg13_lv_nmos",
+                                                           "X7 tail_n g_n vss rppd")))
+
+
+def test_fingers_stand_for_the_core_devices():
+    devices = headroom.mos_devices(CORE_FINGERS)
+    headroom.check_roles(devices)
+    instances = {headroom.short_name(path): found for _, path, found in devices}
+    assert instances["xmix.xcore.xmq1"] == ("n.xdut.xmix.xcore.x0.nsg13_lv_nmos",
+                                            "n.xdut.xmix.xcore.x1.nsg13_lv_nmos")
+    assert instances["xmix.xcore.xmb_n"] == ("n.xdut.xmix.xcore.x9.nsg13_lv_pmos",)
+    assert instances["xload.xms_p"] == ("n.xdut.xload.xms_p.nsg13_lv_pmos",)
+    assert len(devices) == len(headroom.mos_devices())
+    script = headroom.save_script(devices)
+    assert '"@n.xdut.xmix.xcore.x1.nsg13_lv_nmos[vdss]"' in script
+    assert "xmq1" not in script
+    assert all(f"set headroom_probes{number} = (" in script for number in range(1, headroom.PROBE_LISTS + 1))
+
+
+def test_save_lists_hold_every_finger_in_short_commands():
+    fingers = {name: [f"x{index}" for index in range(number * 100, number * 100 + 80)]
+               for number, name in enumerate(CORE_FINGERS)}
+    script = headroom.save_script(headroom.mos_devices(fingers))
+    names = {word.strip('"') for line in script.splitlines() for word in line.split() if word.startswith('"@')}
+    assert len(names) == 2 * (8 * 80 + len(headroom.mos_devices()) - 8)
+    assert "@n.xdut.xmix.xcore.x779.nsg13_lv_pmos[vdss]" in names
+    # ngspice refuses a command of 1000 words or more, once the list it extends is expanded
+    sizes = {}
+    for line in script.splitlines():
+        if line.startswith("set "):
+            words = line.split()
+            sizes[words[1]] = sizes.get(words[1], 0) + sum(word.startswith('"@') for word in words)
+            assert len(words) < 40
+    assert len(sizes) == headroom.PROBE_LISTS
+    assert max(sizes.values()) + 40 < 1000
+    too_many = {name: [f"x{index}" for index in range(200)] for name in CORE_FINGERS}
+    with pytest.raises(RuntimeError, match="do not fit"):
+        headroom.save_script(headroom.mos_devices(too_many))
+
+
+def test_saves_read_the_core_of_their_own_folder(tmp_path):
+    saves = tmp_path / "headroom_saves.ngs"
+    command = [sys.executable, str(ROOT / "benches" / "headroom.py"), "--saves", str(saves)]
+    shutil.copy(CASES / "headroom_core.spice", tmp_path / "cells.spice")
+    subprocess.run(command, check=True)
+    assert "@n.xdut.xmix.xcore.x9.nsg13_lv_pmos[vds]" in saves.read_text()
+    saves.unlink()
+    shutil.copy(CASES / "headroom_core_unknown.spice", tmp_path / "cells.spice")
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0 and "matches no device" in result.stderr
+    assert not saves.exists()
+
+
+def record(stop=40e-9, step=5e-12, start=0.0):
+    return np.arange(start, stop + step / 2, step)
 
 
 @pytest.mark.parametrize("slope, window, beat", [(0.1e6, headroom.LO_PERIOD, 0.0),
@@ -190,13 +303,24 @@ def test_common_mode_drift_needs_the_earlier_window():
         headroom.common_mode_drift(t, t, t, 0.5e-9)
 
 
+@pytest.mark.parametrize("run", headroom.RUNS)
+def test_written_record_holds_both_windows(run):
+    _, stop, window, _ = headroom.RUNS[run]
+    start = headroom.record_start(stop, window)
+    assert start == pytest.approx(stop - window - 6e-9)
+    t = record(stop, 10e-12, start)
+    assert headroom.common_mode_drift(t, 0.9 + 0 * t, 0.9 + 0 * t, window) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(ValueError, match="does not hold"):
+        headroom.common_mode_drift(t[t > start + 2e-9], t[t > start + 2e-9], t[t > start + 2e-9], window)
+
+
 def dip(t, depth, at, width=10e-12):
     return depth * np.exp(-(((t - at) / width) ** 2))
 
 
 def test_least_margin_takes_the_deepest_point_inside_the_window():
     t = record()
-    devices = [("LNA", "xdut.a", "a"), ("LNA", "xdut.b", "b")]
+    devices = [("LNA", "xdut.a", ("a",)), ("LNA", "xdut.b", ("b",))]
     # a deeper dip before the window is settling and must not count
     vds = {"a": 0.5 - dip(t, 0.2, 39.9e-9) - dip(t, 0.45, 30e-9), "b": 0.5 - dip(t, 0.3, 39.85e-9)}
     vectors = {f"@{name}[vds]": value for name, value in vds.items()}
@@ -209,6 +333,25 @@ def test_least_margin_takes_the_deepest_point_inside_the_window():
     assert rows[1][3] - rows[1][4] == pytest.approx(rows[1][2])
 
 
+def test_least_margin_is_the_least_over_the_fingers():
+    t = record()
+    # the deeper finger comes first in one device and second in the other
+    devices = [("mixer", "xdut.p", ("p1", "p2")), ("mixer", "xdut.q", ("q1", "q2"))]
+    depths = {"p1": (0.25, 39.9e-9), "p2": (0.1, 39.85e-9), "q1": (0.05, 39.95e-9), "q2": (0.2, 39.8e-9)}
+    vectors = {f"@{name}[vds]": 0.5 - dip(t, depth, at) for name, (depth, at) in depths.items()}
+    vectors.update({f"@{name}[vdss]": np.full_like(t, 0.2) for name in depths})
+    rows = headroom.least_margins(t, vectors.__getitem__, devices, headroom.LO_PERIOD)
+    assert rows[0][2] == pytest.approx(50.0, abs=0.5)
+    assert rows[0][5] == pytest.approx(39.9e-9, abs=5e-12)
+    assert rows[0][6] == "p1"
+    assert rows[1][2] == pytest.approx(100.0, abs=0.5)
+    assert rows[1][5] == pytest.approx(39.8e-9, abs=5e-12)
+    assert rows[1][6] == "q2"
+    del vectors["@p2[vdss]"]
+    with pytest.raises(KeyError, match="p2"):
+        headroom.least_margins(t, vectors.__getitem__, devices, headroom.LO_PERIOD)
+
+
 def test_corner_of_a_swept_folder():
     assert headroom.corner_of("ss_hot_pin_dbm_-38.0_record_40n_tones_0.0") == "ss_hot"
     assert headroom.corner_of("ss_hot_bcs_pin_dbm_-38.0_record_40n_tones_0.0") == "ss_hot_bcs"
@@ -217,15 +360,20 @@ def test_corner_of_a_swept_folder():
 
 
 def write_headroom_run(folder, write_raw, tones=0, drift=0.0, drop=None):
-    """A record in which every device keeps 150 mV except xload.xms_n, which keeps 20 mV."""
+    """A record on the extracted-style core in which every device keeps 150 mV except two.
+
+    xload.xms_n keeps 20 mV, and the reversed finger x1 of xmix.xcore.xmq1 keeps 90 mV.
+    """
     stop = headroom.RUNS["two tones" if tones else "no tones"][1]
     t = record(stop, 10e-12)
     (folder / "run.sp").write_text(f"* synthetic\n.param tones={tones}.0 record={stop * 1e9:g}n\n")
+    shutil.copy(CASES / "headroom_core.spice", folder / headroom.NETLIST_FILE)
     vectors = {"time": t, "v(if_p)": 0.9 + drift * t, "v(if_n)": 0.9 + drift * t}
-    for _, path, instance in headroom.mos_devices():
-        margin = 0.02 if path == "xdut.xload.xms_n" else 0.15
-        vectors[f"@{instance}[vds]"] = np.full_like(t, 0.3 + margin)
-        vectors[f"@{instance}[vdss]"] = np.full_like(t, 0.3)
+    for _, path, instances in headroom.mos_devices(CORE_FINGERS):
+        for instance in instances:
+            margin = {"xdut.xload.xms_n": 0.02}.get(path, 0.09 if ".x1." in instance else 0.15)
+            vectors[f"@{instance}[vds]"] = np.full_like(t, 0.3 + margin)
+            vectors[f"@{instance}[vdss]"] = np.full_like(t, 0.3)
     if drop:
         del vectors[drop]
     write_raw(folder / "headroom.raw", [("Transient Analysis", vectors)])
@@ -242,12 +390,16 @@ def test_headroom_post_of_a_settled_record(tmp_path, write_raw, capsys, tones, m
     headroom.post(tmp_path)
     figures = headroom_figures(capsys)
     assert figures["if_source_min_mv"] == pytest.approx(20.0, abs=1e-6)
-    assert figures["quad_min_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["quad_min_mv"] == pytest.approx(90.0, abs=1e-6)
     assert figures["margin_min_mv"] == pytest.approx(20.0, abs=1e-6)
     assert figures["missed"] == missed
     assert figures["cm_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert (figures["fingers"], figures["dummies"]) == (10, 3)
     margins = headroom.read_margins(tmp_path / headroom.MARGINS_FILE)
     assert float(margins["xdut.xload.xms_p"]["margin_mv"]) == pytest.approx(150.0)
+    assert float(margins["xdut.xmix.xcore.xmq1"]["margin_mv"]) == pytest.approx(90.0)
+    assert margins["xdut.xmix.xcore.xmq1"]["instance"] == "n.xdut.xmix.xcore.x1.nsg13_lv_nmos"
+    assert float(margins["xdut.xmix.xcore.xmq2"]["margin_mv"]) == pytest.approx(150.0)
 
 
 def test_headroom_post_fails_on_an_unsettled_record(tmp_path, write_raw, capsys):
@@ -261,6 +413,13 @@ def test_headroom_post_fails_on_an_unsettled_record(tmp_path, write_raw, capsys)
 def test_headroom_post_fails_on_a_missing_vector_or_a_short_record(tmp_path, write_raw):
     write_headroom_run(tmp_path, write_raw, drop="@n.xdut.xload.xms_p.nsg13_lv_pmos[vdss]")
     with pytest.raises(ValueError, match="not found"):
+        headroom.post(tmp_path)
+    write_headroom_run(tmp_path, write_raw, drop="@n.xdut.xmix.xcore.x6.nsg13_lv_nmos[vds]")
+    with pytest.raises(ValueError, match="not found"):
+        headroom.post(tmp_path)
+    write_headroom_run(tmp_path, write_raw)
+    shutil.copy(CASES / "headroom_core_unknown.spice", tmp_path / headroom.NETLIST_FILE)
+    with pytest.raises(RuntimeError, match="matches no device"):
         headroom.post(tmp_path)
     write_headroom_run(tmp_path, write_raw)
     (tmp_path / "run.sp").write_text("* synthetic\n.param tones=1.0 record=40n\n")
