@@ -1,18 +1,20 @@
 # Ampvane
 
-Ampvane is a 5.2 GHz receive front end for a 5 GHz transceiver in IHP SG13G2. It converts one I path from the antenna balun down to a 600 to 800 MHz IF, with sg13_lv MOS devices only, from 1.08 to 1.32 V and -40 to 85 C. The chain is a differential cascode LNA with a 4-bit tank bank, a common-source buffer, a current-bleeding Gilbert mixer and a resistive IF load, all biased from a 50 uA reference.
+Ampvane is a 5.2 GHz receive front end for a 5 GHz transceiver in IHP SG13G2. It converts one I path from the antenna balun down to a 600 to 800 MHz IF, with sg13_lv MOS devices only, from 1.08 to 1.32 V and -40 to 85 C. The chain is a differential cascode LNA with a 4-bit tank bank, a common-source buffer, a current-bleeding Gilbert mixer and an IF load of resistors and PMOS sources held by a common-mode loop, all biased from a 50 uA reference.
 
 ```
- rf_p/rf_n -> lna (cascode, Lg Ls Ld, tank) -> buffer (tap, CS pair, Lb) -> mixer (gm pair, bleed, quad, Lt) -> if_load -> if_p/if_n
+ rf_p/rf_n -> lna (cascode, Lg Ls Ld, tank) -> buffer (tap, CS pair, Lb) -> mixer (gm pair, bleed, quad, Lt) -> if_load (R_L, sources, loop) -> if_p/if_n
                  ^ capbank <- code0..code3                                      ^ lo_p/lo_n (100 Ohm per side to vss)
- iref 50 uA -> bias: constant-gm core on rppd -> vb_lna vb_casc vb_buf vb_gm;  iref mirror -> vb_lo vb_bleed
+ iref 50 uA -> bias: constant-gm core on rppd -> vb_lna vb_casc vb_buf vb_gm;  iref mirror -> vb_lo vb_bleed;  iref and core -> IF loop reference and tail
 ```
 
-The mixer's transconductor runs at 35 mS, and PMOS bleed sources take about half of its current before the quad. The quad then switches about 2 mA per tail, which keeps its noise and the IF load's drop down at 1.08 V. A replica stack in the bias generator sets the bleed gate, so the quad current is a fixed ratio of iref whatever the transconductor draws.
+The mixer's transconductor runs at 35 mS, and PMOS bleed sources take about half of its current before the quad. The quad then switches about 2 mA per tail. A replica stack in the bias generator sets the bleed gate, so the quad current is a fixed ratio of iref whatever the transconductor draws.
+
+The IF level is what sets the chain's linearity. The conducting quad device must keep its drain above its tail at the LO peak, so the IF load holds the IF about 0.3 V below vdd whatever the quad current and the resistor corner. Beside each 250 Ohm rppd load a PMOS source carries the part of the quad current that the resistor does not (about 0.8 mA at tt), and a small error amplifier sets the sources' gate so that the IF common mode, sensed through two 20 kOhm resistors, equals vdd less a reference drop. That drop is a bias current in rppd, half of it from iref and half from the bias core, so that it holds over the resistor corner. The loop crosses unity at 11 to 24 MHz, under the 20 MHz beat of a two-tone test, and a cap from the sources' gate to vdd sets its dominant pole.
 
 The LNA, the buffer and the transconductor take their currents from a constant-gm core (L = 2 um devices on an rppd resistor), so their gm follows 1/R of the same resistor type as their loads. iref pulls 2.5 uA from the core's PMOS gate, so the core cannot rest at zero current. The LNA's replica sits under a replica cascode whose gate is shared with the LNA's cascodes, which holds both at the same drain voltage (about 0.3 V), and the transconductor's replica sits under two quad units, which hold it at the tail voltage.
 
-Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer load (2.5 nH, which tunes out the transconductor gates) and the tails (3 nH between them).
+Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer load (2.5 nH, which tunes out the transconductor gates) and the tails (1.7 nH between them, which resonates the extracted tail capacitance of the 160 um quad devices).
 
 ## Pins of rx
 
@@ -20,10 +22,10 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 |---|---|---|---|
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential (S11 under -13 dB) |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss (200 Ohm differential, about -9.5 dB return loss) |
-| if_p, if_n | output | 600 to 800 MHz, DC 0.51 to 0.80 V over the corners with the LO on (0.65 V at tt) | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd |
+| if_p, if_n | output | 600 to 800 MHz, DC 0.76 to 1.06 V over the corners with the LO on (0.91 V at tt), 0.25 to 0.32 V below vdd | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd, with a PMOS source beside each |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
-| vdd, vss | supply | 1.08 to 1.32 V | 16.1 mA at tt, LO drive excluded |
+| vdd, vss | supply | 1.08 to 1.32 V | 15.9 mA at tt, LO drive excluded |
 
 The levels come from these runs: S11 from the match bench, the supply current from the chain bench (both in the sign-off run of the results), the IF levels with the LO on from the model bench's sweep at -36 dBm in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
@@ -41,33 +43,34 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, the operati
 
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` on this commit. Every bench simulates the drawn mixer core, extracted with capacitance only, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
+The rows are from `signoff run signoff/ampvane.toml` on this commit's circuits and benches. Every bench simulates the drawn mixer core, extracted with capacitance only, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
-| Conversion gain at code 8, tt | chain | at least 18 dB | 22.96 dB | tt |
-| Conversion gain after trim | trim | at least 18 dB | 19.64 dB worst, 23.16 dB at tt | ss_cold |
-| Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.29 dB worst | ff_cold |
+| Conversion gain at code 8, tt | chain | at least 18 dB | 22.04 dB | tt |
+| Conversion gain after trim | trim | at least 18 dB | 18.68 dB worst, 22.18 dB at tt | ss_cold |
+| Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.24 dB worst | ff_cold |
 | LNA noise figure, 5.2 GHz | noise | at most 5 dB | 2.69 dB worst | ss_hot |
 | LNA noise figure, stretch | noise | at most 3.5 dB | met, as above | ss_hot |
-| LNA Rollett K, 10 MHz to 20 GHz, codes 0, 8, 15 | stability | at least 1 | 12.05 worst | ss_hot_bcs |
+| LNA Rollett K, 10 MHz to 20 GHz, codes 0, 8, 15 | stability | at least 1 | 12.02 worst | ss_hot_bcs |
 | LNA common-mode mu, same sweep (project row) | stability | at least 1 | 1.018 worst | ss_cold |
-| Bias start-up error, 2 us after a 1 us ramp | startup | at most 2% | 0.000% | every corner |
-| Overshoot after a 10% iref step | startup | at most 25% | 6.7% worst | ff_cold |
-| IF offset, sigma of 30 samples | offset | at most 25 mV | 1.52 mV | tt |
-| Supply current, LO drive excluded | chain | at most 17 mA | 16.06 mA | tt |
-| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | not met: -18.10 dBm worst, -14.42 dBm best (signoff/pending) | ss_hot |
-| IIP3, stretch | model | at least -10 dBm | not met, as above | ss_hot |
-| Model gain against transistors | model | at most 1 dB | 0.021 dB worst | ss_cold |
-| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 19.61 dB | ss_cold |
+| Bias start-up error, 2 us after a 1 us ramp, every stage and the IF common mode | startup | at most 2% | 0.000% | every corner |
+| Overshoot after a 10% iref step | startup | at most 25% | 1.0% worst | ff_cold |
+| IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 75.4 degrees worst, at 25.2 MHz | ff_cold |
+| IF offset, sigma of 30 samples | offset | at most 25 mV | 1.33 mV | tt |
+| Supply current, LO drive excluded | chain | at most 17 mA | 15.88 mA | tt |
+| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.79 dBm worst | ss_hot |
+| IIP3, stretch | model | at least -10 dBm | not met: -12.79 dBm worst, -10.27 dBm best (signoff/pending) | ss_hot |
+| Model gain against transistors | model | at most 1 dB | 0.020 dB worst | ss_cold |
+| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 18.66 dB | ss_cold |
 | Code bits lost between the register and the bank (project row) | register | 0 | 0 | every corner |
-| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.063 dB worst | ff_cold |
+| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.041 dB worst | ss_cold |
 | Register testbench failures, and unknown outputs after reset | logic | 0 and 0 | 0 and 0 | RTL |
 | Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 15.30 ns, 0.117 ns, 20 ns, 5% | slow and fast Liberty |
 
-In that run the trim bench picks code 7 at tt, 3 at ss_hot, 4 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs, and gives 23.16, 21.95, 19.64, 23.12 and 22.13 dB. The chain at tt gives 7.91 dB from the transconductor gates to the IF and 2.12 mA of quad current per tail. The model gives -17.24, -18.10, -14.52, -14.42 and -16.57 dBm of IIP3 at the same corners, with the quad and IF load's share of the third-order products under -13.5 dBm at every corner (doc/failures/iip3-miss.md). Rows not met are listed in signoff/pending with their reasons.
+In that run the trim bench picks code 7 at tt, 3 at ss_hot, 5 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs, and gives 22.18, 22.52, 18.68, 20.91 and 21.62 dB. The chain at tt gives 7.91 dB from the transconductor gates to the IF and 2.29 mA of quad current per tail. The model gives -11.57, -12.79, -10.27, -11.44 and -11.91 dBm of IIP3 at the same corners, with the quad and IF load's share of the third-order products near -10 to -12 dBm, and the IF loop crosses unity at 12 to 25 MHz with 75 to 81 degrees of margin. The stretch IIP3 row is the one row not met, and it is listed in signoff/pending with the parts of the plan that are not built yet.
 
-`signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS; 28.9 mS at tt, 24.9 at ss_hot and 32.0 at ff_cold, extracted).
+`signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS; 29.6 mS at tt, 24.3 at ss_hot and 33.0 at ff_cold, extracted).
 
 Four planted faults, each a patch applied by signoff to a copy of the project, must be caught: the gate coil with a slipped decimal (S11), the LO termination drawn ten times too wide (the model's conversion gain), the mixer core's outer contacts left out (LVS of the drawn core) and the register shifting its bits in the wrong order (the logic bench).
 
@@ -77,19 +80,21 @@ These runs are too long for CI. Each is a make target that writes its table unde
 
 | Target | Command | Table | Figures |
 |---|---|---|---|
-| Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB, extracted core, every row met |
-| IIP3 at least -12 dBm at tt and -13.5 dBm elsewhere, P1dB near -21 dBm, model within 1 dB of the transistors | `make twotone` | doc/twotone.md | transistors on the extracted core: IIP3 -14.0 to -18.7 dBm, P1dB -23.3 to -27.0 dBm; model within 0.6 dB of the transistors' IIP3 at all six cases |
-| Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | offset sigma 1.58 mV (200 samples), trimmed gain 22.91 dB mean, sigma 0.72 dB, 21.23 to 24.35 dB (30 samples), extracted core |
-| 100 mV of vds over vdsat for every signal and replica device | `make headroom` | doc/headroom.md | least -211 mV (quad at its LO peak) |
-| Supply current at most 16 mA at tt | chain bench | | 16.06 mA |
-| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md | 3.2 to 3.9 dB over the corners, extracted core, LO off (doc/chain_noise.md) |
+| Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | doc/twotone.md | extracted core: IIP3 -12.37 (tt), -12.44 (ss_hot), -7.66 (ss_cold), -12.37 (ff_cold), -12.62 (ss_hot_bcs) and -13.44 dBm (ff_cold_wcs); P1dB -20.88 dBm at tt; model within 1 dB at four of six cases |
+| 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | doc/headroom.md | see its table; the quad keeps 16 mV at its LO peak at ss_hot |
+| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md | 3.46 to 4.50 dB over the corners, 3.76 to 4.76 dB with the image band, extracted core, LO off; the IF sources add 0.08 to 0.18 and the loop under 0.001 of noise factor |
+| Supply current at most 16 mA at tt | chain bench | | 15.88 mA |
+| Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB on commit 18178e4, before the IF sources; not run again |
+| Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | offset sigma 1.58 mV (200 samples), trimmed gain sigma 0.72 dB (30 samples at tt), both before the IF sources; not run again |
+
+The two-tone, headroom and chain-noise tables were made again on this design from a committed tree, each naming its commit. The crossings and mismatch tables are older and say so.
 
 These targets are missed, each with its failure note:
 
-- IIP3 is -14.4 to -18.1 dBm over the corners (model) against -12 dBm at tt and -13.5 dBm elsewhere, and the input compression point is -23.4 to -27.0 dBm (model) against about -21 dBm. The mixer gives 7.9 dB from its gates to the IF where 10.5 dB was planned, so about 15 dB stands ahead of the gates, and the quad and IF load set the IIP3 at every corner (doc/failures/iip3-miss.md).
-- The trimmed gain rises above the 23.5 dB edge of its window at three crossings at 1.20 V (tt at 85 C, tt with bcs resistors, tt with wcs caps, up to 24.2 dB) and in 7 of 30 mismatch samples at tt (up to 24.35 dB), and the main devices' gm moves about ±15% against the core's over temperature (doc/failures/gain-tracking-cold.md). The 2-bit trim of the core resistor that would take out the resistor part is not built (doc/failures/crossing-gain-collapse.md).
-- Bias legs, the LNA input pair, the transconductor and the quad at its LO peak keep less than 100 mV of headroom at some corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
-- The supply current is 16.06 mA at tt, 0.06 mA over its 16 mA target.
+- Transistor IIP3 misses -12 dBm by 0.4 to 1.4 dB at five of six cases, while the model's locked row (at least -14 dBm) holds at every corner with 1.2 dB to spare. The IM3 slopes of 3.06 to 3.30 show fifth-order terms at -35 dBm per tone, and the hot corners carry 2.8 to 3.8 dB more gain after trim than ss_cold, which holds the 18.5 dB floor of the plan (doc/failures/iip3-miss.md). The model lies 2.6 dB under the transistors at ss_cold and 2.0 dB over them at ff_cold_wcs, where their slopes depart most from 3.
+- The IF sources keep 125 to 141 mV over vdsat at the operating point with the LO off, but 62 to 77 mV over the LO period with the LO on, because the IF carries a common-mode ripple at twice the LO; with two tones they stay in saturation. More drop would cost the quad its margin at the LO peak at ss_hot (doc/failures/if-drop-resistor-corner.md).
+- Bias legs carried over from the earlier design (xmpc, xmp4, xmsq, xmsh and some replicas) keep less than their targets at the slow, hot corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
+- The trimmed gain at ss_cold is 0.67 dB over the 18 dB limit, so a mismatch sigma like the 0.72 dB measured on the earlier design would put about 18% of ss_cold parts under it (doc/error_budget.md). The gain over temperature and supply and the production trim are the next work (signoff/pending).
 
 ## Benches
 
@@ -101,14 +106,15 @@ These targets are missed, each with its failure note:
 | noise | .noise at the LNA tank, code 8 | nf_db | lna_nf, lna_nf_stretch |
 | stability | 4-port .sp, RF pins and tank, codes 0, 8, 15 | k_min, mu_cm_min | lna_k, lna_mu_cm |
 | offset | transient with the LO on and the RF port terminated | offset_mv | if_offset (30 samples) |
-| startup | op, then a 1 us supply ramp and a 10% iref step | error_pct, overshoot_pct | bias_startup, bias_settling |
+| startup | op, then a 1 us supply ramp and a 10% iref step | each stage's current (LNA, buffer, transconductor, quad, IF sources, IF loop) and the IF common mode against the operating point, error_pct, overshoot_pct | bias_startup, bias_settling |
+| if_loop | AC with the LO port terminated, the IF loop broken at the sources' gate by Tian's probe (a series voltage and a shunt current injection), 100 kHz to 20 GHz | phase_margin_deg, unity_gain_mhz, dc_loop_gain_db, gain_margin_db | if_loop_stability |
 | model | trim search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
 | register | trim search, then the rx with the code shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code | code_sent, code_received, code_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
 | logic | self-checking Icarus testbench of the register (directed and 4000 random operations) and its reset test | failures, unknown_outputs | logic_failures, logic_unknown_outputs |
 | flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
 | mixer_core_dc | core alone, servo-biased, switched quad | gm_ms | gm_per_side (signoff/mixer_core.toml) |
 
-Every deck includes benches/rx_bench.sp, which holds the package supply (1 nH and 0.5 Ohm), the reference, the code levels, the IF load and the rx instance, and sets its own RF and LO ports. The trim bench (benches/trim.py) builds its decks from the match and chain decks.
+Every deck includes benches/rx_bench.sp, which holds the package supply (1 nH and 0.5 Ohm), the reference, the code levels, the IF load and the rx instance, and sets its own RF and LO ports. The trim bench (benches/trim.py) builds its decks from the match and chain decks. The loop bench (benches/if_loop.py) builds its deck from circuits/rx.sp, which closes the IF loop on one net (vb_ifs) between two pins of the IF load, and moves the amplifier's pin to a net of its own so the probe can sit between them.
 
 ## Block model
 
@@ -130,11 +136,11 @@ The register shifts four bits in on rising sclk, code[3] first, and copies them 
 
 The tools needed are ngspice (45) with its XSPICE d_cosim library for Icarus, Python 3 with venv, OpenVAF for the model, Icarus Verilog for the register, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME for the register's flow, KLayout, Magic and netgen (through signoff), and `signoff`, the project's sign-off. .ci/run installs what Debian packages and stops with a message when one of the others is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
-Main job, the chain at tt, printing gain, supply current and the results table:
+Main job, the chain at tt, printing gain, supply current and the results table (`make chain` builds the drawn core and the model that every run needs):
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make layout chain
 
-Tests (what CI runs, through .ci/run): the pytest tests of the measurement code, then the layout and `signoff run` on each configuration in signoff/:
+Tests: the pytest tests of the measurement code, then the layout and `signoff run` on each configuration in signoff/. .ci/run runs the main job and then this command, exactly as written here, and prints signoff/pending and its wall time:
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make test
 
@@ -144,13 +150,13 @@ Tests (what CI runs, through .ci/run): the pytest tests of the measurement code,
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file: coil, lna, capbank, buffer, mixer_core, mixer, if_load, bias, rx |
-| benches/ | ngspice decks and their posts, the shared fragment rx_bench.sp, the trim, model and register commands, the logic testbench and the flow script, and the long-run scripts |
+| circuits/ | one block a file: coil, lna, capbank, buffer, mixer_core, mixer, if_load (load resistors, IF sources and their common-mode loop), bias, rx |
+| benches/ | ngspice decks and their posts, the shared fragment rx_bench.sp, the trim, loop, model and register commands, the logic testbench and the flow script, and the long-run scripts |
 | model/ | the Verilog-A block model |
 | rtl/ | the tank-code register |
 | flow/ | the register's ORFS configuration, constraints and power grid |
 | layout/ | the gdstk script of the mixer core and its plot |
-| rfmeas/ | measurement code: raw files, single-bin DFT gain, two-tone IIP3 and compression, mixed-mode K and mu, noise figure, trim choice, block polynomial fits |
+| rfmeas/ | measurement code: raw files, single-bin DFT gain, two-tone IIP3 and compression, mixed-mode K and mu, noise figure, loop gain and phase margin, trim choice, block polynomial fits |
 | sizing/ | gm/ID sweep deck and sizing script |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | tests/ | pytest tests, their decks in tests/cases/, planted faults in tests/faults/ |

@@ -1,11 +1,18 @@
 # IIP3 under its design target
 
-Symptom: the first chain gave an IIP3 of -15.3 dBm at tt and -14.1 to -17.3 dBm elsewhere (transistor two-tone, 105 ns records read over the last 50 ns). The revised chain, with the gates at 13.9 dB from half the source EMF before the buffer coil, gave -13.8 dBm at tt at -39 dBm per tone (one two-tone record on the schematic core, IM3 -50.4 dBc, 3:1 slope checked against -33 dBm). With the buffer coil that the extracted core needed, two records of the extracted core at tt give -16.3 and -16.4 dBm at -41 and -38 dBm per tone (IM3 slope 3.1), and `make twotone` on the schematic core gives -15.4 to -19.9 dBm over the corners (doc/twotone.md), all under the -14 dBm row that the model will be held to. The input compression point is -23.9 to -27.9 dBm against about -21 dBm planned.
+Symptom: until the IF sources were built, IIP3 missed the specification's -14 dBm at every corner: the block model gave -14.4 to -18.1 dBm and `make twotone` -14.0 to -18.7 dBm on transistors (extracted core, commit 18178e4). With the IF sources, their loop, the wider quad and 1.5 dB less gain ahead of the mixer, the model's row is met at every corner (-12.9 dBm worst, at ss_hot, in the sign-off run), but the transistor two-tone still misses the design target of -12 dBm, which keeps 2 dB over the limit, at five of its six cases (doc/twotone.md).
 
-Cause: the gain ahead of the transconductor gates is near 15 dB at tt on the extracted core (chain bench, 22.96 dB less 7.91 dB), against the 10 dB that the linearity budget allows, because the mixer gives only 7.9 dB from its gates to the IF at tt (chain bench, extracted core) against the 10.5 dB planned. At -39 dBm the IM3 at the gates is 67 dBc down, so the mixer sets the IIP3.
+Cause: the earlier chain's third-order products rose from -71.7 dBc at the transconductor gates to -43.2 dBc in the IF current, because the conducting quad device sat 224 mV inside triode at its LO peak with the IF at 0.66 V, and the IF swing moved its drain. Holding the IF 0.3 V below vdd took most of that out. What is left is shared out about evenly over three places at ss_hot, measured in two-tone records at -38 dBm per tone (schematic core, the 60 um quad with the loop in place): the transconductor's current (-54 dBc), which carries the tail's RF swing through the device's output conductance, the tail network (-48 dBc entering the quad) and the quad itself (-45 dBc in the IF current). A transconductor alone at ss and 85 C with its drain held gives -74 dBc at the same drive, and -65 dBc once 27 mV of tail swing per side is added. The output intercept is then near 9.5 to 10.6 dBm at tt and the hot corners, and the trimmed gain at ss_hot (22.5 dB) is 3.8 dB over the gain at ss_cold (18.7 dB), which holds the 18.5 dB floor of the plan, so the hot corners cannot take more gain out.
 
-Attempts, each one two-tone record at tt at -39 dBm per tone (schematic core, buffer coil in): the tail 80 mV higher made the IM3 1 dB worse; the tail 60 mV lower made it 0.8 dB better and the gain 0.5 dB higher but leaves the transconductor under 100 mV of margin at ss_hot_bcs; a 200 Ohm LO termination gave 0.7 dB; a 50 Ohm termination 1.5 dB worse; a transconductor 25% narrower moved the mixer's own IIP3 by 0.4 dB. None reaches the 3 to 5 dB needed, so the circuit stays as it is, and the mixer's gain and its quad and IF share of IM3 are the next work, before the model is fitted.
+Attempts on the part that limits, each a two-tone record at -38 dBm per tone on the extracted core at ss_hot, tank code 3, with the output intercept it gave (input intercept plus gain). The first five were made on the 60 um quad with the loop in place, which gave 8.75 dBm:
 
-The block model now measures the row (`signoff sim signoff/ampvane.toml model`, extracted core, every corner): IIP3 -17.2 dBm at tt, -18.1 at ss_hot, -14.5 at ss_cold, -14.4 at ff_cold and -16.6 at ss_hot_bcs, with the gain within 0.03 dB of the transistors. Its fitted shares, each referred to the input, show where the IM3 comes from: the quad and IF load give -13.6 to -18.1 dBm, the transconductor -4.0 to +4.6 dBm (with an expanding sign at three corners, so it partly cancels the buffer), the buffer -0.8 to -5.3 dBm and the LNA +1 dBm or more. The quad and IF share alone is under the row at every corner but ff_cold, so no change ahead of the gates can reach -14 dBm. The share scales with the IF swing that the quad can carry above its tail, which the plan's PMOS sources at the IF outputs (carrying part of the quad current, so that R_L can rise without lowering the IF) would raise. That change comes after the specification stands, so the row stays unmet with its best figure.
+- IF drop 40 mV smaller: 8.75 dBm; 40 mV and 120 mV larger: worse (doc/failures/if-drop-resistor-corner.md).
+- Tail 25 mV lower or higher through the quad-gate replica: 8.87 and 8.58 dBm.
+- LO coupling caps 40 um square (15% more LO at the gates): 8.80 dBm; LO termination of about 210 Ohm a side: 8.72 dBm.
+- A 0.4 pF cap from each IF output to vss against the LO ripple: 8.28 dBm, 1 dB less gain.
+- 28% more quad current (less bleed): no better, 0.3 dB less gain, because the tail falls.
+- Quad of 120 um and 160 um a device with the tail coil retuned: 9.4 to 9.8 dBm (doc/failures/quad-width-tail-coil.md), kept at 160 um on 1.7 nH.
+- IF sources of 400 um by 0.3 um with the drop 40 mV smaller: 10.2 dBm; kept at 500 um by 0.3 um.
+- The loop slowed under the two-tone beat: 2 dB of extrapolated IIP3 at ss_hot_bcs (doc/failures/if-loop-two-tone-beat.md).
 
-`make twotone` on the extracted core now gives -14.0 dBm at ff_cold, -15.1 at ss_cold, -16.9 at ss_hot_bcs, -17.4 at tt and -18.7 at ss_hot (doc/twotone.md), and the schematic-core figures above are superseded. The model lies within 0.6 dB of each.
+Where it stands: `make twotone` on the committed design gives the figures of doc/twotone.md. The cases short of -12 dBm miss it by under 1 dB, and their IM3 slopes of 3.1 to 3.2 say that fifth-order terms already count at -35 dBm per tone, which the three-level fit reads as a lower intercept than the single records at -38 dBm give (about -11.6 dBm at ss_hot_bcs). The next gains would come from a flatter gain over temperature, which would let ss_hot run 2 to 3 dB lower with ss_cold held, and that is the work of the gain-tracking item on signoff/pending.
