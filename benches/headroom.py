@@ -22,6 +22,8 @@ from startup_post import (MOS_CELLS, TOP_CELL, TOP_PATH, deck_params, instance_n
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 # the bank's switches and inverters work as switches, so they are left out
 SKIPPED_INSTANCES = ("xbank",)
+# switches that conduct in triode when on, as the bank's do
+SKIPPED_DEVICES = ("xbias.xmt0", "xbias.xmt1", "xbias.xmt2")
 BLOCK_OF_INSTANCE = {"xlna": "LNA", "xbuf": "buffer", "xmix": "mixer", "xload": "IF load", "xbias": "bias"}
 LO_PERIOD = 1 / 4.5e9
 BEAT_PERIOD = 1 / 20e6
@@ -183,6 +185,8 @@ def mos_devices(fingers=None):
             _, child = instance_nodes(words)
             here = f"{path}.{words[0]}"
             if child in MOS_CELLS:
+                if short_name(here) in SKIPPED_DEVICES:
+                    continue
                 found.append((block, here, (f"n.{here}.{MOS_CELLS[child]}",)))
             elif child == EXTRACTED_CELL and fingers is not None:
                 for device in cells[child][1]:
@@ -490,7 +494,7 @@ def main():
         "\nThe quad devices are switched by the LO, and their least margin falls near the LO peak, where the "
         "device that is on carries the whole tail current at a small vds. With the tones the IF sources' least "
         "margin falls at the IF crest, where the IF node swings towards vdd. The bank's switches and inverters "
-        "are left out.\n\n"
+        "and the bias core's trim switches XMt0 to XMt2 are left out.\n\n"
         "## Summary by corner\n\n"
         "The IF common-mode columns give the drift of the settling check in mV.\n\n")
     text += table(["Corner", "IF sources, no tones", "IF common-mode drift, no tones", "IF sources, two tones",

@@ -21,8 +21,15 @@ Vc1 code1 0 {c1*vdd}
 Vc2 code2 0 {c2*vdd}
 Vc3 code3 0 {c3*vdd}
 
+* core resistor trim levels, t0 to t2 (t2 is the most significant bit), at the reset step 4 unless
+* a deck sets them after the include; levels until the register carries the trim bits
+.param t0=0 t1=0 t2=1
+Vt0 trim0 0 {t0*vdd}
+Vt1 trim1 0 {t1*vdd}
+Vt2 trim2 0 {t2*vdd}
+
 * IF load
 Rif if_p if_n 1k
 Cif if_p if_n 200f
 
-Xdut rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 vdd 0 rx
+Xdut rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 trim0 trim1 trim2 vdd 0 rx

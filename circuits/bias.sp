@@ -1,13 +1,21 @@
 * Bias generator
 
-.subckt bias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref amp_tail vdd vss
+.subckt bias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref amp_tail trim0 trim1 trim2 vdd vss
 
 * constant-gm core
 * gm of Mc1 is 1/Rc with the 4:1 ratio, so the stages it feeds follow 1/R of the same rppd as their loads
 * L = 2 um keeps the core near square law over the MOS corners
 XMc1 core_n core_n vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMc2 core_p core_n core_s vss sg13_lv_nmos w=40u l=2u ng=8
-XRc core_s vss vss rppd w=2u l=20.3u
+XRc core_s vss vss rppd w=2u l=22.1u
+* trim, 3 bits of conductance beside the core resistor, each about 2% of the reset total (0.5 dB a step)
+* the switch sits at vss under its resistor, so its on-resistance is under 1% of the branch
+XRt0 core_s trs0 vss rppd w=0.5u l=240u
+XMt0 trs0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRt1 core_s trs1 vss rppd w=0.5u l=120u
+XMt1 trs1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRt2 core_s trs2 vss rppd w=0.5u l=60u
+XMt2 trs2 trim2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 10 um PMOS fingers run near weak inversion, so every leg stays saturated at 1.08 V
 XMcp1 core_p core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 XMcp2 core_n core_p vdd vdd sg13_lv_pmos w=80u l=1u ng=8

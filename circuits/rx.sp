@@ -1,13 +1,13 @@
 * Ampvane receive front end, I path
 
-.subckt rx rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 vdd vss
+.subckt rx rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 trim0 trim1 trim2 vdd vss
 
 Xlna rf_p rf_n tank_p tank_n vb_lna vb_casc vdd vss lna
 Xbank tank_p tank_n code0 code1 code2 code3 vdd vss capbank
 Xbuf tank_p tank_n buf_p buf_n vb_buf vdd vss buffer
 Xmix buf_p buf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss mixer
 Xload if_p if_n vb_ifs vb_ifs ifs_ref ifs_tail vdd vss if_load
-Xbias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref ifs_tail vdd vss bias
+Xbias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref ifs_tail trim0 trim1 trim2 vdd vss bias
 
 * on-chip supply decoupling, two 70 um squares
 * the second is damped by about 9 Ohm, near sqrt(L/C) of the 1 nH package and 15 pF, because the
