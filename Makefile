@@ -59,7 +59,7 @@ signoff: layout model
 test: pytest signoff
 
 # long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
-.PHONY: crossings twotone mismatch headroom chain-noise
+.PHONY: crossings twotone mismatch headroom chain-noise supply-sweep
 
 crossings: layout model
 	$(PYTHON) benches/crossings.py $(ARGS)
@@ -75,6 +75,9 @@ headroom: layout model
 
 chain-noise: layout model
 	$(PYTHON) benches/chain_noise.py $(ARGS)
+
+supply-sweep: layout model
+	$(PYTHON) benches/supply_sweep.py $(ARGS)
 
 clean:
 	rm -rf build

@@ -67,13 +67,18 @@ CROSSINGS = (
 )
 
 BENCHES = ("trim", "match", "noise", "stability")
-COLUMNS = (("code", "trim", "code", "{:.0f}"), ("gain_db", "trim", "gain_db", "{:.2f}"),
+COLUMNS = (("code", "trim", "code", "{:.0f}"), ("trim", "trim", "trim", "{:.0f}"),
+           ("gain_db", "trim", "gain_db", "{:.2f}"),
+           ("gain_low_edge_db", "trim", "gain_low_edge_db", "{:.2f}"),
+           ("gain_high_edge_db", "trim", "gain_high_edge_db", "{:.2f}"),
            ("gain_untrimmed_db", "trim", "gain_untrimmed_db", "{:.2f}"),
            ("s11_db", "match", "s11_db", "{:.2f}"), ("nf_db", "noise", "nf_db", "{:.2f}"),
            ("k_min", "stability", "k_min", "{:.3f}"), ("mu_cm_min", "stability", "mu_cm_min", "{:.3f}"))
 # (label, figure, least, greatest)
 LIMITS = (("conversion gain", "gain_db", 18.0, None),
-          ("design window", "gain_db", 19.0, 23.5),
+          ("design window", "gain_db", 19.0, 21.5),
+          ("low band edge", "gain_low_edge_db", 18.5, None),
+          ("high band edge", "gain_high_edge_db", 18.5, None),
           ("S11", "s11_db", None, -10.0),
           ("NF", "nf_db", None, 5.0),
           ("K", "k_min", 1.0, None),
@@ -305,13 +310,16 @@ def main():
         cells.append(", ".join(misses(figures)) or "none")
         rows.append("| " + " | ".join(cells) + " |")
 
-    header = ["Crossing", "Process", "vdd (V)", "Temp (C)", "Passives", "Code", "Gain (dB)",
-              "Gain at code 8 (dB)", "S11 (dB)", "NF (dB)", "K min", "mu_cm min", "Misses"]
+    header = ["Crossing", "Process", "vdd (V)", "Temp (C)", "Passives", "Code", "Trim step", "Gain (dB)",
+              "Gain at 5.15 GHz (dB)", "Gain at 5.35 GHz (dB)", "Gain at reset (dB)", "S11 (dB)", "NF (dB)", "K min", "mu_cm min", "Misses"]
     text = generated_header("Benches at the corner crossings", command_of("make crossings"), netlist, commit)
     text += (f"\nThe trim, match, noise and stability benches were run at each crossing below, which lie "
-             f"outside the five locked corners. Code is the tank code that the trim search picked, gain is "
-             f"the conversion gain at that code, and the gain at code 8 is the untrimmed gain at the reset "
-             f"code. The last column names each limit that the crossing misses. The whole run took "
+             f"outside the five locked corners. Code and trim step are what the trim search chose at 27 C and "
+             f"1.20 V on the crossing's own process and passives. The gains are read at the crossing's own "
+             f"temperature and supply: at 5.2 GHz, at the band edges (5.15 GHz with the LO at 4.4 GHz and "
+             f"5.35 GHz with the LO at 4.6 GHz, a 750 MHz IF), and at the reset code 8 and trim step 4 "
+             f"at 5.2 GHz. The design window and the band edges are design targets, the floor of 18 dB "
+             f"is the specification's. The last column names each limit that the crossing misses. The whole run took "
              f"{minutes(seconds)} with {JOBS} ngspice runs at a time.\n\n")
     text += "| Limit | Figure | Bound |\n|---|---|---|\n"
     for label, figure, least, greatest in LIMITS:

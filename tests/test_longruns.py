@@ -425,3 +425,34 @@ def test_headroom_post_fails_on_a_missing_vector_or_a_short_record(tmp_path, wri
     (tmp_path / "run.sp").write_text("* synthetic\n.param tones=1.0 record=40n\n")
     with pytest.raises(ValueError, match="settling"):
         headroom.post(tmp_path)
+
+
+# supply sweep
+
+def test_code_settings_hold_both_fields_bit_by_bit():
+    import supply_sweep
+    settings = dict((name, values[0]) for name, values in supply_sweep.code_settings(12, 6))
+    assert settings == {"c0": 0, "c1": 0, "c2": 1, "c3": 1, "t0": 0, "t1": 1, "t2": 1}
+
+
+def write_chain_run(out, name, gain=None):
+    folder = out / "spec" / "chain" / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("" if gain is None else f"gain_db = {gain}\n")
+
+
+def test_swept_gains_by_value_of_their_own_case(tmp_path):
+    import supply_sweep
+    write_chain_run(tmp_path, "ss_27_c0_0.0_c1_0.0_c2_0.0_c3_1.0_t0_0.0_t1_0.0_t2_1.0_vdd_1.08", 20.5)
+    write_chain_run(tmp_path, "ss_27_c0_0.0_c1_0.0_c2_0.0_c3_1.0_t0_0.0_t1_0.0_t2_1.0_vdd_1.32", 20.9)
+    write_chain_run(tmp_path, "ss_27_bcs_c0_0.0_c1_0.0_c2_0.0_c3_1.0_t0_0.0_t1_0.0_t2_1.0_vdd_1.08", 30.0)
+    write_chain_run(tmp_path, "tt_c0_0.0_c1_0.0_c2_0.0_c3_1.0_iref_nominal_45u_t0_0.0_t1_0.0_t2_1.0", 21.0)
+    assert supply_sweep.swept(tmp_path, "ss_27", "vdd") == {"1.08": 20.5, "1.32": 20.9}
+    assert supply_sweep.swept(tmp_path, "tt", "iref_nominal") == {"45u": 21.0}
+
+
+def test_swept_run_without_a_gain_fails(tmp_path):
+    import supply_sweep
+    write_chain_run(tmp_path, "tt_c0_0.0_c1_0.0_c2_0.0_c3_1.0_t0_0.0_t1_0.0_t2_1.0_vdd_1.08")
+    with pytest.raises(RuntimeError, match="no gain_db"):
+        supply_sweep.swept(tmp_path, "tt", "vdd")
