@@ -278,8 +278,9 @@ def loop_names():
 
 # driver
 
-def noise_run(config, case, code, schematic):
+def noise_run(config, case, code, step, schematic):
     at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
+    at += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
     out = WORK / "chain_noise" / case
     printout, _ = run_signoff(config, ["chain_noise"], out, corners=[case], at=at, jobs=1, quiet=True,
                               schematic=schematic)
@@ -358,9 +359,10 @@ def main():
                                                 schematic=schematic, jobs=RUNS, quiet=True)
 
     start = time.monotonic()
-    cases = [case for case in LOCKED if "code" in trims[case]]
+    cases = [case for case in LOCKED if "code" in trims[case] and "trim" in trims[case]]
     with ThreadPoolExecutor(RUNS) as pool:
-        futures = {case: pool.submit(noise_run, config, case, int(trims[case]["code"]), schematic)
+        futures = {case: pool.submit(noise_run, config, case, int(trims[case]["code"]),
+                                     int(trims[case]["trim"]), schematic)
                    for case in cases}
     runs = {case: future.result() for case, future in futures.items()}
     noise_seconds = time.monotonic() - start
@@ -392,7 +394,7 @@ def main():
         f"\nngspice has no periodic noise analysis, so the single-sideband noise figure of the whole chain, "
         f"from the 100 Ohm source to the IF, is estimated here from .noise runs with the LO port terminated "
         f"and no tone, so the quad sits at its DC bias. It is an estimate and not a simulation of the switching "
-        f"mixer. The deck benches/chain_noise.sp ran at each locked corner with the tank code that the trim "
+        f"mixer. The deck benches/chain_noise.sp ran at each locked corner with the tank code and trim step that the trim "
         f"bench picked there. The trim runs took {minutes(trim_seconds)} and the noise runs "
         f"{minutes(noise_seconds)}, with {RUNS} ngspice runs at a time.\n\n"
         f"We refer every noise density to the source EMF at {F_RF / 1e9:g} GHz and add them, as Friis does, "

@@ -1,22 +1,37 @@
 """Post of the chain bench."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from rfmeas import find_plot, read_raw  # noqa: E402
-from rfmeas.tone import conversion_gain_db, gain_db, tone_phasor, window_mean  # noqa: E402
+from rfmeas.tone import gain_db, tone_phasor, window_mean  # noqa: E402
 
 F_RF = 5.2e9
+F_LO = 4.5e9
 F_IF = 700e6
 # 4.472 mV peak per side in antiphase, -40 dBm available from the 100 Ohm source
 EMF_DIFF_PEAK = 2 * 4.472e-3
-T_START = 10e-9
-T_STOP = 20e-9
+
+# The IF common-mode loop dips the IF by about 85 mV when the LO starts and comes within 2 mV of
+# its final level after about 45 ns, so a chain record runs 60 ns from the LO start and is read
+# over its last 10 ns (whole IF periods).
+RECORD = 60e-9
+WINDOW = 10e-9
+T_START = RECORD - WINDOW
+T_STOP = RECORD
+# the IF common mode over the window against the same window this much earlier
+SETTLE_SHIFT = 10e-9
+SETTLE_LIMIT_MV = 2.0
+FREQUENCY_TOLERANCE = 1.0
+
 GATE_P = "v(xdut.xmix.gm_p)"
 GATE_N = "v(xdut.xmix.gm_n)"
 # ibody of the kit's resistors is positive from the second terminal to the first. The load
@@ -26,39 +41,103 @@ LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
 # PSP's ids of a PMOS is positive from source to drain, into the IF node
 SOURCE_P = "i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])"
 SOURCE_N = "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"
+PARAM_VALUE = re.compile(r"(\w+)\s*=\s*(\S+)")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def real_vector(plot, name):
     return np.real(plot.vector(name))
 
 
-def chain_figures(raw_path):
-    """Gains in dB, supply current and quad current per tail in mA."""
+def whole_window(freq, stop, length=WINDOW):
+    """Start of the shortest window of whole periods of freq that ends at stop and spans length."""
+    periods = math.ceil(length * freq - 1e-6)
+    return stop - periods / freq
+
+
+def intermediate_frequency(f_rf, f_lo, f_if):
+    if abs(abs(f_rf - f_lo) - f_if) > FREQUENCY_TOLERANCE:
+        raise ValueError(f"an RF of {f_rf:g} Hz and an LO of {f_lo:g} Hz give no IF at {f_if:g} Hz")
+    return f_if
+
+
+def common_mode_drift(t, if_p, if_n, start, stop, shift=SETTLE_SHIFT):
+    """Mean IF common mode from start to stop less that over the same window shift earlier, in V."""
+    if start - shift < t[0]:
+        raise ValueError(f"the record from {t[0]:.4g} s holds no settling window from {start - shift:.4g} s")
+    common = 0.5 * (np.asarray(if_p, dtype=float) + np.asarray(if_n, dtype=float))
+    return window_mean(t, common, start, stop) - window_mean(t, common, start - shift, stop - shift)
+
+
+def check_settled(t, if_p, if_n, start, stop):
+    """Drift of the IF common mode in mV, which must lie within SETTLE_LIMIT_MV."""
+    drift_mv = 1e3 * common_mode_drift(t, if_p, if_n, start, stop)
+    if not abs(drift_mv) <= SETTLE_LIMIT_MV:
+        raise ValueError(f"the IF common mode moved {drift_mv:.2f} mV in {SETTLE_SHIFT * 1e9:g} ns before the "
+                         f"window from {start:.4g} to {stop:.4g} s (limit {SETTLE_LIMIT_MV:g} mV); it has not settled")
+    return drift_mv
+
+
+def chain_figures(raw_path, f_rf=F_RF, f_lo=F_LO, f_if=F_IF):
+    """Gains in dB, supply and quad current per tail in mA, over the record's last window."""
+    intermediate_frequency(f_rf, f_lo, f_if)
     plot = find_plot(read_raw(raw_path), "transient")
     t = plot.scale
-    v_if = real_vector(plot, "v(if_p)") - real_vector(plot, "v(if_n)")
+    if_p, if_n = real_vector(plot, "v(if_p)"), real_vector(plot, "v(if_n)")
+    v_if = if_p - if_n
     v_gate = real_vector(plot, GATE_P) - real_vector(plot, GATE_N)
 
-    gain = conversion_gain_db(t, v_if, F_IF, EMF_DIFF_PEAK, T_START, T_STOP)
-    if_phasor = tone_phasor(t, v_if, F_IF, T_START, T_STOP)
-    gate_phasor = tone_phasor(t, v_gate, F_RF, T_START, T_STOP)
+    # each tone over whole periods of its own, ending at the record's end
+    stop = float(t[-1])
+    start = whole_window(f_if, stop)
+    if_phasor = tone_phasor(t, v_if, f_if, start, stop)
+    gate_phasor = tone_phasor(t, v_gate, f_rf, whole_window(f_rf, stop, stop - start), stop)
+    gain = gain_db(if_phasor, 0.5 * EMF_DIFF_PEAK)
     mixer_gain = gain_db(if_phasor, gate_phasor)
+    drift_mv = check_settled(t, if_p, if_n, start, stop)
 
     # Supply current, minus the source's own
-    idd = -window_mean(t, real_vector(plot, "i(vsup)"), T_START, T_STOP)
+    idd = -window_mean(t, real_vector(plot, "i(vsup)"), start, stop)
 
     # Each IF side's resistor and source carry its quad current, so half the sum is one tail
     load = -(real_vector(plot, LOAD_P) + real_vector(plot, LOAD_N))
     load += real_vector(plot, SOURCE_P) + real_vector(plot, SOURCE_N)
-    iq = 0.5 * window_mean(t, load, T_START, T_STOP)
+    iq = 0.5 * window_mean(t, load, start, stop)
 
-    return {"gain_db": gain, "mixer_gain_db": mixer_gain, "idd_ma": idd * 1e3, "iq_ma": iq * 1e3}
+    return {"gain_db": gain, "mixer_gain_db": mixer_gain, "idd_ma": idd * 1e3, "iq_ma": iq * 1e3,
+            "cm_drift_mv": drift_mv}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def deck_frequencies(deck_path):
+    """RF and LO frequencies of a chain deck as run, where a later .param line wins."""
+    values = {}
+    for line in Path(deck_path).read_text().splitlines():
+        if line.lower().startswith(".param "):
+            values.update((name.lower(), value) for name, value in PARAM_VALUE.findall(line[7:]))
+    missing = [name for name in ("f_rf", "f_lo") if name not in values]
+    if missing:
+        raise ValueError(f"{deck_path} sets no {' or '.join(missing)}")
+    f_rf, f_lo = spice_number(values["f_rf"]), spice_number(values["f_lo"])
+    return f_rf, f_lo, abs(f_rf - f_lo)
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    figures = chain_figures(folder / "chain.raw")
-    for name in ("gain_db", "mixer_gain_db", "idd_ma", "iq_ma"):
+    # a folder without the deck as run is read at the chain deck's own frequencies
+    deck = folder / "run.sp"
+    try:
+        frequencies = deck_frequencies(deck if deck.is_file() else ROOT / "benches/chain.sp")
+        figures = chain_figures(folder / "chain.raw", *frequencies)
+    except ValueError as error:
+        sys.exit(f"chain post failed: {error}")
+    for name in ("gain_db", "mixer_gain_db", "idd_ma", "iq_ma", "cm_drift_mv"):
         print(f"{name} = {figures[name]:.3f}")
 
 

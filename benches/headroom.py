@@ -51,12 +51,12 @@ PROBES_PER_LIST = 400
 TARGETS = {"signal path": (100.0, 100.0), "bias replica": (100.0, 100.0), "IF source": (100.0, 0.0),
            "quad": (0.0, 0.0), "bias leg": (50.0, 50.0)}
 ROLE_DEVICES = {
-    "signal path": "LNA xm1 and xm2, buffer xm, transconductor xmg and bleed xmb",
-    "bias replica": "bias XMrl, XMrc, XMrb, XMrg, XMrq, XMsg, XMsb, XMsq and XMlo",
+    "signal path": "LNA xm1 and xm2, buffer xm and its cascode xmc, transconductor xmg and bleed xmb",
+    "bias replica": "bias XMrl, XMrc, XMrb, XMrbc, XMrg, XMrq, XMsg, XMsb, XMsq and XMlo",
     "IF source": "IF load XMs_p and XMs_n",
     "quad": "xmq1 to xmq4, at the LO peak",
-    "bias leg": ("the core, its mirrors, the start-up device, XMpc, XMcd, XMp4, XMp5, XMsh, XMn0 to XMn4, "
-                 "and the IF load's error amplifier XMa1 to XMa8"),
+    "bias leg": ("the core, its cascodes and their gate legs, the mirrors and their cascodes, the start-up device, "
+                 "XMpc, XMcd, XMp4, XMp5, XMsh, XMn0 to XMn6, and the IF load's error amplifier XMa1 to XMa8"),
 }
 
 
@@ -67,16 +67,17 @@ def pair(*names):
 # every MOS device of rx by its path under the rx instance; a device not listed stops the run
 ROLE_OF_DEVICE = {
     **{f"xlna.{name}": "signal path" for name in pair("xm1", "xm2")},
-    **{f"xbuf.{name}": "signal path" for name in pair("xm")},
+    **{f"xbuf.{name}": "signal path" for name in pair("xm", "xmc")},
     **{f"xmix.xcore.{name}": "signal path" for name in pair("xmg", "xmb")},
     **{f"xmix.xcore.xmq{index}": "quad" for index in range(1, 5)},
     **{f"xload.{name}": "IF source" for name in pair("xms")},
     **{f"xload.xma{index}": "bias leg" for index in range(1, 9)},
     **{f"xbias.{name}": "bias replica"
-       for name in ("xmrl", "xmrc", "xmrb", "xmrg", "xmrq", "xmsg", "xmsb", "xmsq", "xmlo")},
+       for name in ("xmrl", "xmrc", "xmrb", "xmrbc", "xmrg", "xmrq", "xmsg", "xmsb", "xmsq", "xmlo")},
     **{f"xbias.{name}": "bias leg"
-       for name in ("xmc1", "xmc2", "xmcp1", "xmcp2", "xmstart", "xmp0", "xmpl", "xmpb", "xmpg", "xmpc",
-                    "xmcd", "xmp4", "xmp5", "xmsh", "xmn0", "xmn1", "xmn2", "xmn3", "xmn4")},
+       for name in ("xmc1", "xmc2", "xmc3", "xmc4", "xmpk", "xmkd", "xmcp1", "xmcp2", "xmcq1", "xmcq2", "xmpv",
+                    "xmstart", "xmp0", "xmpl", "xmql", "xmpb", "xmqb", "xmpg", "xmqg", "xmpc", "xmcd", "xmp4",
+                    "xmp5", "xmsh", "xmn0", "xmn1", "xmn2", "xmn3", "xmn4", "xmn5", "xmn6")},
 }
 
 

@@ -17,10 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.blockfit import OddPolynomial, fit_after, fit_compression, fit_static  # noqa: E402
 from rfmeas.tone import conversion_gain_db, tone_phasor, window_mean  # noqa: E402
-from rfmeas.trim import pick_code  # noqa: E402
 from rfmeas.twotone import (TwoTone, available_power_dbm, emf_peak_for_dbm, iip3_extrapolated,  # noqa: E402
                             input_p1db_dbm, two_tone_amplitudes)
-from trim import (SimulationError, ac_gains, chain_gain, deck_circuit, resolve_includes,  # noqa: E402
+from chain_post import RECORD, check_settled, whole_window  # noqa: E402
+from trim import (SimulationError, chain_gain, deck_circuit, production_search, resolve_includes,  # noqa: E402
                   run_ngspice, split_control)
 
 F_RF = 5.2e9
@@ -28,8 +28,11 @@ F_IF = 700e6
 
 # transistor sweep: single tone, chain-length records read like the chain bench
 SWEEP_LEVELS = (-36, -32, -29, -26, -23, -21)
-SWEEP_RECORD = 20e-9
-WINDOW = (10e-9, 20e-9)
+SWEEP_RECORD = RECORD
+WINDOW = (whole_window(F_IF, SWEEP_RECORD), SWEEP_RECORD)
+# The block model holds no common-mode loop, so its own single-tone records stay short.
+MODEL_RECORD = 20e-9
+MODEL_WINDOW = (10e-9, 20e-9)
 
 # model runs: the same two-tone levels and records as the transistor two-tone
 TWO_TONE_LEVELS = (-41, -38, -35)
@@ -74,14 +77,15 @@ def set_line(text, pattern, line):
     return pattern.sub(line, text)
 
 
-def sweep_record(folder, code, pin_dbm):
+def sweep_record(folder, code, step, pin_dbm):
     deck_path = ROOT / "benches/twotone.sp"
     _, control = split_control(deck_path)
-    deck = set_line(deck_circuit(deck_path, code), LEVEL_LINE,
+    deck = set_line(deck_circuit(deck_path, code, step), LEVEL_LINE,
                     f".param pin_dbm={pin_dbm:g} second_tone=0 record={SWEEP_RECORD * 1e9:g}n")
     run_ngspice(deck + control, folder, "sweep")
     plot = find_plot(read_raw(folder / "twotone.raw"), "transient")
     t = plot.scale
+    check_settled(t, np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)")), *WINDOW)
     amplitude = {
         "port": half_emf(pin_dbm),
         "tank": abs(tone_phasor(t, diff(plot, "v(xdut.tank_p)", "v(xdut.tank_n)"), F_RF, *WINDOW)),
@@ -175,8 +179,8 @@ def model_if(folder, parameters, pin_dbm, tones, record):
 
 
 def model_gain(folder, parameters, pin_dbm):
-    t, v_if = model_if(folder, parameters, pin_dbm, 1, SWEEP_RECORD)
-    return conversion_gain_db(t, v_if, F_IF, emf_peak_for_dbm(pin_dbm), *WINDOW)
+    t, v_if = model_if(folder, parameters, pin_dbm, 1, MODEL_RECORD)
+    return conversion_gain_db(t, v_if, F_IF, emf_peak_for_dbm(pin_dbm), *MODEL_WINDOW)
 
 
 def model_two_tone(folder, parameters, pin_dbm):
@@ -193,14 +197,16 @@ def iip3_dbm_at_port(amplitude_at_port):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     try:
-        gains = ac_gains(work / "ac")
-        code = pick_code(gains)
-        print(f"code = {code}")
-
-        # transistor sweeps and the chain record
         with ThreadPoolExecutor(JOBS) as pool:
-            chain = pool.submit(chain_gain, work / f"chain_code{code}", code)
-            sweeps = [pool.submit(sweep_record, work / f"sweep{abs(level)}", code, level)
+            # the trim bench's own search, so the model sees the codes a tester would set
+            search = production_search(work / "trim", pool)
+            code, step = search.code, search.step
+            print(f"code = {code}")
+            print(f"trim = {step}")
+
+            # transistor sweeps and the chain record
+            chain = pool.submit(chain_gain, work / f"chain_code{code}_step{step}", code, step)
+            sweeps = [pool.submit(sweep_record, work / f"sweep{abs(level)}", code, step, level)
                       for level in SWEEP_LEVELS]
             records = [each.result() for each in sweeps]
             transistor_gain = chain.result()
@@ -238,6 +244,7 @@ def main():
         # curves for the datasheet's plots
         curves = {
             "code": code,
+            "trim": step,
             "sweep_dbm": list(SWEEP_LEVELS),
             "sweep_gain_db": [20 * math.log10(y / x) for x, y in zip(amplitudes["port"], amplitudes["if"])],
             "transistor_gain_db": transistor_gain,

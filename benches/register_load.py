@@ -1,4 +1,4 @@
-"""Register bench: the trim search's code loaded through the code register, then the chain at it."""
+"""Register bench: the trim search's tank code loaded through the code register, then the chain at it."""
 
 import os
 import re
@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from chain_post import EMF_DIFF_PEAK, F_IF, T_START, T_STOP  # noqa: E402
+from chain_post import EMF_DIFF_PEAK, F_IF, RECORD, check_settled, whole_window  # noqa: E402
 from rfmeas import RawFileError, find_plot, read_raw  # noqa: E402
 from rfmeas.tone import conversion_gain_db  # noqa: E402
 from startup_post import BenchError, spice_number  # noqa: E402
@@ -25,6 +25,7 @@ VVP = "tank_code_register.vvp"
 GATES = [f"v(xdut.xbank.gate{bit})" for bit in range(4)]
 CODE_SOURCE = re.compile(r"^Vc[0-3]\s+code[0-3]\s+0\s.*\n", re.MULTILINE | re.IGNORECASE)
 RF_START_LINE = re.compile(r"^\.param t_rf=(\S+)\s*$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE | re.IGNORECASE)
 # a d_cosim that cannot load its simulation or match its ports only warns, and ngspice runs on
 COSIM_TROUBLE = re.compile(r"^.*(?:unable to open input file|instance: \S+\s+message:).*$",
                            re.MULTILINE | re.IGNORECASE)
@@ -42,12 +43,20 @@ def rf_start(deck_text):
 
 def register_deck(code):
     """The register deck with the code to send, the kit and cells from signoff, and the code pins
-    left to the register."""
+    left to the register.
+
+    The trim pins keep the reset step as levels, because the register carries no trim bits yet.
+    """
     circuit = deck_circuit(DECK, code)
     circuit, removed = CODE_SOURCE.subn("", circuit)
     if removed != 4:
         raise SimulationError(f"expected the four code sources of rx_bench.sp, found {removed}")
     _, control = split_control(DECK)
+    # the record runs a chain record past the RF start, so the IF loop settles before the window
+    if len(TRAN_LINE.findall(control)) != 1:
+        raise SimulationError(f"{DECK.name}: expected one tran line in its .control")
+    stop = rf_start(circuit) + RECORD
+    control = TRAN_LINE.sub(lambda match: f"tran {match.group(1)} {stop * 1e9:g}n{match.group(3)}", control)
     return circuit + control
 
 
@@ -90,9 +99,11 @@ def register_figures(raw_path, t_rf, vdd):
     plot = find_plot(read_raw(raw_path), "transient")
     t = plot.scale
     gates = [np.real(plot.vector(name)) for name in GATES]
-    v_if = np.real(plot.vector("v(if_p)")) - np.real(plot.vector("v(if_n)"))
+    if_p, if_n = np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)"))
     code = received_code(t, gates, vdd, t_rf)
-    gain = conversion_gain_db(t - t_rf, v_if, F_IF, EMF_DIFF_PEAK, T_START, T_STOP)
+    start = whole_window(F_IF, RECORD)
+    gain = conversion_gain_db(t - t_rf, if_p - if_n, F_IF, EMF_DIFF_PEAK, start, RECORD)
+    check_settled(t - t_rf, if_p, if_n, start, RECORD)
     return code, gain
 
 
@@ -110,7 +121,7 @@ def main():
     try:
         gains = ac_gains(work / "ac")
         sent = pick_code(gains)
-        print(f"code {sent} picked by the AC search, "
+        print(f"code {sent} picked by the AC search at 27 C and 1.20 V, "
               f"{gains[sent]:.3f} dB to the transconductor gates")
         received, gain = register_run(work / f"register_code{sent}", sent)
         plain = chain_gain(work / f"chain_code{sent}", sent)

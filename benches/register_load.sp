@@ -5,7 +5,7 @@
 * code sent by the host, c3 the most significant bit
 .param c0=0 c1=0 c2=0 c3=1
 
-* RF and LO start after the latch enable, so the chain record runs from t_rf to t_rf+20n
+* RF and LO start after the latch enable, and the bench reads its record from t_rf on
 .param t_rf=80n
 
 * RF source, 50 Ohm and 50 fF pad per side, -40 dBm available

@@ -1,9 +1,12 @@
-"""Trim bench: tank-code search in AC, then the chain at the picked code and at code 8."""
+"""Trim bench: tank code and trim step chosen at 27 C and 1.20 V as on a tester, then the chain at the corner."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,30 +15,69 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from chain_post import chain_figures  # noqa: E402
-from rfmeas import read_raw  # noqa: E402
-from rfmeas.trim import pick_code  # noqa: E402
+from chain_post import F_IF, F_LO, F_RF, chain_figures  # noqa: E402
+from rfmeas import RawFileError, find_plot, read_raw  # noqa: E402
+from rfmeas.trim import (RESET_STEP, STEPS, TARGET_DB, choose_trim, next_trim_steps,  # noqa: E402
+                         pick_code)
 
 RESET_CODE = 8
 CODES = range(16)
-F_RF = 5.2e9
+# the tester's conditions, set by every search deck after the kit's header
+PRODUCTION_TEMP = 27.0
+PRODUCTION_VDD = 1.2
+TEMP_TOLERANCE = 0.01
+VDD_TOLERANCE = 1e-4
+# (RF, LO) of each reading at the corner, both band edges at a 750 MHz IF
+BAND = {
+    "gain_db": (F_RF, F_LO),
+    "gain_low_edge_db": (5.15e9, 4.4e9),
+    "gain_high_edge_db": (5.35e9, 4.6e9),
+}
 # the match deck drives 0.5 V per side in antiphase: 1 V differential EMF, of which half
 # is the voltage across a matched 100 Ohm port
 HALF_EMF_DIFF = 0.5
 GATE_P = "v(xdut.xmix.gm_p)"
 GATE_N = "v(xdut.xmix.gm_n)"
+# a behavioural source that reads the temperature in force, and the supply source's own node
+TEMP_PROBE = "v(trim_temp)"
+SUPPLY_PROBE = "v(sup)"
+PROBE_LINE = "Btrim_temp trim_temp 0 v=temper"
 PARAM_LINE = re.compile(r"^\.param c0=\S+ c1=\S+ c2=\S+ c3=\S+$", re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+TRAN_LINE = re.compile(r"^tran\s.*$", re.MULTILINE | re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
+# chain runs of one corner at once, each on one thread
+JOBS = 3
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(4)]
+@dataclass(frozen=True)
+class Conditions:
+    temp: float
+    vdd: float
+
+
+PRODUCTION = Conditions(PRODUCTION_TEMP, PRODUCTION_VDD)
+
+
+@dataclass
+class Search:
+    code: int
+    step: int
+    code_gains: dict
+    step_gains: dict
+
+
+def corner_conditions():
+    return Conditions(float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def bits(code, width=4):
+    return [(code >> bit) & 1 for bit in range(width)]
 
 
 def code_params(code):
@@ -59,8 +101,12 @@ def resolve_includes(text):
     return INCLUDE_LINE.sub(replace, text)
 
 
-def deck_circuit(deck_path, code):
-    """The deck up to its .control, with the kit and cells from signoff and the code set."""
+def deck_circuit(deck_path, code, step=None, conditions=None, params=None):
+    """The deck up to its .control, with the kit and cells from signoff and the code set.
+
+    A step sets the trim levels, params are set after the deck's own, and conditions set the
+    temperature and supply last, over the header's.
+    """
     circuit, _ = split_control(deck_path)
     if len(PARAM_LINE.findall(circuit)) != 1:
         raise SimulationError(f"{deck_path}: expected one '.param c0=.. c1=.. c2=.. c3=..' line")
@@ -68,8 +114,18 @@ def deck_circuit(deck_path, code):
     circuit = PARAM_LINE.sub(f".param {values}", circuit)
     circuit = resolve_includes(circuit)
     title, _, body = circuit.partition("\n")
+
+    tail = [PROBE_LINE]
+    if step is not None:
+        if step not in STEPS:
+            raise SimulationError(f"trim step {step} lies outside {STEPS[0]} to {STEPS[-1]}")
+        tail.append(".param " + " ".join(f"t{bit}={value}" for bit, value in enumerate(bits(step, 3))))
+    if params:
+        tail.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    if conditions is not None:
+        tail += [f".temp {conditions.temp:g}", f".param vdd={conditions.vdd:g}"]
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n")
+            f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n" + "\n".join(tail) + "\n")
 
 
 def run_ngspice(deck_text, folder, name):
@@ -88,16 +144,45 @@ def run_ngspice(deck_text, folder, name):
         raise SimulationError(f"ngspice failed in {deck} ({what}); see {log}")
 
 
-def ac_gains(folder):
-    """AC gain in dB from half the source EMF to the transconductor gates, for each code."""
+def check_conditions(plots, wanted, probes=(TEMP_PROBE, SUPPLY_PROBE)):
+    """The probes of every plot must read the wanted temperature and supply at every point."""
+    if not plots:
+        raise SimulationError("no plot to read the temperature and supply from")
+    for plot in plots:
+        try:
+            temp, supply = (np.real(plot.vector(name)) for name in probes)
+        except RawFileError as error:
+            raise SimulationError(f"the run cannot show its temperature and supply: {error}") from None
+        if len(temp) == 0 or len(supply) == 0:
+            raise SimulationError(f"plot {plot.name} holds no probe points")
+        held = np.max(np.abs(temp - wanted.temp)) <= TEMP_TOLERANCE and np.max(np.abs(supply - wanted.vdd)) <= VDD_TOLERANCE
+        if not held:
+            raise SimulationError(
+                f"{plot.name} ran at {np.min(temp):g} to {np.max(temp):g} C and {np.min(supply):.4f} to "
+                f"{np.max(supply):.4f} V, not {wanted.temp:g} C and {wanted.vdd:.2f} V; a header the deck "
+                "cannot override fails the bench")
+
+
+# tank code
+
+def ac_gains(folder, conditions=PRODUCTION):
+    """AC gain in dB from half the source EMF to the transconductor gates, for each code, at the reset step."""
+    # ngspice writes an operating point's scale beside the vectors named, which may be either probe, so
+    # the probes are copied under names of their own
+    probes = ["op", f"let op_temp = {TEMP_PROBE}", f"let op_supply = {SUPPLY_PROBE}", "write trim_op.raw op_temp op_supply"]
     # one run with alterparam and reset, so a mismatch sample keeps its draw over the codes
-    control = ["set num_threads=1", "set appendwrite"]
+    control = ["set num_threads=1", "set appendwrite", *probes]
     for code in CODES:
         control += [f"* code {code}", code_params(code), "reset",
                     f"ac lin 1 {F_RF:g} {F_RF:g}", f"write trim_ac.raw {GATE_P} {GATE_N}"]
-    deck = deck_circuit(ROOT / "benches/match.sp", 0)
+    control += probes
+    deck = deck_circuit(ROOT / "benches/match.sp", 0, RESET_STEP, conditions)
     deck += ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
     run_ngspice(deck, folder, "trim_ac")
+    operating_points = [plot for plot in read_raw(folder / "trim_op.raw") if plot.name.lower().startswith("operating")]
+    if len(operating_points) != 2:
+        raise SimulationError(f"trim_op.raw holds {len(operating_points)} operating points, not 2")
+    check_conditions(operating_points, conditions, ("op_temp", "op_supply"))
     return ac_gains_from_raw(folder / "trim_ac.raw")
 
 
@@ -116,31 +201,113 @@ def ac_gains_from_raw(raw_path):
     return gains
 
 
-def chain_gain(folder, code):
+# chain
+
+def chain_deck(code, step=None, band=(F_RF, F_LO), conditions=None):
     deck_path = ROOT / "benches/chain.sp"
     _, control = split_control(deck_path)
-    run_ngspice(deck_circuit(deck_path, code) + control, folder, "chain")
-    return chain_figures(folder / "chain.raw")["gain_db"]
+    if len(TRAN_LINE.findall(control)) != 1:
+        raise SimulationError(f"{deck_path}: expected one tran line in its .control")
+    control = TRAN_LINE.sub(lambda match: f"save {TEMP_PROBE} {SUPPLY_PROBE}\n{match.group(0)}", control)
+    f_rf, f_lo = band
+    circuit = deck_circuit(deck_path, code, step, conditions, {"f_rf": f"{f_rf:.6g}", "f_lo": f"{f_lo:.6g}"})
+    return circuit + control
+
+
+def chain_gain(folder, code, step=None, band=(F_RF, F_LO), conditions=None):
+    """Chain gain in dB from a chain run, at the corner's own temperature and supply unless conditions set them."""
+    run_ngspice(chain_deck(code, step, band, conditions), folder, "chain")
+    raw = folder / "chain.raw"
+    check_conditions([find_plot(read_raw(raw), "transient")], conditions or corner_conditions())
+    f_rf, f_lo = band
+    return chain_figures(raw, f_rf, f_lo, abs(f_rf - f_lo))["gain_db"]
+
+
+def production_search(work, pool, after_first_batch=None):
+    """Tank code by AC gain, then the trim step by chain gain, both at 27 C and 1.20 V.
+
+    after_first_batch is called with the code once the first chain runs are queued, so a caller can
+    queue runs of its own for the workers that a later, smaller batch leaves free.
+    """
+    code_gains = ac_gains(work / "ac")
+    code = pick_code(code_gains)
+    found = {}
+    while True:
+        steps = next_trim_steps(found)
+        if not steps:
+            break
+        runs = {step: pool.submit(chain_gain, work / f"search_step{step}", code, step, conditions=PRODUCTION)
+                for step in steps}
+        if after_first_batch is not None and not found:
+            after_first_batch(code)
+        found.update((step, run.result()) for step, run in runs.items())
+    return Search(code, choose_trim(found), code_gains, found)
+
+
+def untrimmed_is_searched(code):
+    """At the tester's conditions the search's run at the reset step and code 8 is the untrimmed chain."""
+    return corner_conditions() == PRODUCTION and code == RESET_CODE
+
+
+def corner_readings(work, pool, search, untrimmed=None):
+    """Band readings at the chosen codes and the gain at the reset codes, at the corner's own conditions.
+
+    A corner at the tester's conditions takes its readings at 5.2 GHz from the search runs, and
+    untrimmed may be a run at the reset codes already queued.
+    """
+    readings = {}
+    if corner_conditions() == PRODUCTION:
+        readings["gain_db"] = search.step_gains[search.step]
+    if untrimmed_is_searched(search.code):
+        readings["gain_untrimmed_db"] = search.step_gains[RESET_STEP]
+
+    runs = {name: pool.submit(chain_gain, work / f"chain_{name.removesuffix('_db')}", search.code, search.step, band)
+            for name, band in BAND.items() if name not in readings}
+    if untrimmed is not None:
+        runs["gain_untrimmed_db"] = untrimmed
+    elif "gain_untrimmed_db" not in readings:
+        runs["gain_untrimmed_db"] = pool.submit(chain_gain, work / "chain_untrimmed", RESET_CODE, RESET_STEP)
+    readings.update((name, run.result()) for name, run in runs.items())
+    return readings
+
+
+def print_search(search):
+    for code in CODES:
+        mark = " (chosen)" if code == search.code else ""
+        print(f"code {code:2d}: AC gain to the transconductor gates {search.code_gains[code]:.3f} dB at "
+              f"{PRODUCTION_TEMP:g} C and {PRODUCTION_VDD:.2f} V{mark}")
+    for step in sorted(search.step_gains):
+        mark = " (chosen)" if step == search.step else ""
+        print(f"trim step {step}: chain gain {search.step_gains[step]:.3f} dB at code {search.code}, "
+              f"{PRODUCTION_TEMP:g} C and {PRODUCTION_VDD:.2f} V, target {TARGET_DB:g} dB{mark}")
+    if search.step in (STEPS[0], STEPS[-1]):
+        print(f"design failure: the chosen trim step {search.step} is at the end of its range")
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     try:
-        gains = ac_gains(work / "ac")
-        code = pick_code(gains)
-        for each in CODES:
-            mark = " (picked)" if each == code else ""
-            print(f"code {each:2d}: AC gain to the transconductor gates {gains[each]:.3f} dB{mark}")
-        trimmed = chain_gain(work / f"chain_code{code}", code)
-        untrimmed = trimmed if code == RESET_CODE else chain_gain(work / "chain_code8", RESET_CODE)
-    except (SimulationError, ValueError) as error:
+        with ThreadPoolExecutor(JOBS) as pool:
+            # the untrimmed chain waits behind the first search batch and runs beside a smaller second one
+            queued = []
+
+            def queue_untrimmed(code):
+                if not untrimmed_is_searched(code):
+                    queued.append(pool.submit(chain_gain, work / "chain_untrimmed", RESET_CODE, RESET_STEP))
+
+            search = production_search(work, pool, queue_untrimmed)
+            print_search(search)
+            readings = corner_readings(work, pool, search, queued[0] if queued else None)
+    except (SimulationError, ValueError, KeyError, OSError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    if code == RESET_CODE:
-        print("the picked code is the reset code, so one chain run serves both figures")
-    print(f"code = {code}")
-    print(f"gain_db = {trimmed:.3f}")
-    print(f"gain_untrimmed_db = {untrimmed:.3f}")
+    if not all(math.isfinite(value) for value in readings.values()):
+        print(f"trim bench failed: a reading is not a number ({readings})", file=sys.stderr)
+        sys.exit(1)
+    print(f"code = {search.code}")
+    print(f"trim = {search.step}")
+    for name in ("gain_db", "gain_untrimmed_db", "gain_low_edge_db", "gain_high_edge_db"):
+        print(f"{name} = {readings[name]:.3f}")
 
 
 if __name__ == "__main__":

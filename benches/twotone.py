@@ -31,9 +31,10 @@ TWO_TONE_WINDOW = 50e-9
 # the first 50 ns of a record hold a settling transient near -55 dBc
 TWO_TONE_SETTLING = 50e-9
 COMPRESSION_LEVELS = (-40, -36, -32, -29, -27, -25, -23, -21, -19, -17)
-COMPRESSION_RECORD = 30e-9
+# read after the IF loop has settled to within 2 mV, as the chain bench does
+COMPRESSION_RECORD = 60e-9
 COMPRESSION_WINDOW = 10e-9
-COMPRESSION_SETTLING = 10e-9
+COMPRESSION_SETTLING = 50e-9
 # a fitted IM3 slope outside this range is not on the 3:1 line
 SLOPE_RANGE = (2.7, 3.3)
 IIP3_LIMIT = -14.0
@@ -83,16 +84,18 @@ def trimmed_codes(config, cases, schematic):
     found, netlist, seconds = trim_figures(config, out, cases, schematic=schematic)
     codes = {}
     for case in cases:
-        if "code" not in found[case]:
-            raise RuntimeError(f"the trim bench gave no code at {case}; see {out}")
-        codes[case] = int(found[case]["code"])
+        if "code" not in found[case] or "trim" not in found[case]:
+            raise RuntimeError(f"the trim bench gave no code or trim step at {case}; see {out}")
+        codes[case] = (int(found[case]["code"]), int(found[case]["trim"]))
     return codes, netlist, seconds
 
 
-def sweep(config, case, code, kind, schematic):
+def sweep(config, case, codes, kind, schematic):
     levels, record, second = ((TWO_TONE_LEVELS, TWO_TONE_RECORD, 1) if kind == "twotone"
                               else (COMPRESSION_LEVELS, COMPRESSION_RECORD, 0))
+    code, step = codes
     at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
+    at += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
     at += [("second_tone", [second]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", levels)]
     out = WORK / "twotone" / f"{case}_{kind}"
     printout, _ = run_signoff(config, ["twotone"], out, corners=[case], at=at, jobs=1, quiet=True,
@@ -184,7 +187,7 @@ def main():
         if netlist_of(printout) != netlist:
             raise RuntimeError(f"the {kind} runs at {case} simulated {netlist_of(printout)}, the trim runs {netlist}")
 
-    results = [evaluate(case, codes[case], sweeps[(case, "twotone")], sweeps[(case, "compression")])
+    results = [evaluate(case, codes[case][0], sweeps[(case, "twotone")], sweeps[(case, "compression")])
                for case in cases]
     models, model_netlist, model_seconds = model_figures(config, cases, schematic)
     if model_netlist != netlist:
@@ -202,7 +205,7 @@ def main():
     text = generated_header("Transistor two-tone and compression", command_of("make twotone"), netlist, commit)
     text += (
         f"\nThe whole chain was run on transistors at each locked corner and at the {EXTRA} crossing, "
-        f"with the tank code that the trim bench picked there. The trim runs took {minutes(trim_seconds)} and the "
+        f"with the tank code and trim step that the trim bench chose there at 27 C and 1.20 V. The trim runs took {minutes(trim_seconds)} and the "
         f"records {minutes(sweep_seconds)}, with {JOBS} ngspice runs at a time. "
         f"The two tones are at 5.20 and 5.22 GHz with the LO at 4.5 GHz and 0 dBm. Each two-tone record is "
         f"{TWO_TONE_RECORD * 1e9:g} ns long and read over its last {TWO_TONE_WINDOW * 1e9:.0f} ns, at "

@@ -1,19 +1,23 @@
-* Capacitive tap of the LNA tank into a pseudo-differential common-source pair
+* Capacitive tap of the LNA tank into a pseudo-differential cascode common-source pair
 
-.subckt buffer in_p in_n out_p out_n vb vdd vss
+.subckt buffer in_p in_n out_p out_n vb vb_casc vdd vss
 
 * tank tap, the only coupling cap between LNA and buffer
-* with the device's own Cgg as the lower leg, about 0.4 of the tank swing reaches the gate, which
-* keeps the trimmed gain at ss_cold just over 18.5 dB and the mixer's gates as low as that allows
-XCt_p in_p g_p cap_cmim w=8.2u l=8.2u
-XCt_n in_n g_n cap_cmim w=8.2u l=8.2u
+* about 0.4 of the tank swing reaches the gate with the device's own Cgg as the lower leg
+XCt_p in_p g_p cap_cmim w=9.5u l=9.5u
+XCt_n in_n g_n cap_cmim w=9.5u l=9.5u
 XRb_p vb g_p vss rppd w=0.5u l=38u
 XRb_n vb g_n vss rppd w=0.5u l=38u
 
 * common-source pair
-* 40 x 2 um at about 1.45 mA at tt, the same finger as the replica in the bias generator
-XM_p out_p g_p vss vss sg13_lv_nmos w=80u l=0.13u ng=40
-XM_n out_n g_n vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+* 54 x 2 um, 54 times the replica's finger at the same drain voltage, about 1.37 mA a side at tt
+XM_p d_p g_p vss vss sg13_lv_nmos w=108u l=0.13u ng=54
+XM_n d_n g_n vss vss sg13_lv_nmos w=108u l=0.13u ng=54
+
+* cascode on the LNA's cascode line
+* holds the drains near 0.33 V at any supply, so the current no longer follows vdd through the coil
+XMc_p out_p vb_casc d_p vss sg13_lv_nmos w=108u l=0.13u ng=54
+XMc_n out_n vb_casc d_n vss sg13_lv_nmos w=108u l=0.13u ng=54
 
 * loads
 * rppd, the resistor of the bias core, so the stage gain holds over corners

@@ -4,7 +4,7 @@
 
 Xlna rf_p rf_n tank_p tank_n vb_lna vb_casc vdd vss lna
 Xbank tank_p tank_n code0 code1 code2 code3 vdd vss capbank
-Xbuf tank_p tank_n buf_p buf_n vb_buf vdd vss buffer
+Xbuf tank_p tank_n buf_p buf_n vb_buf vb_casc vdd vss buffer
 Xmix buf_p buf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss mixer
 Xload if_p if_n vb_ifs vb_ifs ifs_ref ifs_tail vdd vss if_load
 Xbias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref ifs_tail trim0 trim1 trim2 vdd vss bias

@@ -48,7 +48,7 @@ def chain_raw(run_ngspice):
 def load_currents(raw_path):
     """Current of each IF side from the ideal sources that hold the IF nodes."""
     plot = find_plot(read_raw(raw_path), "transient")
-    inside = plot.scale >= chain_post.T_START
+    inside = plot.scale >= chain_post.whole_window(chain_post.F_IF, plot.scale[-1])
     return [float(np.mean(np.real(plot.vector(f"i(v.xdut.xmix.vq_{side})"))[inside])) for side in "pn"]
 
 
@@ -68,7 +68,7 @@ def test_chain_figures(chain_raw):
 def test_chain_post_prints_figures(chain_raw):
     result = run_post("chain_post.py", chain_raw.parent)
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
-        "gain_db", "mixer_gain_db", "idd_ma", "iq_ma"]
+        "gain_db", "mixer_gain_db", "idd_ma", "iq_ma", "cm_drift_mv"]
     figures = printed(result)
     assert figures["gain_db"] == pytest.approx(CHAIN_GAIN_DB, abs=0.05)
     assert figures["idd_ma"] == pytest.approx(2 * figures["iq_ma"], abs=2e-3)
@@ -105,6 +105,73 @@ def test_supply_current_sign(write_raw, tmp_path):
     assert figures["idd_ma"] == pytest.approx(4.0, abs=1e-9)
     assert figures["iq_ma"] == pytest.approx(2.2, abs=1e-9)
     assert figures["mixer_gain_db"] == pytest.approx(20 * np.log10(5), abs=0.02)
+
+
+def settling_record(write_raw, path, stop, dip=0.085, tau=10e-9):
+    """Chain record whose IF common mode recovers from a dip after the LO starts."""
+    time = np.arange(0, stop + 1e-15, 4e-12)
+    output = 0.05 * np.sin(2 * np.pi * 700e6 * time)
+    common = 0.9 - dip * np.exp(-time / tau)
+    drive = 0.01 * np.sin(2 * np.pi * 5.2e9 * time)
+    flat = np.ones_like(time)
+    return write_raw(path, [("Transient Analysis", {
+        "time": time, "v(if_p)": common + output, "v(if_n)": common - output,
+        "v(xdut.xmix.gm_p)": 0.5 + drive, "v(xdut.xmix.gm_n)": 0.5 - drive, "i(vsup)": -4e-3 * flat,
+        chain_post.LOAD_P: -1e-3 * flat, chain_post.LOAD_N: -1e-3 * flat,
+        chain_post.SOURCE_P: 1e-3 * flat, chain_post.SOURCE_N: 1e-3 * flat,
+    })])
+
+
+def test_chain_reads_the_settled_end_of_its_record(write_raw, tmp_path):
+    assert (chain_post.RECORD, chain_post.T_START, chain_post.T_STOP) == pytest.approx((60e-9, 50e-9, 60e-9))
+    figures = chain_post.chain_figures(settling_record(write_raw, tmp_path / "chain.raw", 60e-9))
+    # the mean of the 85 mV dip's exponential over 40 to 50 ns less that over 50 to 60 ns
+    def mean(start, stop):
+        return 10 / (stop - start) * (np.exp(-start / 10) - np.exp(-stop / 10))
+    drift = 85 * (mean(40, 50) - mean(50, 60))
+    assert drift > 0.3
+    assert figures["cm_drift_mv"] == pytest.approx(drift, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.1 / 4.472e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("stop, tau", [(20e-9, 10e-9), (30e-9, 10e-9), (60e-9, 40e-9)])
+def test_unsettled_common_mode_fails(write_raw, tmp_path, stop, tau):
+    raw = settling_record(write_raw, tmp_path / "chain.raw", stop, tau=tau)
+    with pytest.raises(ValueError, match="not settled"):
+        chain_post.chain_figures(raw)
+
+
+def test_rising_common_mode_fails(write_raw, tmp_path):
+    raw = settling_record(write_raw, tmp_path / "chain.raw", 60e-9, dip=-0.085, tau=40e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        chain_post.chain_figures(raw)
+
+
+def test_unsettled_chain_post_fails(write_raw, tmp_path):
+    settling_record(write_raw, tmp_path / "chain.raw", 20e-9)
+    result = run_post("chain_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not settled" in result.stderr
+
+
+def test_record_without_a_settling_window_fails(write_raw, tmp_path):
+    raw = settling_record(write_raw, tmp_path / "chain.raw", 15e-9, dip=0.0)
+    with pytest.raises(ValueError, match="settling window"):
+        chain_post.chain_figures(raw)
+
+
+def test_chain_post_reads_the_frequencies_of_its_deck(write_raw, tmp_path):
+    settling_record(write_raw, tmp_path / "chain.raw", 60e-9)
+    (tmp_path / "run.sp").write_text(".param f_rf=5.2g f_lo=4.5g\n")
+    assert printed(run_post("chain_post.py", tmp_path))["gain_db"] == pytest.approx(20 * np.log10(0.1 / 4.472e-3), abs=0.01)
+    # a later line wins, and 5.15 GHz against 4.5 GHz reads 650 MHz, beside the record's 700 MHz tone
+    (tmp_path / "run.sp").write_text(".param f_rf=5.2g f_lo=4.5g\n.param f_rf=5.15g\n")
+    result = run_post("chain_post.py", tmp_path)
+    assert abs(printed(result)["gain_db"] - 20 * np.log10(0.1 / 4.472e-3)) > 1.0
+    (tmp_path / "run.sp").write_text(".param vdd=1.2\n")
+    result = run_post("chain_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "f_rf or f_lo" in result.stderr
 
 
 # Stability post

@@ -17,7 +17,7 @@ from startup_post import spice_number  # noqa: E402
 
 VDD = 1.2
 T_RF = 80e-9
-T_STOP = 100e-9
+T_STOP = 140e-9
 
 
 @pytest.fixture
