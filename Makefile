@@ -39,9 +39,12 @@ sizes:
 sizes-check:
 	$(PYTHON) sizing/size.py --check
 
-# GDS of the drawn blocks in build/layout/
+# GDS of the drawn blocks in build/layout/, then the core's extracted netlist with its fingers merged,
+# which every bench of signoff/ampvane.toml simulates
 layout:
 	$(PYTHON) layout/mixer_core.py
+	signoff extract signoff/mixer_core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
 
 # block model, compiled for ngspice
 model: build/model/ampvane.osdi

@@ -5,14 +5,14 @@ Ampvane is a 5.2 GHz receive front end for a 5 GHz transceiver in IHP SG13G2. It
 ```
  rf_p/rf_n -> lna (cascode, Lg Ls Ld, tank) -> buffer (tap, CS pair, Lb) -> mixer (gm pair, bleed, quad, Lt) -> if_load (R_L, sources, loop) -> if_p/if_n
                  ^ capbank <- code0..code3                                      ^ lo_p/lo_n (100 Ohm per side to vss)
- iref 50 uA -> bias: constant-gm core on rppd -> vb_lna vb_casc vb_buf vb_gm;  iref mirror -> vb_lo vb_bleed;  iref and core -> IF loop reference and tail
+ iref 50 uA -> bias: constant-gm core on rppd, trim0..trim2 -> vb_lna vb_casc vb_buf vb_gm;  iref mirror -> vb_lo vb_bleed;  iref and core -> IF loop reference and tail
 ```
 
 The mixer's transconductor runs at 35 mS, and PMOS bleed sources take about half of its current before the quad. The quad then switches about 2 mA per tail. A replica stack in the bias generator sets the bleed gate, so the quad current is a fixed ratio of iref whatever the transconductor draws.
 
 The IF level is what sets the chain's linearity. The conducting quad device must keep its drain above its tail at the LO peak, so the IF load holds the IF about 0.3 V below vdd whatever the quad current and the resistor corner. Beside each 250 Ohm rppd load a PMOS source carries the part of the quad current that the resistor does not (about 0.8 mA at tt), and a small error amplifier sets the sources' gate so that the IF common mode, sensed through two 20 kOhm resistors, equals vdd less a reference drop. That drop is a bias current in rppd, half of it from iref and half from the bias core, so that it holds over the resistor corner. The loop crosses unity at 11 to 24 MHz, under the 20 MHz beat of a two-tone test, and a cap from the sources' gate to vdd sets its dominant pole.
 
-The LNA, the buffer and the transconductor take their currents from a constant-gm core (L = 2 um devices on an rppd resistor), so their gm follows 1/R of the same resistor type as their loads. iref pulls 2.5 uA from the core's PMOS gate, so the core cannot rest at zero current. The LNA's replica sits under a replica cascode whose gate is shared with the LNA's cascodes, which holds both at the same drain voltage (about 0.3 V), and the transconductor's replica sits under two quad units, which hold it at the tail voltage.
+The LNA, the buffer and the transconductor take their currents from a constant-gm core, so their gm follows 1/R of the same rppd resistor type as their loads. The core's devices are 0.13 um long and run near the main devices' current density (Mc1 2 um, Mc2 8 um in four fingers, about 47 uA at tt), because a long-channel core follows another temperature law than the devices it biases. A short device's current follows its drain voltage, so both core devices sit under cascodes on one gate, and every PMOS mirror device sits under a low-voltage cascode, which keeps the core within 1.7% from 1.08 to 1.32 V. iref pulls 2.5 uA from the core's PMOS gate, so the core cannot rest at zero current. The core resistor carries a 3-bit trim: three switched rppd branches beside it add conductance, about 0.5 dB of chain gain a step, with step 4 at reset. The LNA's replica sits under a replica cascode whose gate is shared with the LNA's cascodes, the buffer's pair and its replica sit under cascodes on the same line (so the buffer's current no longer follows vdd through its load coils), and the transconductor's replica sits under two quad units, which hold it at the tail voltage.
 
 Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer load (2.5 nH, which tunes out the transconductor gates) and the tails (1.7 nH between them, which resonates the extracted tail capacitance of the 160 um quad devices).
 
@@ -25,11 +25,12 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 | if_p, if_n | output | 600 to 800 MHz, DC 0.76 to 1.06 V over the corners with the LO on (0.91 V at tt), 0.25 to 0.32 V below vdd | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd, with a PMOS source beside each |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
+| trim0..trim2 | input | CMOS, trim2 the most significant bit, step 4 after reset; a higher step gives more gain | gates of the core resistor's trim switches |
 | vdd, vss | supply | 1.08 to 1.32 V | 15.9 mA at tt, LO drive excluded |
 
 The levels come from these runs: S11 from the match bench, the supply current from the chain bench (both in the sign-off run of the results), the IF levels with the LO on from the model bench's sweep at -36 dBm in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
-The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0.
+The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0. The register does not carry the trim bits yet, so every bench drives trim0..trim2 as levels (signoff/pending, register_trim_bits).
 
 | Register port | Direction | Function |
 |---|---|---|
@@ -100,16 +101,16 @@ These targets are missed, each with its failure note:
 
 | Bench | Analysis | Figures | Rows |
 |---|---|---|---|
-| chain | transient, 20 ns, RF -40 dBm, LO 0 dBm, code 8 | gain_db, mixer_gain_db, idd_ma, iq_ma | chain_gain_tt, supply_current |
-| trim | AC at 16 codes, then the chain at the picked code and at code 8 | code, gain_db, gain_untrimmed_db | conversion_gain |
-| match | AC, 4.95 to 5.55 GHz, code 8 | s11_db, lna_gain_db | s11 |
+| chain | transient, 60 ns read over its last 10 ns, RF -40 dBm, LO 0 dBm, code 8, trim step 4 | gain_db, mixer_gain_db, idd_ma, iq_ma, cm_drift_mv | chain_gain_tt, supply_current |
+| trim | at 27 C and 1.20 V, AC at 16 codes and chain records over the trim steps; then at the corner the chain at both chosen codes, at both band edges and at the reset codes | code, trim, gain_db, gain_low_edge_db, gain_high_edge_db, gain_untrimmed_db | conversion_gain, gain_low_band_edge, gain_high_band_edge |
+| match | AC, 4.95 to 5.55 GHz, code 8 | s11_db, lna_gain_db | s11; s11_trim_step0 and s11_trim_step7 at tt |
 | noise | .noise at the LNA tank, code 8 | nf_db | lna_nf, lna_nf_stretch |
 | stability | 4-port .sp, RF pins and tank, codes 0, 8, 15 | k_min, mu_cm_min | lna_k, lna_mu_cm |
 | offset | transient with the LO on and the RF port terminated | offset_mv | if_offset (30 samples) |
 | startup | op, then a 1 us supply ramp and a 10% iref step | each stage's current (LNA, buffer, transconductor, quad, IF sources, IF loop) and the IF common mode against the operating point, error_pct, overshoot_pct | bias_startup, bias_settling |
 | if_loop | AC with the LO port terminated, the IF loop broken at the sources' gate by Tian's probe (a series voltage and a shunt current injection), 100 kHz to 20 GHz | phase_margin_deg, unity_gain_mhz, dc_loop_gain_db, gain_margin_db | if_loop_stability |
-| model | trim search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
-| register | trim search, then the rx with the code shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code | code_sent, code_received, code_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
+| model | the trim bench's search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
+| register | the tank-code search at 27 C and 1.20 V, then the rx with the code shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code | code_sent, code_received, code_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
 | logic | self-checking Icarus testbench of the register (directed and 4000 random operations) and its reset test | failures, unknown_outputs | logic_failures, logic_unknown_outputs |
 | flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
 | mixer_core_dc | core alone, servo-biased, switched quad | gm_ms | gm_per_side (signoff/mixer_core.toml) |
@@ -127,6 +128,12 @@ model/ampvane.va holds three Verilog-A modules, compiled by OpenVAF (`make model
 | ampvane_mixer | gates to IF | transconductor g1, g3, g5 (current), multiplied by the LO at its pins over its nominal peak, two IF poles at 2 GHz, then the quad and IF load's own b3 and b5 on the IF voltage |
 
 The model bench fits the LNA and buffer from the fundamental amplitudes at the block boundaries of six chain records, the transconductor from a DC sweep of the drawn core with its pins held at the running chain's mean voltages, and the quad and IF load from what remains of the gates-to-IF compression. The model's gain is measured by running it, not computed from the fit, and is compared with a separate chain record at -40 dBm.
+
+## Production trim
+
+The trim is chosen as a tester would choose it, at 27 C and 1.20 V on the part's own process and passives. The trim bench's search decks set `.temp 27` and `.param vdd=1.2` after the kit's header, and every run reads its temperature (a behavioural source on `temper`) and its supply back from its raw file, so a header that overrides them fails the bench. The bench first takes the tank code with the highest AC gain to the transconductor gates at 5.2 GHz, at the reset trim step 4. Chain records at that code then step through the trim, steps 3, 4 and 5 first and then a jump by the measured gain per step with the neighbours of where it lands, until two adjacent measured steps bracket 20.25 dB or an end step is reached. The step whose gain lies nearest 20.25 dB is chosen, ties to the lower step, and a sweep that is not monotonic or leaves the choice open fails the bench. With both codes held, the chain then runs at the corner's own temperature and supply at 5.2 GHz, at both band edges (5.15 GHz with the LO at 4.4 GHz and 5.35 GHz with the LO at 4.6 GHz, both to a 750 MHz IF) and at the reset codes. A step chosen at either end of the range is printed as a design failure. The model bench uses the same search, so its codes are the trim bench's.
+
+The IF common-mode loop settles for about 45 ns after the LO starts, so every chain record is 60 ns long and is read over its last 10 ns (a whole number of IF periods). The post compares the IF common mode over that window with the same window 10 ns earlier and fails the bench on a move of more than 2 mV (cm_drift_mv). The register bench reads the same window after its LO starts, and the compression records of `make twotone` are 60 ns long and read over their last 10 ns. The two-tone records were already 105 ns long and read over their last 50 ns.
 
 ## Tank code and register
 
