@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps the findings of the design review of the front end (R1 to R8), of a second reading of the same design (C1 to C3), of the review of the first chain measured over corners, crossings and two-tone runs (R9 to R19), and of the review of the built specification with its revised plan (R20 to R29), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from `signoff run signoff/ampvane.toml` on this commit (mixer core extracted with capacitance only, the other blocks schematic) unless the row names another run. The failing cases of R1 to R8 and C1 to C2 are the review's own estimates, those of R9 to R19 are the measurements of the first chain that the review reported, and those of R20 to R29 are the review's measurements of the built chain (extracted core, tt unless named).
+The table keeps the findings of the design review of the front end (R1 to R8), of a second reading of the same design (C1 to C3), of the review of the first chain measured over corners, crossings and two-tone runs (R9 to R19), of the review of the built specification with its revised plan (R20 to R29), and of the review of the chain with the IF sources (R30 to R32), with the test or run that covers each. A finding whose part is not built yet names its pending row in signoff/pending. Figures are from `signoff run signoff/ampvane.toml` on this commit (mixer core extracted with capacitance only, the other blocks schematic) unless the row names another run. The failing cases of R1 to R8 and C1 to C2 are the review's own estimates, those of R9 to R19 are the measurements of the first chain that the review reported, and those of R20 to R29 are the review's measurements of the built chain (extracted core, tt unless named).
 
 .. list-table::
    :header-rows: 1
@@ -16,16 +16,16 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - A starved quad clips early, and IIP3 falls near -18 dBm.
      - high
      - Bleed pair in the mixer core, set by a replica stack. The quad runs 2.12 mA per tail at tt with the LO on (chain bench) and the bleed takes about half of the transconductor current.
-     - chain.iq_ma. IIP3: the model's iip3 row (unmet, -14.4 to -18.0 dBm, signoff/pending) and `make twotone` (doc/twotone.md).
+     - chain.iq_ma. IIP3: the model's iip3 row at every corner, and `make twotone` (not run on this design).
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
-     - LNA at 20.6 dB at tt (match bench, lna_gain_db at code 8), tank de-Q'd by rppd.
+     - LNA at 19.9 dB at tt (match bench, lna_gain_db at code 8), tank de-Q'd by rppd.
      - noise bench (lna_nf), match bench, trim bench (conversion_gain).
    * - R3
      - Fixed-current bias spreads the gain beyond the trim window.
      - high
-     - Constant-gm core on rppd for the LNA, buffer and transconductor, rppd loads. After trim the chain gives 19.6 to 23.2 dB over the five corners.
+     - Constant-gm core on rppd for the LNA, buffer and transconductor, rppd loads. After the trim at 27 C the chain gives 19.0 to 20.7 dB over the five corners.
      - trim bench at every corner (conversion_gain), `make crossings`.
    * - R4
      - The quad current is a small difference of two mirrors.
@@ -81,7 +81,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - Transconductor with 28 mV of margin at ss_hot, quad-gate and bleed replicas in triode.
      - high
      - Level shift by rppd in the bleed stack, wider quad, near-weak-inversion mirrors. Bias legs and the quad at its LO peak stay under 100 mV (doc/failures/headroom-bias-legs.md).
-     - `make headroom` (doc/headroom.md).
+     - `make headroom` (not run on this design, signoff/pending).
    * - R12
      - The raw reader refuses repeated noise vectors, and four one-line mutations pass every test.
      - medium
@@ -125,13 +125,13 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R20
      - IM3 rises from -71.7 dBc at the transconductor gates to -43.2 dBc in the IF current, because the conducting quad device sits 224 mV inside triode at its LO peak with the IF at 0.66 V. IIP3 -17.2 to -18.1 dBm at tt and ss_hot (model).
      - high
-     - A PMOS source beside each IF load resistor and a common-mode loop hold the IF about 0.3 V below vdd, the quad is 160 um a device on a 1.7 nH tail coil, and the gain ahead of the mixer is 1.5 dB lower. The model gives -12.9 to -10.6 dBm over the corners, and `make twotone` -12.7 to -6.5 dBm on transistors, short of the -12 dBm design target at five of six cases (doc/failures/iip3-miss.md).
-     - the model's iip3 row at every corner, `make twotone` (doc/twotone.md).
+     - A PMOS source beside each IF load resistor and a common-mode loop hold the IF about 0.3 V below vdd, the quad is 160 um a device on a 1.7 nH tail coil, and the gain ahead of the mixer is 1.5 dB lower. The model gives -12.10 to -11.50 dBm over the corners. `make twotone` gave -12.4 to -13.4 dBm on transistors at five of six cases on the design before the short-device core, short of the -12 dBm design target (doc/failures/iip3-miss.md), and has not been run on this design.
+     - the model's iip3 row at every corner, `make twotone` (not run on this design).
    * - R21
      - The trimmed gain at tt spans 21.35 to 23.73 dB from -40 to 85 C, which a trim at one temperature cannot take out.
      - high
-     - Not built yet. The main devices' gm is to follow 1/R over temperature with a core of short devices at the mains' density.
-     - signoff/pending (gain_tracking), `make crossings`.
+     - The core is now of 0.13 um devices near the mains' density, under cascodes. The main devices' gm x R holds within 2.0% from -40 to 85 C at tt, ss and ff (operating points, schematic core). The chain at tt with its codes held still spans 21.02 to 19.86 dB, because the mixer's own gain falls 1.04 dB (doc/failures/mixer-gain-temperature.md).
+     - trim bench at every corner (conversion_gain), `make crossings` (not run on this design, signoff/pending).
    * - R22
      - A +100 mV supply step with a 1 ns edge pulls the IF common mode to 0.36 V and the gain 2.2 to 2.8 dB low for 6 ns.
      - medium
@@ -141,12 +141,12 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - Open-mirror IF sources sit in triode with bcs resistors at 85 C, because their vds is (I_q - I_ifs) R_L.
      - high
      - The loop sets the sources' current, so their vds is the loop's drop in volts. The drop's reference is half iref and half core current, so it holds over the resistor corner (doc/failures/if-drop-resistor-corner.md).
-     - if_loop bench (if_loop_stability), `make headroom` with and without tones (doc/headroom.md), `make twotone` at ss_hot_bcs.
+     - if_loop bench (if_loop_stability), `make headroom` with and without tones and `make twotone` at ss_hot_bcs (neither run on this design).
    * - R24
      - A 2-bit trim cannot hold a 2.5 dB window, and the gain table did not add up.
      - medium
-     - Not built yet. A 3-bit trim of the core resistor chosen at 27 C and 1.20 V comes with the gain-tracking work. The gain ahead of the mixer was set so that the trimmed gain keeps 18.67 dB at ss_cold.
-     - signoff/pending (production_trim), trim bench (conversion_gain).
+     - A 3-bit trim of the core resistor, about 0.5 dB a step, chosen at 27 C and 1.20 V on the part's own process and passives: the step nearest 20.25 dB.
+     - trim bench (conversion_gain, gain_low_band_edge, gain_high_band_edge), tests/test_trim.py.
    * - R25
      - A -100 mV supply step starves the quad below the IF sources' current for about 6 ns.
      - medium
@@ -155,8 +155,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R26
      - A 2-bit trim field has no middle step to reset to.
      - low
-     - Not built yet. The trim field comes with the seven-bit register.
-     - signoff/pending (production_trim).
+     - The trim has eight steps with step 4 at reset. The register does not carry the trim bits yet, so the benches drive them as levels.
+     - signoff/pending (register_trim_bits).
    * - R27
      - On a fresh clone the README's main job stops with "spice.osdi: there is no file build/model/ampvane.osdi".
      - medium
@@ -165,10 +165,25 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R28
      - The model's IIP3 is held by nothing, its transconductor comes from a DC sweep, and a fifth-order LNA term outweighs the third.
      - medium
-     - Not built yet. The model's IIP3 is compared with `make twotone` in doc/twotone.md.
+     - Not built yet. The model's IIP3 is compared with the transistors only by `make twotone`, which has not been run on this design.
      - signoff/pending (model_single_tone_fit, model_iip3_agreement).
    * - R29
      - The chain at tt spans 21.27 to 24.89 dB from 1.08 to 1.32 V, which the per-corner trim hid.
      - high
-     - Not built yet. The IF loop is meant to take out the quad's part of the supply dependence, which has not been measured again, and the core's part comes with the gain-tracking work.
-     - signoff/pending (gain_tracking).
+     - The core and every mirror sit under cascodes, and the buffer and its replica under cascodes on the LNA's cascode line. The chain at tt now spans 20.49 to 21.26 dB from 1.08 to 1.32 V at the reset codes (schematic core), against the 0.5 dB design target (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md).
+     - signoff/pending (supply_tracking), `make supply-sweep` (not run yet).
+   * - R30
+     - At ss_cold, code 5, the trimmed gain is 18.86 dB at 5.15 GHz (LO 4.4 GHz) but 17.75 dB at 5.35 GHz (LO 4.6 GHz, 750 MHz IF), under the floor.
+     - high
+     - The droop from 5.2 GHz to either edge is at most 0.83 dB at every corner (doc/failures/band-edge-droop.md), so the tank and the buffer's load stay where they are. The edges hold once the gain at 5.2 GHz does, which the trim at 27 C and the short core now give.
+     - trim bench at every corner (gain_low_band_edge, gain_high_band_edge).
+   * - R31
+     - The chain and trim records are read from 10 to 20 ns, inside the IF loop's settling after the LO starts, and read the gain 0.07 dB high and the supply 0.2 mA high.
+     - medium
+     - Every chain record is 60 ns long and read over its last 10 ns, and the post fails the bench when the IF common mode over that window moves more than 2 mV against the window 10 ns earlier. The register bench reads the same window after its LO starts, and the compression records of `make twotone` are 60 ns long.
+     - chain bench (cm_drift_mv), tests/test_posts.py.
+   * - R32
+     - The settled gain follows the supply by about 1 dB per 100 mV, and a supply step carries into the transconductor gates through the buffer's load coils and coupling caps.
+     - high
+     - The settled part is the row R29 above. The supply steps are not run yet.
+     - signoff/pending (supply_tracking, supply_steps).

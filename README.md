@@ -22,13 +22,13 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 |---|---|---|---|
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential (S11 under -13 dB) |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss (200 Ohm differential, about -9.5 dB return loss) |
-| if_p, if_n | output | 600 to 800 MHz, DC 0.76 to 1.06 V over the corners with the LO on (0.91 V at tt), 0.25 to 0.32 V below vdd | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd, with a PMOS source beside each |
+| if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point (0.92 V at tt), 0.27 to 0.29 V below vdd | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd, with a PMOS source beside each |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
 | trim0..trim2 | input | CMOS, trim2 the most significant bit, step 4 after reset; a higher step gives more gain | gates of the core resistor's trim switches |
-| vdd, vss | supply | 1.08 to 1.32 V | 15.9 mA at tt, LO drive excluded |
+| vdd, vss | supply | 1.08 to 1.32 V | 14.2 mA at tt, LO drive excluded |
 
-The levels come from these runs: S11 from the match bench, the supply current from the chain bench (both in the sign-off run of the results), the IF levels with the LO on from the model bench's sweep at -36 dBm in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0. The register does not carry the trim bits yet, so every bench drives trim0..trim2 as levels (signoff/pending, register_trim_bits).
 
@@ -44,58 +44,64 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, the operati
 
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` on this commit's circuits and benches. Every bench simulates the drawn mixer core, extracted with capacitance only, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
+The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone of commit 86e03d7. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
-| Conversion gain at code 8, tt | chain | at least 18 dB | 22.04 dB | tt |
-| Conversion gain after trim | trim | at least 18 dB | 18.68 dB worst, 22.18 dB at tt | ss_cold |
-| Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.24 dB worst | ff_cold |
-| LNA noise figure, 5.2 GHz | noise | at most 5 dB | 2.69 dB worst | ss_hot |
+| Conversion gain at code 8 and trim step 4, tt | chain | at least 18 dB | 21.09 dB | tt |
+| Conversion gain after trim | trim | at least 18 dB | 19.01 dB worst, 20.15 dB at tt | ss_hot_bcs |
+| Gain after trim at 5.15 GHz, LO 4.4 GHz (project row) | trim | at least 18.5 dB | 18.79 dB worst | ss_hot_bcs |
+| Gain after trim at 5.35 GHz, LO 4.6 GHz (project row) | trim | at least 18.5 dB | not met: 18.47 dB (signoff/pending) | ss_hot_bcs |
+| Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.66 dB worst | ff_cold |
+| Input S11 at trim steps 0 and 7 (project rows) | match | at most -10 dB | -17.68 and -17.53 dB | tt |
+| LNA noise figure, 5.2 GHz | noise | at most 5 dB | 2.93 dB worst | ss_hot |
 | LNA noise figure, stretch | noise | at most 3.5 dB | met, as above | ss_hot |
-| LNA Rollett K, 10 MHz to 20 GHz, codes 0, 8, 15 | stability | at least 1 | 12.02 worst | ss_hot_bcs |
-| LNA common-mode mu, same sweep (project row) | stability | at least 1 | 1.018 worst | ss_cold |
+| LNA Rollett K, 10 MHz to 20 GHz, codes 0, 8, 15 | stability | at least 1 | 13.35 worst | ss_hot_bcs |
+| LNA common-mode mu, same sweep (project row) | stability | at least 1 | 1.019 worst | ss_cold |
 | Bias start-up error, 2 us after a 1 us ramp, every stage and the IF common mode | startup | at most 2% | 0.000% | every corner |
-| Overshoot after a 10% iref step | startup | at most 25% | 1.0% worst | ff_cold |
-| IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 75.4 degrees worst, at 25.2 MHz | ff_cold |
-| IF offset, sigma of 30 samples | offset | at most 25 mV | 1.33 mV | tt |
-| Supply current, LO drive excluded | chain | at most 17 mA | 15.88 mA | tt |
-| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.79 dBm worst | ss_hot |
-| IIP3, stretch | model | at least -10 dBm | not met: -12.79 dBm worst, -10.27 dBm best (signoff/pending) | ss_hot |
-| Model gain against transistors | model | at most 1 dB | 0.020 dB worst | ss_cold |
-| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 18.66 dB | ss_cold |
+| Overshoot after a 10% iref step | startup | at most 25% | 3.7% worst | ss_hot_bcs |
+| IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 75.4 degrees worst, at 25.0 MHz | ff_cold |
+| IF offset, sigma of 30 samples | offset | at most 25 mV | 2.77 mV | tt |
+| Supply current, LO drive excluded | chain | at most 17 mA | 14.19 mA | tt |
+| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.10 dBm worst | ss_cold |
+| IIP3, stretch | model | at least -10 dBm | not met: -12.10 dBm worst, -11.50 dBm best (signoff/pending) | ss_cold |
+| Model gain against transistors | model | at most 1 dB | 0.019 dB worst | ss_hot |
+| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 20.54 dB | ss_cold |
 | Code bits lost between the register and the bank (project row) | register | 0 | 0 | every corner |
-| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.041 dB worst | ss_cold |
+| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.058 dB worst | tt |
 | Register testbench failures, and unknown outputs after reset | logic | 0 and 0 | 0 and 0 | RTL |
 | Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 15.30 ns, 0.117 ns, 20 ns, 5% | slow and fast Liberty |
 
-In that run the trim bench picks code 7 at tt, 3 at ss_hot, 5 at ss_cold, 13 at ff_cold and 11 at ss_hot_bcs, and gives 22.18, 22.52, 18.68, 20.91 and 21.62 dB. The chain at tt gives 7.91 dB from the transconductor gates to the IF and 2.29 mA of quad current per tail. The model gives -11.57, -12.79, -10.27, -11.44 and -11.91 dBm of IIP3 at the same corners, with the quad and IF load's share of the third-order products near -10 to -12 dBm, and the IF loop crosses unity at 12 to 25 MHz with 75 to 81 degrees of margin. The stretch IIP3 row is the one row not met, and it is listed in signoff/pending with the parts of the plan that are not built yet.
+In that run the trim chose, at 27 C and 1.20 V, code 7 at tt, 3 at ss_hot and ss_cold and 11 at ff_cold and ss_hot_bcs, and trim step 2 at every corner. At each corner's own temperature and supply the trimmed gain is 20.15, 19.45, 20.56, 20.74 and 19.01 dB at 5.2 GHz, 19.94, 19.16, 20.29, 20.51 and 18.79 dB at 5.15 GHz and 19.48, 18.89, 19.95, 20.19 and 18.47 dB at 5.35 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). Every corner lies inside the design window of 19 to 21.5 dB at 5.2 GHz, and the hot corners sit lowest because the mixer's own gain falls with temperature. The chain at tt gives 7.29 dB from the transconductor gates to the IF and 2.16 mA of quad current per tail. The model gives -11.50 to -12.10 dBm of IIP3, with the quad and IF load's share at -9.8 to -11.2 dBm. The stretch IIP3 row and the high band edge at ss_hot_bcs are the rows not met, and both are in signoff/pending with the parts that are not built yet.
 
-`signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS; 29.6 mS at tt, 24.3 at ss_hot and 33.0 at ff_cold, extracted).
+`signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS).
 
 Four planted faults, each a patch applied by signoff to a copy of the project, must be caught: the gate coil with a slipped decimal (S11), the LO termination drawn ten times too wide (the model's conversion gain), the mixer core's outer contacts left out (LVS of the drawn core) and the register shifting its bits in the wrong order (the logic bench).
 
 ## Design targets and long runs
 
-These runs are too long for CI. Each is a make target that writes its table under doc/, with the command and commit that made it. A target missed here is recorded there and in a failure note under doc/failures/.
+These runs are too long for CI. Each is a make target that writes its table under doc/, with the command and commit that made it. A target missed there is recorded in a failure note under doc/failures/.
 
-| Target | Command | Table | Figures |
-|---|---|---|---|
-| Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | doc/twotone.md | extracted core: IIP3 -12.37 (tt), -12.44 (ss_hot), -7.66 (ss_cold), -12.37 (ff_cold), -12.62 (ss_hot_bcs) and -13.44 dBm (ff_cold_wcs); P1dB -20.88 dBm at tt; model within 1 dB at four of six cases |
-| 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | doc/headroom.md | see its table; the quad keeps 16 mV at its LO peak at ss_hot |
-| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md | 3.46 to 4.50 dB over the corners, 3.76 to 4.76 dB with the image band, extracted core, LO off; the IF sources add 0.08 to 0.18 and the loop under 0.001 of noise factor |
-| Supply current at most 16 mA at tt | chain bench | | 15.88 mA |
-| Trimmed gain 19 to 23.5 dB at every crossing | `make crossings` | doc/crossings.md | 19.57 to 24.19 dB on commit 18178e4, before the IF sources; not run again |
-| Offset and trimmed-gain mismatch | `make mismatch` | doc/mismatch.md | offset sigma 1.58 mV (200 samples), trimmed gain sigma 0.72 dB (30 samples at tt), both before the IF sources; not run again |
+| Target | Command | Table |
+|---|---|---|
+| Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | doc/twotone.md |
+| 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | doc/headroom.md |
+| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md |
+| Trimmed gain 19 to 21.5 dB and both band edges at least 18.5 dB at every crossing | `make crossings` | doc/crossings.md |
+| Offset sigma (200 samples at tt) and trimmed-gain mismatch (30 samples at tt and at ss_cold, each trimmed on its own) | `make mismatch` | doc/mismatch.md |
+| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C, and within 0.3 dB at 45 and 55 uA of iref | `make supply-sweep` | doc/supply_sweep.md |
 
-The two-tone, headroom and chain-noise tables were made again on this design from a committed tree, each naming its commit. The crossings and mismatch tables are older and say so.
+None of these has been run on the present design (the short-device core, the cascoded buffer and the production trim), so their tables are not in the tree and the targets stand in signoff/pending (longruns_current_design). The tables made on the design before were removed with it.
 
-These targets are missed, each with its failure note:
+These design targets were measured outside the long runs, on the schematic core at tt with the trim bench's codes (code 7, step 3), with `signoff sim signoff/ampvane.toml chain --schematic --at ...` on commit 0c9ad8e:
 
-- Transistor IIP3 misses -12 dBm by 0.4 to 1.4 dB at five of six cases, while the model's locked row (at least -14 dBm) holds at every corner with 1.2 dB to spare. The IM3 slopes of 3.06 to 3.30 show fifth-order terms at -35 dBm per tone, and the hot corners carry 2.8 to 3.8 dB more gain after trim than ss_cold, which holds the 18.5 dB floor of the plan (doc/failures/iip3-miss.md). The model lies 2.6 dB under the transistors at ss_cold and 2.0 dB over them at ff_cold_wcs, where their slopes depart most from 3.
-- The IF sources keep 125 to 141 mV over vdsat at the operating point with the LO off, but 62 to 77 mV over the LO period with the LO on, because the IF carries a common-mode ripple at twice the LO; with two tones they stay in saturation. More drop would cost the quad its margin at the LO peak at ss_hot (doc/failures/if-drop-resistor-corner.md).
-- Bias legs carried over from the earlier design (xmpc, xmp4, xmsq, xmsh and some replicas) keep less than their targets at the slow, hot corners (doc/failures/headroom-bias-legs.md), and the buffer's replica is not held at its drain voltage (doc/failures/buffer-replica-drain.md).
-- The trimmed gain at ss_cold is 0.67 dB over the 18 dB limit, so a mismatch sigma like the 0.72 dB measured on the earlier design would put about 18% of ss_cold parts under it (doc/error_budget.md). The gain over temperature and supply and the production trim are the next work (signoff/pending).
+| Target | Figure | State |
+|---|---|---|
+| Main devices' gm x R within 3% from -40 to 85 C at tt, ss and ff | within 2.0% (operating points of the LNA pair, buffer and transconductor) | met |
+| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C | 20.15, 20.56 and 20.88 dB, a span of 0.73 dB | missed (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md) |
+| iref at 45 and 55 uA within 0.3 dB | -0.18 and +0.15 dB | met |
+| Chain over temperature, codes held | 21.02, 20.56 and 19.86 dB at -40, 27 and 85 C; the mixer from its gates falls 1.04 dB | recorded (doc/failures/mixer-gain-temperature.md) |
+| S11 at the trim's end steps at tt | -17.68 dB at step 0 and -17.53 dB at step 7 | met, and held by the rows s11_trim_step0 and s11_trim_step7 |
 
 ## Benches
 
@@ -162,7 +168,7 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 | model/ | the Verilog-A block model |
 | rtl/ | the tank-code register |
 | flow/ | the register's ORFS configuration, constraints and power grid |
-| layout/ | the gdstk script of the mixer core and its plot |
+| layout/ | the gdstk script of the mixer core, its plot, and the finger merge of its extracted netlist |
 | rfmeas/ | measurement code: raw files, single-bin DFT gain, two-tone IIP3 and compression, mixed-mode K and mu, noise figure, loop gain and phase margin, trim choice, block polynomial fits |
 | sizing/ | gm/ID sweep deck and sizing script |
 | signoff/ | the locked limits, the two configurations and the pending list |
@@ -179,4 +185,6 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 
 ## CPU time
 
-The extracted core has one device for each finger, so its runs take about six times as long as the schematic's. In the fresh-clone CI run of commit 32b2d86 (run folders' times, all benches sharing the 8 cores), the chain bench took 73 s, the trim bench 3.0 to 3.4 minutes a corner, the model bench 8.9 to 9.4 minutes a corner (seven chain-length records, three at a time) and the register bench 4.4 to 9.0 minutes a corner (the register's XSPICE bridges make ngspice cut its time step, and the first three corners ran beside the model bench). In .ci/run on a fresh clone of commit dd002d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 933 s, its planted faults 231 s, and the whole run 1216 s with its venv (1444 s on the commit before, with `make twotone` sharing the cores). The model fault reruns only its row at ss_cold, so it costs one model bench.
+The drawn core is extracted with one device for each finger (672 fingers), which made a 60 ns chain record take about 5 minutes. layout/merge_fingers.py merges the fingers that share all four nets, model, length and finger width into one device with m copies and keeps every capacitor, and the benches simulate that netlist (`extracted` on the cell in signoff/ampvane.toml). It uses m and not ng, because PSP models the inner fingers of an ng device with other edge terms than lone fingers, and with ng the chain at tt read 0.63 dB high. With m the chain at tt gives 21.091 dB, 7.290 dB of mixer gain, 14.189 mA and 2.156 mA of quad current, against 21.089 dB, 7.293 dB, 14.189 mA and 2.156 mA on the per-finger netlist (chain bench on commit 0c9ad8e, the per-finger run in the main job of .ci/run), in 44 s against about 5 minutes.
+
+In .ci/run on a fresh clone of commit 86e03d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 447 s, its planted faults 126 s and the whole run 648 s with its venv. The trim bench runs up to seven chain records a corner, three at a time, and the model bench runs the same search before its own records.

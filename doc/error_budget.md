@@ -1,27 +1,27 @@
 # Error budget of the trimmed gain
 
-The conversion gain after trim must stay at or above 18 dB at every corner. This budget splits the spread of the trimmed gain into its causes and sets each against that floor. Every figure names the run that measured it. Unless a line says otherwise, the runs simulate the drawn mixer core extracted with capacitance only and the other blocks as schematics.
+The conversion gain after trim must stay at or above 18 dB at every corner, and the design keeps it within 19 to 21.5 dB at 5.2 GHz and at least 18.5 dB at both band edges. The trim is chosen as a tester would, at 27 C and 1.20 V: the tank code with the highest gain to the transconductor gates, then the trim step whose chain gain lies nearest 20.25 dB. What the part does afterwards, at its own temperature and supply, is the budget below. Every figure names the run that made it.
 
 ## Terms
 
 | Cause | Run | Effect on the trimmed gain |
 |---|---|---|
-| Corners | `signoff run signoff/ampvane.toml` on commit d315d04, trim bench | 18.67 dB (ss_cold) to 22.52 dB (ss_hot), a spread of 3.85 dB |
-| Crossings | `make crossings` (doc/crossings.md), on commit 18178e4, before the IF sources | 19.57 dB (fs, 1.08 V, -40 C, bcs) to 24.19 dB (tt with bcs resistors), a spread of 4.62 dB; not run again on this design |
-| Trim step | the trim bench's AC gain of every code in the same run | a few thousandths of a dB lost against the peak of a parabola through the picked code and its neighbours |
-| Mismatch | `make mismatch` (doc/mismatch.md), 30 samples at tt, on commit 6eaf61f, before the IF sources | sigma 0.72 dB, lowest sample 1.68 dB under the mean; not run again on this design |
-| Extraction | trim bench with `--schematic` against the extracted run, on commit e93abbf | -0.39 to +0.01 dB; not run again on this design |
-| Time step | the chain deck at tt and code 7 rerun outside signoff with a 2 ps maximum step, against its own 4 ps, on commit e93abbf | the 4 ps record reads 0.06 dB low |
-| Model | model bench in the sign-off run, every corner | the model's gain lies within 0.02 dB of the transistors' |
+| Corners, after the trim at 27 C | `signoff run signoff/ampvane.toml` in .ci/run on commit 86e03d7, trim bench, extracted core | 19.01 dB (ss_hot_bcs) to 20.74 dB (ff_cold) at 5.2 GHz, 20.15 dB at tt |
+| Trim step | the same run, chain records at 27 C and 1.20 V at steps 1 to 5 | 0.57 to 0.63 dB a step, so the chosen step lies within about 0.3 dB of 20.25 dB |
+| Temperature, codes held | chain bench at tt, code 7, step 3, -40, 27 and 85 C, schematic core, commit 0c9ad8e | +0.47 dB at -40 C and -0.70 dB at 85 C, of which the mixer from its gates gives +0.45 and -0.58 dB |
+| Supply at 27 C, codes held | the same, 1.08, 1.20 and 1.32 V | -0.41 and +0.32 dB |
+| Reference current | the same, iref at 45 and 55 uA | -0.18 and +0.15 dB |
+| LO frequency at 5.2 GHz | the same, LO at 4.4 and 4.6 GHz (800 and 600 MHz IF) | -0.28 and +0.26 dB |
+| LO level | a scratch copy of the chain deck with the LO EMF as a parameter, the same codes, -2 and +2 dB of LO | -0.64 and +0.55 dB |
+| Band edges | trim bench in the sign-off run above | -0.21 to -0.29 dB at 5.15 GHz and -0.54 to -0.67 dB at 5.35 GHz against 5.2 GHz |
+| Extraction | chain at tt, schematic core against the merged extracted core, reset codes, commit 0c9ad8e | +0.17 dB (20.92 against 21.09 dB) |
+| Model | model bench in the sign-off run above, every corner | the model's gain lies within 0.02 dB of the transistors' |
+| Mismatch | not run on this design | `make mismatch` is listed in signoff/pending |
 
-The corners and the crossings are one cause seen twice, and the crossings were last run before the IF sources, when the chain stood 1 dB higher at ss_cold. The gain ahead of the mixer was then cut so that ss_cold keeps 18.67 dB after trim, which is the least the plan allows (18.5 dB), because every dB taken out ahead of the mixer is a dB of IIP3 at the hot corners, where the trimmed gain is highest.
+The corners combine the temperature and supply terms: ss_hot and ss_hot_bcs sit at 85 C and 1.08 V, where both pull down, and they are the two lowest corners. ss_cold gains at -40 C what it loses at 1.08 V.
 
 ## Against the floor
 
-The lowest corner (ss_cold) sits 0.67 dB over the floor. The trim step, the time step and the model move it by a few hundredths of a dB, and the extraction moved it by +0.01 dB at ss_cold on the earlier design, so the corners and the mismatch are what count. If the mismatch sigma measured at tt on the earlier design (0.72 dB) holds at ss_cold, a part at ss_cold falls under 18 dB at 0.93 sigma, which is about 18% of parts, and the floor is missed by 1.5 dB at three sigma. That is the price of holding IIP3 at the hot corners with the gain spread of today's bias, and it stays so until the gain is held flat over temperature (the gain-tracking item on signoff/pending), which lets ss_cold run higher without raising ss_hot.
+The lowest corner, ss_hot_bcs, keeps 1.01 dB over the 18 dB floor at 5.2 GHz and 0.47 dB at 5.35 GHz. The hot corners are low because the mixer's own gain falls 1.04 dB from -40 to 85 C while the main devices' gm x R holds within 2% (doc/failures/mixer-gain-temperature.md), and because the chain still moves about 0.7 dB over the supply range (doc/failures/bias-supply-gain.md). Both are listed in signoff/pending, and the high band edge at ss_hot_bcs misses the 18.5 dB design target by 0.03 dB for the same reason.
 
-We have not run the mismatch samples on this design, nor at ss_cold on any, so the sigma there is assumed, not measured. The mismatch term is the gain itself moving (the trim picked code 7 in all 30 samples of the earlier run), so the tank trim cannot take it out.
-
-## What the model adds
-
-The model bench fits each block at the corner's own trimmed code, so its gain error is the fit's residual and the model's own structure (its IF poles and the held polynomials), not a second spread of the circuit. It is small next to every circuit term above, which is why the model's IIP3 can stand for the transistors' in CI. Its IIP3 against the transistor two-tone is compared in the datasheet.
+The mismatch samples have not been run on this design, at tt or at ss_hot_bcs, so the spread of a part about its corner is not known here. The earlier design gave a sigma of 0.72 dB at tt before the trim at 27 C existed. If that held at ss_hot_bcs, a part there would fall under 18 dB at 1.4 sigma, about 8% of parts, so the mismatch run is the next figure this budget needs.

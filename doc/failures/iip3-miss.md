@@ -15,4 +15,4 @@ Attempts on the part that limits, each a two-tone record at -38 dBm per tone on 
 - IF sources of 400 um by 0.3 um with the drop 40 mV smaller: 10.2 dBm; kept at 500 um by 0.3 um.
 - The loop slowed under the two-tone beat: 2 dB of extrapolated IIP3 at ss_hot_bcs (doc/failures/if-loop-two-tone-beat.md).
 
-Where it stands: `make twotone` on the committed design gives the figures of doc/twotone.md. The cases short of -12 dBm miss it by under 1 dB, and their IM3 slopes of 3.1 to 3.2 say that fifth-order terms already count at -35 dBm per tone, which the three-level fit reads as a lower intercept than the single records at -38 dBm give (about -11.6 dBm at ss_hot_bcs). The next gains would come from a flatter gain over temperature, which would let ss_hot run 2 to 3 dB lower with ss_cold held, and that is the work of the gain-tracking item on signoff/pending.
+Where it stood: `make twotone` on commit d315d04 (extracted core, before the short-device bias core) gave -12.37 dBm at tt, -12.44 at ss_hot, -7.66 at ss_cold, -12.37 at ff_cold, -12.62 at ss_hot_bcs and -13.44 at ff_cold_wcs. It has not been run on the short-device core, whose trim at 27 C puts the hot corners about 2 dB lower in gain. The cases short of -12 dBm miss it by under 1 dB, and their IM3 slopes of 3.1 to 3.2 say that fifth-order terms already count at -35 dBm per tone, which the three-level fit reads as a lower intercept than the single records at -38 dBm give (about -11.6 dBm at ss_hot_bcs). The next gains would come from a flatter gain over temperature, which would let ss_hot run 2 to 3 dB lower with ss_cold held, and that is the work of the gain-tracking item on signoff/pending.
