@@ -3,19 +3,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all chain plots plots-from-run datasheet sizes sizes-check layout model pytest signoff test clean
+.PHONY: all chain plots plots-from-run datasheet sizes sizes-check layout merged model pytest signoff test clean
 
 all: test
 
 # main job: the chain at tt, then the results table
 # Every signoff run needs the drawn core and the compiled model that signoff/ampvane.toml names.
-chain: layout model
+chain: merged model
 	signoff sim signoff/ampvane.toml chain --corner tt
 	cat build/signoff/ampvane.sim.chain/spec/table.md
 
 # PNGs in doc/plots/ (generated): the chain's IF at tt, then gain, trim, S11, noise figure,
 # compression and two-tone at every corner, and the drawn core
-plots: layout model
+plots: merged model
 	signoff sim signoff/ampvane.toml chain --corner tt
 	signoff sim signoff/ampvane.toml trim
 	signoff sim signoff/ampvane.toml match
@@ -39,10 +39,13 @@ sizes:
 sizes-check:
 	$(PYTHON) sizing/size.py --check
 
-# GDS of the drawn blocks in build/layout/, then the core's extracted netlist with its fingers merged,
-# which every bench of signoff/ampvane.toml simulates
+# GDS of the drawn blocks in build/layout/
 layout:
 	$(PYTHON) layout/mixer_core.py
+
+# the core's extracted netlist with its fingers merged, which every bench of signoff/ampvane.toml simulates
+# Kept apart from layout, because the drawn core's planted fault must reach LVS through `make layout`.
+merged: layout
 	signoff extract signoff/mixer_core.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
 
@@ -56,7 +59,7 @@ build/model/ampvane.osdi: model/ampvane.va
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: merged model
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
@@ -64,22 +67,22 @@ test: pytest signoff
 # long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
 .PHONY: crossings twotone mismatch headroom chain-noise supply-sweep
 
-crossings: layout model
+crossings: merged model
 	$(PYTHON) benches/crossings.py $(ARGS)
 
-twotone: layout model
+twotone: merged model
 	$(PYTHON) benches/twotone.py $(ARGS)
 
-mismatch: layout model
+mismatch: merged model
 	$(PYTHON) benches/mismatch.py $(ARGS)
 
-headroom: layout model
+headroom: merged model
 	$(PYTHON) benches/headroom.py
 
-chain-noise: layout model
+chain-noise: merged model
 	$(PYTHON) benches/chain_noise.py $(ARGS)
 
-supply-sweep: layout model
+supply-sweep: merged model
 	$(PYTHON) benches/supply_sweep.py $(ARGS)
 
 clean:

@@ -149,7 +149,7 @@ The register shifts four bits in on rising sclk, code[3] first, and copies them 
 
 The tools needed are ngspice (45) with its XSPICE d_cosim library for Icarus, Python 3 with venv, OpenVAF for the model, Icarus Verilog for the register, Yosys and OpenROAD with the OpenROAD flow scripts in $FLOW_HOME for the register's flow, KLayout, Magic and netgen (through signoff), and `signoff`, the project's sign-off. .ci/run installs what Debian packages and stops with a message when one of the others is missing. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
-Main job, the chain at tt, printing gain, supply current and the results table (`make chain` builds the drawn core and the model that every run needs):
+Main job, the chain at tt, printing gain, supply current and the results table (`make chain` builds the drawn core, its extracted netlist with the fingers merged, and the model that every run needs):
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make layout chain
 
@@ -157,7 +157,7 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 
     python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && PATH=$PWD/build/venv/bin:$PATH make test
 
-`make layout` writes build/layout/mixer_core.gds, `make model` compiles the block model, `make plots` writes the PNGs in doc/plots/, `make datasheet` writes the datasheet's results table from the last `make signoff`, and `make sizes` prints device sizes from gm/ID tables swept in ngspice (the tables are build output).
+`make layout` writes build/layout/mixer_core.gds, `make merged` its extracted netlist with the fingers merged (build/extracted/), `make model` compiles the block model, `make plots` writes the PNGs in doc/plots/, `make datasheet` writes the datasheet's results table from the last `make signoff`, and `make sizes` prints device sizes from gm/ID tables swept in ngspice (the tables are build output).
 
 ## Layout of the project
 
