@@ -187,4 +187,4 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 
 The drawn core is extracted with one device for each finger (672 fingers), which made a 60 ns chain record take about 5 minutes. layout/merge_fingers.py merges the fingers that share all four nets, model, length and finger width into one device with m copies and keeps every capacitor, and the benches simulate that netlist (`extracted` on the cell in signoff/ampvane.toml). It uses m and not ng, because PSP models the inner fingers of an ng device with other edge terms than lone fingers, and with ng the chain at tt read 0.63 dB high. With m the chain at tt gives 21.091 dB, 7.290 dB of mixer gain, 14.189 mA and 2.156 mA of quad current, against 21.089 dB, 7.293 dB, 14.189 mA and 2.156 mA on the per-finger netlist (chain bench on commit 0c9ad8e, the per-finger run in the main job of .ci/run), in 44 s against about 5 minutes.
 
-In .ci/run on a fresh clone of commit 86e03d7 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 447 s, its planted faults 126 s and the whole run 648 s with its venv. The trim bench runs up to seven chain records a corner, three at a time, and the model bench runs the same search before its own records.
+In .ci/run on a fresh clone of commit 4730b52 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 462 s, its planted faults 142 s, `signoff run signoff/mixer_core.toml` under 30 s, and the whole run 710 s with its venv. The figures of the results table are the same in that run as in the run of commit 86e03d7 that they cite. The trim bench runs up to seven chain records a corner, three at a time, and the model bench runs the same search before its own records.
