@@ -13,14 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
+from crossings import (WORK, circuit_state, code_settings, command_of, commit_of, figures_in, finish,  # noqa: E402
                        generated_header, minutes, netlist_of, run_signoff, scratch_config, trim_figures)
 from noise_post import F_RF, GAIN_TOLERANCE, SOURCE_OHM  # noqa: E402
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.noise import BOLTZMANN, noise_density_v2, noise_figure_db  # noqa: E402
 from startup_post import (CAP_CELLS, MOS_CELLS, RESISTOR_CELLS, TOP_CELL, TOP_PATH, deck_params,  # noqa: E402
                           instance_nodes, read_subcircuits, spice_number)
-from trim import bits  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 # other jobs share the machine, so at most two ngspice runs at once
@@ -279,8 +278,7 @@ def loop_names():
 # driver
 
 def noise_run(config, case, code, step, schematic):
-    at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
-    at += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
+    at = code_settings(code, step)
     out = WORK / "chain_noise" / case
     printout, _ = run_signoff(config, ["chain_noise"], out, corners=[case], at=at, jobs=1, quiet=True,
                               schematic=schematic)

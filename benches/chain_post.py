@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,9 +9,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.tone import gain_db, tone_phasor, window_mean  # noqa: E402
+from startup_post import BenchError, deck_params, spice_number  # noqa: E402
 
 F_RF = 5.2e9
 F_LO = 4.5e9
@@ -41,8 +42,6 @@ LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
 # PSP's ids of a PMOS is positive from source to drain, into the IF node
 SOURCE_P = "i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])"
 SOURCE_N = "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"
-PARAM_VALUE = re.compile(r"(\w+)\s*=\s*(\S+)")
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def real_vector(plot, name):
@@ -108,19 +107,9 @@ def chain_figures(raw_path, f_rf=F_RF, f_lo=F_LO, f_if=F_IF):
             "cm_drift_mv": drift_mv}
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(f"'{text}' is not a number")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
-
-
 def deck_frequencies(deck_path):
     """RF and LO frequencies of a chain deck as run, where a later .param line wins."""
-    values = {}
-    for line in Path(deck_path).read_text().splitlines():
-        if line.lower().startswith(".param "):
-            values.update((name.lower(), value) for name, value in PARAM_VALUE.findall(line[7:]))
+    values = deck_params(deck_path)
     missing = [name for name in ("f_rf", "f_lo") if name not in values]
     if missing:
         raise ValueError(f"{deck_path} sets no {' or '.join(missing)}")
@@ -135,7 +124,7 @@ def main():
     try:
         frequencies = deck_frequencies(deck if deck.is_file() else ROOT / "benches/chain.sp")
         figures = chain_figures(folder / "chain.raw", *frequencies)
-    except ValueError as error:
+    except (ValueError, BenchError) as error:
         sys.exit(f"chain post failed: {error}")
     for name in ("gain_db", "mixer_gain_db", "idd_ma", "iq_ma", "cm_drift_mv"):
         print(f"{name} = {figures[name]:.3f}")

@@ -130,6 +130,13 @@ def run_signoff(config, benches, out, corners=None, samples=None, schematic=Fals
     return result.stdout, seconds
 
 
+def code_settings(code, step):
+    """--at settings that hold the tank code and the trim step as the trim bench chose them."""
+    settings = [(f"c{bit}", [(code >> bit) & 1]) for bit in range(4)]
+    settings += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
+    return settings
+
+
 def trim_figures(config, out, cases, schematic=False, jobs=JOBS, quiet=False):
     """The trim bench at each case: its figures by case, the netlist it simulated and its wall time."""
     printout, seconds = run_signoff(config, ["trim"], out, corners=cases, schematic=schematic, jobs=jobs,

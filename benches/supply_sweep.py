@@ -6,8 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (WORK, Corner, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
-                       generated_header, minutes, netlist_of, run_signoff, scratch_config)
+from crossings import (WORK, Corner, circuit_state, code_settings, command_of, commit_of, figures_in,  # noqa: E402
+                       finish, generated_header, minutes, netlist_of, run_signoff, scratch_config)
 
 SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 IREFS = ("45u", "50u", "55u")
@@ -21,13 +21,6 @@ CASES = (
     Corner("ss_27_bcs", "ss", 1.20, 27, "bcs", "bcs", "bcs"),
 )
 IREF_CASE = "tt"
-
-
-def code_settings(code, step):
-    """--at settings that hold the tank code and the trim step as the trim bench chose them."""
-    settings = [(f"c{bit}", [(code >> bit) & 1]) for bit in range(4)]
-    settings += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
-    return settings
 
 
 def swept(out, case, name):

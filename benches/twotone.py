@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import (CROSSINGS, JOBS, WORK, circuit_state, command_of, commit_of,  # noqa: E402
+from crossings import (CROSSINGS, JOBS, WORK, circuit_state, code_settings, command_of, commit_of,  # noqa: E402
                        figures_in, finish, generated_header, minutes, netlist_of, run_signoff,
                        scratch_config, trim_figures)
 from rfmeas import find_plot, read_raw  # noqa: E402
@@ -20,7 +20,6 @@ from rfmeas.tone import conversion_gain_db  # noqa: E402
 from rfmeas.twotone import (TwoTone, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
                             two_tone_amplitudes)
 from startup_post import deck_params, spice_number  # noqa: E402
-from trim import bits  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 EXTRA = "ff_cold_wcs"
@@ -93,9 +92,7 @@ def trimmed_codes(config, cases, schematic):
 def sweep(config, case, codes, kind, schematic):
     levels, record, second = ((TWO_TONE_LEVELS, TWO_TONE_RECORD, 1) if kind == "twotone"
                               else (COMPRESSION_LEVELS, COMPRESSION_RECORD, 0))
-    code, step = codes
-    at = [(f"c{bit}", [value]) for bit, value in enumerate(bits(code))]
-    at += [(f"t{bit}", [(step >> bit) & 1]) for bit in range(3)]
+    at = code_settings(*codes)
     at += [("second_tone", [second]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", levels)]
     out = WORK / "twotone" / f"{case}_{kind}"
     printout, _ = run_signoff(config, ["twotone"], out, corners=[case], at=at, jobs=1, quiet=True,
