@@ -28,7 +28,7 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 | trim0..trim2 | input | CMOS, trim2 the most significant bit, step 4 after reset; a higher step gives more gain | gates of the core resistor's trim switches |
 | vdd, vss | supply | 1.08 to 1.32 V | 14.2 mA at tt, LO drive excluded |
 
-The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0. The register does not carry the trim bits yet, so every bench drives trim0..trim2 as levels (signoff/pending, register_trim_bits).
 

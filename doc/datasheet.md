@@ -18,7 +18,7 @@ Figures below name the run that made them and say what was simulated. "Extracted
 | trim0..trim2 | input | CMOS levels, trim2 the most significant bit, 4 after reset, a higher step more gain | gates of the core resistor's trim switches |
 | vdd, vss | supply | 1.08 to 1.32 V | 14.2 mA at tt, LO drive excluded |
 
-The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels from the start-up bench's operating point with the LO off in the same run, and the iref voltage from an operating point at tt with the LO port terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim`, extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels from the start-up bench's operating point with the LO off in the same run, and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank-code register is a separate logic block whose code[3:0] drive code3..code0. It does not carry the trim bits yet, so trim0..trim2 must be driven as levels.
 

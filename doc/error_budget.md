@@ -14,7 +14,7 @@ The conversion gain after trim must stay at or above 18 dB at every corner, and 
 | LO frequency at 5.2 GHz | the same, LO at 4.4 and 4.6 GHz (800 and 600 MHz IF) | -0.28 and +0.26 dB |
 | LO level | a scratch copy of the chain deck with the LO EMF as a parameter, the same codes, -2 and +2 dB of LO | -0.64 and +0.55 dB |
 | Band edges | trim bench in the sign-off run above | -0.21 to -0.29 dB at 5.15 GHz and -0.54 to -0.67 dB at 5.35 GHz against 5.2 GHz |
-| Extraction | chain at tt, schematic core against the merged extracted core, reset codes, commit 0c9ad8e | +0.17 dB (20.92 against 21.09 dB) |
+| Extraction | chain at tt at the reset codes: schematic core (`signoff sim --schematic` on the circuits of commit 0c9ad8e) against the extracted core (main job of .ci/run on commit 86e03d7) | +0.17 dB (20.92 against 21.09 dB) |
 | Model | model bench in the sign-off run above, every corner | the model's gain lies within 0.02 dB of the transistors' |
 | Mismatch | not run on this design | `make mismatch` is listed in signoff/pending |
 
