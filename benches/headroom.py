@@ -3,7 +3,6 @@
 import csv
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,7 +39,7 @@ RECORD_LEAD = 1e-9
 # signoff writes the cells it simulates into every run folder
 NETLIST_FILE = "cells.spice"
 EXTRACTED_CELL = "mixer_core"
-EXTRACTED = ROOT / "build/extracted" / f"{EXTRACTED_CELL}.spice"
+MERGED = ROOT / "build/extracted" / f"{EXTRACTED_CELL}_merged.spice"
 RAILS = ("vdd", "vss")
 # ngspice takes at most 1000 words in one command, and a save command in a sourced script does not reach the
 # deck's run, so the deck saves the vectors from this many lists
@@ -156,17 +155,11 @@ def core_fingers(path):
     return fingers, dummies
 
 
-def extracted_fingers(config):
-    """Fingers of the extracted mixer core, which signoff extracts here as it does for a run."""
-    EXTRACTED.unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config.relative_to(ROOT)), EXTRACTED_CELL]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise RuntimeError(f"signoff could not run: {error}") from error
-    if result.returncode != 0 or not EXTRACTED.is_file():
-        raise RuntimeError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip()}")
-    return core_fingers(EXTRACTED)
+def extracted_fingers():
+    """Devices of the merged extracted mixer core that the runs simulate, which make merged builds."""
+    if not MERGED.is_file():
+        raise RuntimeError(f"{MERGED} is missing, so make merged has not run")
+    return core_fingers(MERGED)
 
 
 # devices and roles
@@ -435,11 +428,12 @@ def main():
     config = scratch_config(work / "headroom.toml", bench="headroom")
 
     # fingers before the runs
-    fingers, dummies = extracted_fingers(config)
+    fingers, dummies = extracted_fingers()
     finger_count = sum(len(found) for found in fingers.values())
     devices = mos_devices(fingers)
     check_roles(devices)
-    print(f"extracted mixer core: {finger_count} fingers of {len(fingers)} devices and {dummies} dummies")
+    print(f"merged extracted mixer core: {finger_count} parallel devices for {len(fingers)} schematic devices "
+          f"and {dummies} dummies")
 
     results, seconds, netlists = {}, {}, set()
     for run, (tones, record, window, _) in RUNS.items():
@@ -481,11 +475,12 @@ def main():
         f"common mode, half of v(if_p) + v(if_n), over the window must lie within {SETTLE_LIMIT_MV:g} mV of "
         f"its mean over the same window {SETTLE_SHIFT * 1e9:g} ns earlier, or the corner fails. The runs "
         f"took {minutes(seconds['no tones'])} and {minutes(seconds['two tones'])}.\n\n"
-        f"The mixer core is the extracted netlist, which holds one device for each finger. Each finger is "
-        f"given to the schematic device with the same gate, drain and source (in either order) and model, and "
-        f"a device's figure is the least over its fingers. The {dummies} dummies, whose drain and source are "
-        f"one net and whose gate is on a rail or on that net, carry no current and are left out. The other "
-        f"{finger_count} fingers make up the {len(fingers)} devices of the core.\n\n"
+        f"The mixer core is the extracted netlist with the fingers of each device merged into parallel "
+        f"copies (make merged), as the sign-off benches simulate it. Each merged device is given to the "
+        f"schematic device with the same gate, drain and source (in either order) and model, and a "
+        f"device's figure is the least over its merged devices. The {dummies} dummies, whose drain and "
+        f"source are one net and whose gate is on a rail or on that net, carry no current and are left out. "
+        f"The other {finger_count} merged devices make up the {len(fingers)} devices of the core.\n\n"
         f"Every MOS device of the LNA, the buffer, the mixer, the IF load and the bias generator is listed, "
         f"and each has a role with its own target:\n\n")
     text += table(["Role", "Devices", "Target without tones (mV)", "Target with tones (mV)"],

@@ -2,9 +2,12 @@
 
 .subckt if_load if_p if_n cm_out ifs_gate ifs_ref amp_tail vdd vss
 
-* load resistors, rppd like the bias core, about 250 Ohm per side
-XRl_p vdd if_p vss rppd w=10u l=9.5u
-XRl_n vdd if_n vss rppd w=10u l=9.5u
+* load resistors, about 254 Ohm per side
+* rsil's +3100 ppm/K lifts the IF impedance when hot by as much as the quad's rising output
+* conductance takes, which the bias core's rppd cannot follow
+* 0.69 mA/um at -40 C
+XRl_p vdd if_p vss rsil w=2u l=72u
+XRl_n vdd if_n vss rsil w=2u l=72u
 
 * IF sources
 * they carry the quad current that R_L does not, about 1 mA at tt, so the IF rests one reference drop below vdd

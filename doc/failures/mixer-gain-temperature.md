@@ -47,6 +47,14 @@ Attempts, each a chain record at -40, 27 and 85 C at tt with the codes held (sch
 
 The runs are in /tmp/helperD/probe/run0, /tmp/helperD/fix1/run, /tmp/helperD/fix2/run and /tmp/helperD/fix3/run.
 
-Fix: none of the quad or load changes tried moves the slope, because a quad current that follows temperature trades the RF share against the switching, and the one longer quad tried lost its vds to a higher tail. We propose to give the transconductor's own current the slope instead. At 27 C, trim steps 0 to 3 moved the transconductor's current from 3.08 to 3.45 mA per side and the mixer gain from 5.46 to 6.15 dB, about 6.0 dB per unit of ln(I), with the quad current held by iref (chain records in /tmp/helperD/probe/trimstep). Taking out 1.04 dB therefore needs the transconductor's current to rise about 19% more from -40 to 85 C than the core's 15% does today. Its replica would take 32 core fingers (in place of 14) less 112 uA of iref in a new sink on vb_gm (9 fingers like XMn3), so that its current is 1.7% lower at 27 C and about 0.91 and 1.10 times today's at -40 and 85 C. From the trim-step slope that is -0.55 and +0.56 dB against today, which would put the mixer at about 6.05, 6.05 and 6.13 dB. The change has not been simulated (diff in /tmp/helperD/proposal.patch).
+A fourth attempt, on the load, fixed it.
 
-It would cost about 0.11 mA in the bias, and at 85 C about 0.74 mA more in the transconductor, for an estimated 15.7 mA at tt. The bleed takes the change, because the replica stack holds the quad current, so each bleed device runs from about 0.83 mA at -40 C to 1.91 mA at 85 C. A 1% change of the core current then moves the transconductor's current by 2.33%, and a 1% change of iref by -1.33%, so the mirror mismatch, iref's tolerance and the trim steps reach the mixer gain more than twice as strongly as today. The core's temperature slope differs by process corner, so the change needs the trim bench at the five corners, the headroom of the new sink and of the bleed at -40 C, and the two-tone and noise benches before it is taken.
+| Attempt | Mixer gain (dB) | Chain gain (dB) | idd (mA) | iq (mA) | IF common mode (V) |
+|---|---|---|---|---|---|
+| 4. R_L in rsil, w = 2 um, l = 72 um | 5.85, 6.15, 6.01 | 20.27, 20.56, 20.31 | 12.88, 13.73, 14.85 | 2.12, 2.16, 2.19 | 0.929, 0.923, 0.914 |
+
+4. The load resistors were redrawn in rsil at the same 254 Ohm, so R_L rises about 40% from -40 to 85 C (rsil's +3100 ppm/K against rppd's +170 ppm/K) where it rose 1.7%. R_L is about half of the IF impedance, so the IF impedance rises by about as much as the quad's rising output conductance takes away. The mixer's span fell from 1.04 to 0.30 dB and the chain's from 1.16 to 0.29 dB. What remains is a curve with its top near 27 C, because the quad's loss grows faster when hot while rsil's slope is nearly linear. The quad current, the IF common mode and the supply current do not move, since the common-mode loop holds the IF one reference drop below vdd and the IF sources take the share of the quad current that R_L gives up (about 0.74 mA at -40 C to 1.27 mA at 85 C per side at tt). The run is /tmp/s1/d (schematic core, tt, tank code 7, trim step 3).
+
+Fix: attempt 4 is taken. After the trim at 27 C and 1.20 V the hot corners sit 0.2 to 0.3 dB higher on the extracted core than before (trim bench, all five corners, in the sign-off figures of the README). The quad and IF changes of attempts 1 to 3 were not taken.
+
+We had also proposed to give the transconductor's own current the slope, from 32 core fingers less 112 uA of iref. That proposal was dropped without a run, because a 1% change of iref would then move the transconductor's current by -1.33%, so the 45 and 55 uA iref cases would move the gain by about 0.8 dB against the 0.3 dB design target.
