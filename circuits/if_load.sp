@@ -2,9 +2,9 @@
 
 .subckt if_load if_p if_n cm_out ifs_gate ifs_ref amp_tail vdd vss
 
-* load resistors, about 254 Ohm per side
-* rsil's +3100 ppm/K lifts the IF impedance when hot by as much as the quad's rising output
-* conductance takes, which the bias core's rppd cannot follow
+* load resistors, 254 Ohm per side
+* they are rsil, not rppd like the bias core, because rsil's +3100 ppm/K raises the IF impedance
+* when hot by about as much as the quad's rising output conductance takes away
 * 0.69 mA/um at -40 C
 XRl_p vdd if_p vss rsil w=2u l=72u
 XRl_n vdd if_n vss rsil w=2u l=72u
