@@ -48,7 +48,7 @@ ROWS = [
     ("IF loop unity-gain frequency (MHz)", "if_loop", "unity_gain_mhz", "{:.1f}", "", "extracted"),
     ("IIP3, 5.20 and 5.22 GHz (dBm)", "model", "iip3_dbm", "{:.2f}", "at least -14", "model"),
     ("Input 1 dB compression (dBm)", "model", "p1db_dbm", "{:.2f}", "", "model"),
-    ("Conversion gain at the trimmed codes (dB)", "model", "model_gain_db", "{:.2f}", "at least 18 at ss_cold", "model"),
+    ("Conversion gain at the trimmed codes (dB)", "model", "model_gain_db", "{:.2f}", "at least 18 at ss_hot", "model"),
     ("Model gain against transistors (dB)", "model", "gain_error_db", "{:.3f}", "at most 1", "model"),
     ("Code received by the bank through the register", "register", "code_received", "{:.0f}", "the code sent", "extracted, register in Icarus"),
     ("Gain through the register against the plain chain (dB)", "register", "gain_difference_db", "{:.3f}", "at most 0.1", "extracted, register in Icarus"),

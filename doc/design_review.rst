@@ -25,7 +25,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R3
      - Fixed-current bias spreads the gain beyond the trim window.
      - high
-     - Constant-gm core on rppd for the LNA, buffer and transconductor, rppd loads. After the trim at 27 C the chain gives 19.0 to 20.7 dB over the five corners.
+     - Constant-gm core on rppd for the LNA, buffer and transconductor, rppd loads in the LNA and buffer, rsil loads at the IF. After the trim at 27 C the chain gives 19.25 to 20.44 dB over the five corners and 19.23 to 20.48 dB over the thirteen crossings (doc/crossings.md).
      - trim bench at every corner (conversion_gain), `make crossings`.
    * - R4
      - The quad current is a small difference of two mirrors.
@@ -130,8 +130,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R21
      - The trimmed gain at tt spans 21.35 to 23.73 dB from -40 to 85 C, which a trim at one temperature cannot take out.
      - high
-     - The core is now of 0.13 um devices near the mains' density, under cascodes. The main devices' gm x R holds within 2.0% from -40 to 85 C at tt, ss and ff (operating points, schematic core). The chain at tt with its codes held still spans 21.02 to 19.86 dB, because the mixer's own gain falls 1.04 dB (doc/failures/mixer-gain-temperature.md).
-     - trim bench at every corner (conversion_gain), `make crossings` (not run on this design, signoff/pending).
+     - The core is now of 0.13 um devices near the mains' density, under cascodes. The main devices' gm x R holds within 2.0% from -40 to 85 C at tt, ss and ff (operating points, schematic core). The mixer's own gain still fell 1.04 dB, because the quad's output conductance loads the IF, so the IF load resistors are now rsil, whose resistance rises with temperature. The chain at tt with its codes held spans 20.27 to 20.56 dB from -40 to 85 C (schematic core), and after the trim it is 19.85, 20.15 and 19.93 dB at -40, 27 and 85 C (doc/crossings.md, extracted core; doc/failures/mixer-gain-temperature.md).
+     - trim bench at every corner (conversion_gain), `make crossings`.
    * - R22
      - A +100 mV supply step with a 1 ns edge pulls the IF common mode to 0.36 V and the gain 2.2 to 2.8 dB low for 6 ns.
      - medium
@@ -170,13 +170,13 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R29
      - The chain at tt spans 21.27 to 24.89 dB from 1.08 to 1.32 V, which the per-corner trim hid.
      - high
-     - The core and every mirror sit under cascodes, and the buffer and its replica under cascodes on the LNA's cascode line. The chain at tt now spans 20.49 to 21.26 dB from 1.08 to 1.32 V at the reset codes (schematic core), against the 0.5 dB design target (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md).
-     - signoff/pending (supply_tracking), `make supply-sweep` (not run yet).
+     - The core and every mirror sit under cascodes, and the buffer and its replica under cascodes on the LNA's cascode line. After the trim at 27 C the chain spans 0.75 to 0.76 dB from 1.08 to 1.32 V in the four cases of doc/supply_sweep.md (extracted core), against the 0.5 dB design target (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md).
+     - signoff/pending (supply_tracking), `make supply-sweep`.
    * - R30
      - At ss_cold, code 5, the trimmed gain is 18.86 dB at 5.15 GHz (LO 4.4 GHz) but 17.75 dB at 5.35 GHz (LO 4.6 GHz, 750 MHz IF), under the floor.
      - high
-     - The droop from 5.2 GHz to either edge is at most 0.83 dB at every corner (doc/failures/band-edge-droop.md), so the tank and the buffer's load stay where they are. The edges hold once the gain at 5.2 GHz does, which the trim at 27 C and the short core now give.
-     - trim bench at every corner (gain_low_band_edge, gain_high_band_edge).
+     - The droop from 5.2 GHz to either edge is at most 0.83 dB at every corner (doc/failures/band-edge-droop.md), so the tank and the buffer's load stay where they are. The edges hold once the gain at 5.2 GHz does, which the trim at 27 C, the short core and the rsil IF load now give: 18.69 dB worst at 5.35 GHz (ss_hot) and 18.93 dB worst at 5.15 GHz over the corners, and 18.67 dB worst over the crossings.
+     - trim bench at every corner (gain_low_band_edge, gain_high_band_edge), `make crossings`.
    * - R31
      - The chain and trim records are read from 10 to 20 ns, inside the IF loop's settling after the LO starts, and read the gain 0.07 dB high and the supply 0.2 mA high.
      - medium

@@ -10,9 +10,11 @@ Ampvane is a 5.2 GHz receive front end for a 5 GHz transceiver in IHP SG13G2. It
 
 The mixer's transconductor runs at 35 mS, and PMOS bleed sources take about half of its current before the quad. The quad then switches about 2 mA per tail. A replica stack in the bias generator sets the bleed gate, so the quad current is a fixed ratio of iref whatever the transconductor draws.
 
-The IF level is what sets the chain's linearity. The conducting quad device must keep its drain above its tail at the LO peak, so the IF load holds the IF about 0.3 V below vdd whatever the quad current and the resistor corner. Beside each 250 Ohm rppd load a PMOS source carries the part of the quad current that the resistor does not (about 0.8 mA at tt), and a small error amplifier sets the sources' gate so that the IF common mode, sensed through two 20 kOhm resistors, equals vdd less a reference drop. That drop is a bias current in rppd, half of it from iref and half from the bias core, so that it holds over the resistor corner. The loop crosses unity at 11 to 24 MHz, under the 20 MHz beat of a two-tone test, and a cap from the sources' gate to vdd sets its dominant pole.
+The IF level is what sets the chain's linearity. The conducting quad device must keep its drain above its tail at the LO peak, so the IF load holds the IF about 0.3 V below vdd whatever the quad current and the resistor corner. Beside each 254 Ohm rsil load a PMOS source carries the part of the quad current that the resistor does not (about 1 mA at tt), and a small error amplifier sets the sources' gate so that the IF common mode, sensed through two 20 kOhm resistors, equals vdd less a reference drop. That drop is a bias current in rppd, half of it from iref and half from the bias core, so that it holds over the resistor corner. The loop crosses unity at 11 to 24 MHz, under the 20 MHz beat of a two-tone test, and a cap from the sources' gate to vdd sets its dominant pole.
 
-The LNA, the buffer and the transconductor take their currents from a constant-gm core, so their gm follows 1/R of the same rppd resistor type as their loads. The core's devices are 0.13 um long and run near the main devices' current density (Mc1 2 um, Mc2 8 um in four fingers, about 47 uA at tt), because a long-channel core follows another temperature law than the devices it biases. A short device's current follows its drain voltage, so both core devices sit under cascodes on one gate, and every PMOS mirror device sits under a low-voltage cascode, which keeps the core within 1.7% from 1.08 to 1.32 V. iref pulls 2.5 uA from the core's PMOS gate, so the core cannot rest at zero current. The core resistor carries a 3-bit trim: three switched rppd branches beside it add conductance, about 0.5 dB of chain gain a step, with step 4 at reset. The LNA's replica sits under a replica cascode whose gate is shared with the LNA's cascodes, the buffer's pair and its replica sit under cascodes on the same line (so the buffer's current no longer follows vdd through its load coils), and the transconductor's replica sits under two quad units, which hold it at the tail voltage.
+The LNA, the buffer and the transconductor take their currents from a constant-gm core, so their gm follows 1/R of rppd, the resistor type of the LNA's and the buffer's loads. The core's devices are 0.13 um long and run near the main devices' current density (Mc1 2 um, Mc2 8 um in four fingers, about 47 uA at tt), because a long-channel core follows another temperature law than the devices it biases. A short device's current follows its drain voltage, so both core devices sit under cascodes on one gate, and every PMOS mirror device sits under a low-voltage cascode, which keeps the core within 1.7% from 1.08 to 1.32 V. iref pulls 2.5 uA from the core's PMOS gate, so the core cannot rest at zero current. The core resistor carries a 3-bit trim: three switched rppd branches beside it add conductance, about 0.5 dB of chain gain a step, with step 4 at reset. The LNA's replica sits under a replica cascode whose gate is shared with the LNA's cascodes, the buffer's pair and its replica sit under cascodes on the same line (so the buffer's current no longer follows vdd through its load coils), and the transconductor's replica sits under two quad units, which hold it at the tail voltage.
+
+The IF load resistors are rsil rather than rppd. The quad's output conductance loads the IF directly and rises by about a quarter from -40 to 85 C, so with rppd loads the mixer's own gain fell about 1 dB over that range while every main device's gm x R held within 2%. rsil's +3100 ppm/K raises R_L about 40% over the range, and R_L is about half of the IF impedance, which makes up most of that loss (doc/failures/mixer-gain-temperature.md). The resistor corner of rsil is taken out by the trim at 27 C like that of rppd.
 
 Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer load (2.5 nH, which tunes out the transconductor gates) and the tails (1.7 nH between them, which resonates the extracted tail capacitance of the 160 um quad devices).
 
@@ -22,7 +24,7 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 |---|---|---|---|
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential (S11 under -13 dB) |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss (200 Ohm differential, about -9.5 dB return loss) |
-| if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point (0.92 V at tt), 0.27 to 0.29 V below vdd | drives 1 kOhm and 200 fF differential; 250 Ohm per side to vdd, with a PMOS source beside each |
+| if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point (0.92 V at tt), 0.27 to 0.29 V below vdd | drives 1 kOhm and 200 fF differential; 254 Ohm (rsil) per side to vdd, with a PMOS source beside each |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
 | trim0..trim2 | input | CMOS, trim2 the most significant bit, step 4 after reset; a higher step gives more gain | gates of the core resistor's trim switches |
@@ -44,14 +46,14 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, the operati
 
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone of commit 86e03d7. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
+The rows are from `signoff run signoff/ampvane.toml` under `make signoff` on commit 26c5f54, which ended in SIGNOFF PASS. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
 | Conversion gain at code 8 and trim step 4, tt | chain | at least 18 dB | 21.09 dB | tt |
-| Conversion gain after trim | trim | at least 18 dB | 19.01 dB worst, 20.15 dB at tt | ss_hot_bcs |
-| Gain after trim at 5.15 GHz, LO 4.4 GHz (project row) | trim | at least 18.5 dB | 18.79 dB worst | ss_hot_bcs |
-| Gain after trim at 5.35 GHz, LO 4.6 GHz (project row) | trim | at least 18.5 dB | not met: 18.47 dB (signoff/pending) | ss_hot_bcs |
+| Conversion gain after trim | trim | at least 18 dB | 19.25 dB worst, 20.15 dB at tt | ss_hot |
+| Gain after trim at 5.15 GHz, LO 4.4 GHz (project row) | trim | at least 18.5 dB | 18.93 dB worst | ss_hot |
+| Gain after trim at 5.35 GHz, LO 4.6 GHz (project row) | trim | at least 18.5 dB | 18.69 dB worst | ss_hot |
 | Input S11, 5.15 to 5.35 GHz | match | at most -10 dB | -13.66 dB worst | ff_cold |
 | Input S11 at trim steps 0 and 7 (project rows) | match | at most -10 dB | -17.68 and -17.53 dB | tt |
 | LNA noise figure, 5.2 GHz | noise | at most 5 dB | 2.93 dB worst | ss_hot |
@@ -60,19 +62,19 @@ The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone
 | LNA common-mode mu, same sweep (project row) | stability | at least 1 | 1.019 worst | ss_cold |
 | Bias start-up error, 2 us after a 1 us ramp, every stage and the IF common mode | startup | at most 2% | 0.000% | every corner |
 | Overshoot after a 10% iref step | startup | at most 25% | 3.7% worst | ss_hot_bcs |
-| IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 75.4 degrees worst, at 25.0 MHz | ff_cold |
-| IF offset, sigma of 30 samples | offset | at most 25 mV | 2.77 mV | tt |
+| IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 78.0 degrees worst, at 16.4 MHz | ss_hot |
+| IF offset, sigma of 30 samples | offset | at most 25 mV | 2.74 mV | tt |
 | Supply current, LO drive excluded | chain | at most 17 mA | 14.19 mA | tt |
-| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.10 dBm worst | ss_cold |
-| IIP3, stretch | model | at least -10 dBm | not met: -12.10 dBm worst, -11.50 dBm best (signoff/pending) | ss_cold |
-| Model gain against transistors | model | at most 1 dB | 0.019 dB worst | ss_hot |
-| Model conversion gain, at ss_cold (project row) | model | at least 18 dB | 20.54 dB | ss_cold |
+| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.11 dBm worst | ss_hot_bcs |
+| IIP3, stretch | model | at least -10 dBm | not met: -12.11 dBm worst, -11.21 dBm best (signoff/pending) | ss_hot_bcs |
+| Model gain against transistors | model | at most 1 dB | 0.020 dB worst | ss_cold |
+| Model conversion gain, at ss_hot (project row) | model | at least 18 dB | 19.23 dB | ss_hot |
 | Code bits lost between the register and the bank (project row) | register | 0 | 0 | every corner |
 | Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.058 dB worst | tt |
 | Register testbench failures, and unknown outputs after reset | logic | 0 and 0 | 0 and 0 | RTL |
 | Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 15.30 ns, 0.117 ns, 20 ns, 5% | slow and fast Liberty |
 
-In that run the trim chose, at 27 C and 1.20 V, code 7 at tt, 3 at ss_hot and ss_cold and 11 at ff_cold and ss_hot_bcs, and trim step 2 at every corner. At each corner's own temperature and supply the trimmed gain is 20.15, 19.45, 20.56, 20.74 and 19.01 dB at 5.2 GHz, 19.94, 19.16, 20.29, 20.51 and 18.79 dB at 5.15 GHz and 19.48, 18.89, 19.95, 20.19 and 18.47 dB at 5.35 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). Every corner lies inside the design window of 19 to 21.5 dB at 5.2 GHz, and the hot corners sit lowest because the mixer's own gain falls with temperature. The chain at tt gives 7.29 dB from the transconductor gates to the IF and 2.16 mA of quad current per tail. The model gives -11.50 to -12.10 dBm of IIP3, with the quad and IF load's share at -9.8 to -11.2 dBm. The stretch IIP3 row and the high band edge at ss_hot_bcs are the rows not met, and both are in signoff/pending with the parts that are not built yet.
+In that run the trim chose, at 27 C and 1.20 V, code 7 at tt, 3 at ss_hot and ss_cold and 11 at ff_cold and ss_hot_bcs, and trim steps 2, 1, 1, 3 and 2. At each corner's own temperature and supply the trimmed gain is 20.15, 19.25, 19.40, 20.44 and 19.31 dB at 5.2 GHz, 19.93, 18.93, 19.15, 20.26 and 19.08 dB at 5.15 GHz and 19.47, 18.69, 18.83, 19.92 and 18.75 dB at 5.35 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). Every corner lies inside the design window of 19 to 21.5 dB at 5.2 GHz and over 18.5 dB at both band edges. The three corners at 1.08 V sit lowest, because the chain still loses about 0.4 dB at 1.08 V. The chain at tt gives 7.29 dB from the transconductor gates to the IF and 2.16 mA of quad current per tail. The model gives -11.21 to -12.11 dBm of IIP3, with the quad and IF load's share at -9.9 to -10.6 dBm. The stretch IIP3 row is the one row not met, and it is in signoff/pending with the parts that are not built yet.
 
 `signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS).
 
@@ -93,14 +95,14 @@ These runs are too long for CI. Each is a make target that writes its table unde
 
 None of these has been run on the present design (the short-device core, the cascoded buffer and the production trim), so their tables are not in the tree and the targets stand in signoff/pending (longruns_current_design). The tables made on the design before were removed with it.
 
-These design targets were measured outside the long runs, on the schematic core at tt with the trim bench's codes (code 7, step 3), with `signoff sim signoff/ampvane.toml chain --schematic --at ...` on commit 0c9ad8e:
+These design targets were measured outside the long runs, on the schematic core at tt with the codes held at code 7 and step 3, with `signoff sim signoff/ampvane.toml chain --schematic --at ...` on commit 073cc1f (the circuits of commit 26c5f54), and from the sign-off run of the results:
 
 | Target | Figure | State |
 |---|---|---|
-| Main devices' gm x R within 3% from -40 to 85 C at tt, ss and ff | within 2.0% (operating points of the LNA pair, buffer and transconductor) | met |
-| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C | 20.15, 20.56 and 20.88 dB, a span of 0.73 dB | missed (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md) |
-| iref at 45 and 55 uA within 0.3 dB | -0.18 and +0.15 dB | met |
-| Chain over temperature, codes held | 21.02, 20.56 and 19.86 dB at -40, 27 and 85 C; the mixer from its gates falls 1.04 dB | recorded (doc/failures/mixer-gain-temperature.md) |
+| Main devices' gm x R within 3% from -40 to 85 C at tt, ss and ff | within 2.0% (operating points of the LNA pair, buffer and transconductor, commit 0c9ad8e, whose bias generator is unchanged since) | met |
+| Chain over temperature, codes held | 20.27, 20.56 and 20.31 dB at -40, 27 and 85 C; the mixer from its gates 5.85, 6.15 and 6.01 dB | a span of 0.29 dB (doc/failures/mixer-gain-temperature.md) |
+| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C | 20.14, 20.56 and 20.87 dB, a span of 0.73 dB; 0.75 to 0.76 dB on the extracted core (doc/supply_sweep.md) | missed (doc/failures/bias-supply-gain.md, doc/failures/supply-buffer-drain.md) |
+| iref at 45 and 55 uA within 0.3 dB | -0.18 and +0.15 dB; -0.16 and +0.15 dB on the extracted core (doc/supply_sweep.md) | met |
 | S11 at the trim's end steps at tt | -17.68 dB at step 0 and -17.53 dB at step 7 | met, and held by the rows s11_trim_step0 and s11_trim_step7 |
 
 ## Benches

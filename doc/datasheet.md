@@ -2,7 +2,7 @@
 
 Ampvane converts one I path of a 5 GHz receiver from the antenna balun down to a 600 to 800 MHz IF. It is built in IHP SG13G2 from sg13_lv MOS devices only and runs from 1.08 to 1.32 V over -40 to 85 C. A differential cascode LNA with a 4-bit tank bank drives a common-source buffer, a current-bleeding Gilbert mixer and an IF load of resistors and PMOS sources. Every stage is biased from a 50 uA reference, and a small serial register sets the tank code.
 
-The mixer's transconductor runs at about 35 mS, and PMOS bleed sources take about half of its current before the switching quad. The quad then switches about 2 mA per tail. Beside each 250 Ohm load resistor a PMOS source carries the part of the quad current that the resistor does not, and a common-mode loop holds the IF about 0.3 V below vdd, so the conducting quad device keeps its drain above its tail at the LO peak. The LNA, the buffer and the transconductor take their currents from a constant-gm core of short devices under cascodes, on the same rppd resistor as their loads, so their gm x R holds within 2% over temperature and the resistor corner. A 3-bit trim of the core resistor sets the gain at test, and after a trim at 27 C and 1.20 V the chain gives 19.0 dB at ss_hot_bcs to 20.7 dB at ff_cold (results table below).
+The mixer's transconductor runs at about 35 mS, and PMOS bleed sources take about half of its current before the switching quad. The quad then switches about 2 mA per tail. Beside each 254 Ohm load resistor a PMOS source carries the part of the quad current that the resistor does not, and a common-mode loop holds the IF about 0.3 V below vdd, so the conducting quad device keeps its drain above its tail at the LO peak. The LNA, the buffer and the transconductor take their currents from a constant-gm core of short devices under cascodes, on the same rppd resistor as the LNA's and the buffer's loads, so their gm x R holds within 2% over temperature and the resistor corner. The IF load resistors are rsil, whose resistance rises with temperature by about as much as the quad's rising output conductance takes from the IF, so the mixer's own gain holds within 0.3 dB from -40 to 85 C. A 3-bit trim of the core resistor sets the gain at test, and after a trim at 27 C and 1.20 V the chain gives 19.25 dB at ss_hot to 20.44 dB at ff_cold (results table below).
 
 Figures below name the run that made them and say what was simulated. "Extracted" means the drawn mixer core extracted with capacitance only and the other blocks as schematics, which is what every sign-off bench simulates. "Model" means the Verilog-A block model, fitted at each corner from transistor sweeps of the extracted chain.
 
@@ -12,7 +12,7 @@ Figures below name the run that made them and say what was simulated. "Extracted
 |---|---|---|---|
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss |
-| if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point, 0.27 to 0.29 V below vdd | 250 Ohm per side to vdd, with a PMOS source beside each |
+| if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point, 0.27 to 0.29 V below vdd | 254 Ohm (rsil) per side to vdd, with a PMOS source beside each |
 | iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
 | code0..code3 | input | CMOS levels, code3 the most significant bit, 8 after reset | inverter gates |
 | trim0..trim2 | input | CMOS levels, trim2 the most significant bit, 4 after reset, a higher step more gain | gates of the core resistor's trim switches |
@@ -43,11 +43,11 @@ To load code 3, the host shifts 0, 0, 1, 1 on four rising edges of sclk and then
 | IF load | 1 kOhm and 200 fF differential |
 | Reference | 50 uA into iref |
 
-The five corners of the sign-off are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs) and ss_hot_bcs (1.08 V, 85 C, bcs). Thirteen more crossings of process, supply, temperature and passives are run outside CI by `make crossings`, which has not been run on this design.
+The five corners of the sign-off are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs) and ss_hot_bcs (1.08 V, 85 C, bcs). Thirteen more crossings of process, supply, temperature and passives are run outside CI by `make crossings`. On commit 26c5f54 every crossing kept its trimmed gain within 19.23 to 20.48 dB at 5.2 GHz and over 18.67 dB at both band edges (doc/crossings.md).
 
 ## Using it
 
-After power-up, rst_n must be pulsed low once so that the register holds code 8, and the trim pins start at step 4. The production trim is chosen at 27 C and 1.20 V. The chain's AC gain to the transconductor gates is read at all 16 codes at step 4 and the highest is kept (the lower code on a tie). Then the conversion gain is measured at that code over the trim steps, and the step nearest 20.25 dB is kept (the lower step on a tie). One step is about 0.6 dB. In the sign-off run every corner chose step 2, so the range leaves two steps below and five above. The bias starts by itself from iref.
+After power-up, rst_n must be pulsed low once so that the register holds code 8, and the trim pins start at step 4. The production trim is chosen at 27 C and 1.20 V. The chain's AC gain to the transconductor gates is read at all 16 codes at step 4 and the highest is kept (the lower code on a tie). Then the conversion gain is measured at that code over the trim steps, and the step nearest 20.25 dB is kept (the lower step on a tie). One step is 0.57 to 0.65 dB. In the sign-off run the corners chose steps 1 to 3, and the crossings steps 1 to 4, so the range leaves at least one step below and three above. The bias starts by itself from iref.
 
 At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.08 V and 1.05 V at ff_cold (start-up bench), so the next stage must accept that common mode or couple through capacitors. The IF common-mode loop holds that level within about 20 mV of vdd less its reference drop, and it takes about 45 ns to settle within 2 mV after the LO starts. A next stage that loads the IF in common mode (a resistor to ground, say) moves the sources' current and not the level, up to the point where the sources run out of current. The LO is terminated on chip at 100 Ohm per side to ground, which is a 200 Ohm differential load and about -9.5 dB of return loss to a 100 Ohm LO driver. The LO drive is the chain's largest lever on gain and linearity, and a weaker LO costs conversion gain.
 
@@ -56,12 +56,12 @@ At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.0
 <!-- results table: generated by doc/datasheet_results.py, do not edit by hand -->
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Conversion gain after trim (dB) | 20.15 | 19.45 | 20.56 | 20.74 | 19.01 | at least 18 | extracted |
+| Conversion gain after trim (dB) | 20.15 | 19.25 | 19.40 | 20.44 | 19.31 | at least 18 | extracted |
 | Tank code chosen by the trim at 27 C and 1.20 V | 7 | 3 | 3 | 11 | 11 |  | extracted |
-| Trim step chosen at 27 C and 1.20 V | 2 | 2 | 2 | 2 | 2 | 1 to 6 | extracted |
-| Gain after trim at 5.15 GHz, LO 4.4 GHz, 750 MHz IF (dB) | 19.94 | 19.16 | 20.29 | 20.51 | 18.79 | at least 18.5 (design target) | extracted |
-| Gain after trim at 5.35 GHz, LO 4.6 GHz, 750 MHz IF (dB) | 19.48 | 18.89 | 19.95 | 20.19 | 18.47 | at least 18.5 (design target) | extracted |
-| Conversion gain at code 8 and trim step 4 (dB) | 21.09 | 18.83 | 19.97 | 21.51 | 19.98 |  | extracted |
+| Trim step chosen at 27 C and 1.20 V | 2 | 1 | 1 | 3 | 2 | 1 to 6 | extracted |
+| Gain after trim at 5.15 GHz, LO 4.4 GHz, 750 MHz IF (dB) | 19.93 | 18.93 | 19.15 | 20.26 | 19.08 | at least 18.5 (design target) | extracted |
+| Gain after trim at 5.35 GHz, LO 4.6 GHz, 750 MHz IF (dB) | 19.47 | 18.69 | 18.83 | 19.92 | 18.75 | at least 18.5 (design target) | extracted |
+| Conversion gain at code 8 and trim step 4 (dB) | 21.09 | 19.26 | 19.44 | 20.60 | 20.28 |  | extracted |
 | Conversion gain at code 8 and step 4, chain bench (dB) | 21.09 | not run | not run | not run | not run | at least 18 at tt | extracted |
 | Gain from the transconductor gates to the IF (dB) | 7.29 | not run | not run | not run | not run |  | extracted |
 | Quad current per tail (mA) | 2.16 | not run | not run | not run | not run |  | extracted |
@@ -71,21 +71,21 @@ At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.0
 | LNA Rollett K, least to 20 GHz | 15.38 | 14.48 | 20.09 | 18.10 | 13.35 | at least 1 | extracted |
 | LNA common-mode mu, least to 20 GHz | 1.024 | 1.020 | 1.019 | 1.029 | 1.027 | at least 1 | extracted |
 | Bias start-up error (%) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 2 | extracted |
-| Overshoot after a 10% iref step (%) | 0.8 | 0.1 | 0.5 | 2.0 | 3.7 | at most 25 | extracted |
-| IF common mode at the operating point, LO off (V) | 0.919 | 0.787 | 0.806 | 1.047 | 0.803 |  | extracted |
-| IF loop phase margin (degrees) | 78.3 | 80.4 | 77.0 | 75.4 | 81.6 | at least 45 | extracted |
-| IF loop unity-gain frequency (MHz) | 17.8 | 13.3 | 21.4 | 25.0 | 12.3 |  | extracted |
-| IIP3, 5.20 and 5.22 GHz (dBm) | -11.50 | -11.61 | -12.10 | -11.75 | -11.69 | at least -14 | model |
-| Input 1 dB compression (dBm) | -20.25 | -20.19 | -21.02 | -20.61 | -20.39 |  | model |
-| Conversion gain at the trimmed codes (dB) | 20.13 | 19.43 | 20.54 | 20.72 | 18.99 | at least 18 at ss_cold | model |
-| Model gain against transistors (dB) | 0.017 | 0.019 | 0.017 | 0.015 | 0.018 | at most 1 | model |
+| Overshoot after a 10% iref step (%) | 0.8 | 0.1 | 0.6 | 2.1 | 3.7 | at most 25 | extracted |
+| IF common mode at the operating point, LO off (V) | 0.919 | 0.786 | 0.807 | 1.048 | 0.802 |  | extracted |
+| IF loop phase margin (degrees) | 78.3 | 78.0 | 80.0 | 80.6 | 80.0 | at least 45 | extracted |
+| IF loop unity-gain frequency (MHz) | 17.9 | 16.4 | 16.8 | 16.6 | 14.1 |  | extracted |
+| IIP3, 5.20 and 5.22 GHz (dBm) | -11.62 | -11.79 | -11.65 | -11.21 | -12.11 | at least -14 | model |
+| Input 1 dB compression (dBm) | -20.25 | -20.31 | -20.13 | -19.93 | -20.71 |  | model |
+| Conversion gain at the trimmed codes (dB) | 20.13 | 19.23 | 19.38 | 20.42 | 19.30 | at least 18 at ss_hot | model |
+| Model gain against transistors (dB) | 0.017 | 0.018 | 0.020 | 0.020 | 0.017 | at most 1 | model |
 | Code received by the bank through the register | 7 | 3 | 3 | 11 | 11 | the code sent | extracted, register in Icarus |
-| Gain through the register against the plain chain (dB) | 0.058 | 0.048 | 0.050 | 0.043 | 0.053 | at most 0.1 | extracted, register in Icarus |
-| IF offset before trim, sigma of 30 samples (mV) | 2.77 | not run | not run | not run | not run | at most 25 | extracted |
+| Gain through the register against the plain chain (dB) | 0.058 | 0.048 | 0.049 | 0.044 | 0.053 | at most 0.1 | extracted, register in Icarus |
+| IF offset before trim, sigma of 30 samples (mV) | 2.74 | not run | not run | not run | not run | at most 25 | extracted |
 | Logic bench: failures 0, unknown_outputs 0 | | | | | | see its rows | RTL in Icarus |
 | Flow bench: violations 0, setup_slack_ns 15.2989, hold_slack_ns 0.1169, period_ns 20, derate_pct 5 | | | | | | see its rows | routed register |
 
-From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit 86e03d7. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
+From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit 26c5f54. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
 <!-- end of results table -->
 
 ## Linearity
