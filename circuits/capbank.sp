@@ -3,7 +3,7 @@
 .subckt capbank tank_p tank_n code0 code1 code2 code3 vdd vss
 
 * code buffers
-* codeb pulls the off-state midpoints to vdd, which reverse-biases the switch junctions
+* codeb pulls the off-state midpoints to vdd to reverse-bias the switch junctions
 XI0a codeb0 code0 vdd vss capbank_inv
 XI0b gate0 codeb0 vdd vss capbank_inv
 XI1a codeb1 code1 vdd vss capbank_inv
@@ -35,7 +35,7 @@ XR2p m2p codeb2 vss rppd w=0.5u l=38u
 XR2n m2n codeb2 vss rppd w=0.5u l=38u
 
 * bit 3, 168 fF units
-* switch width doubles with the unit so that every bit keeps the same Q
+* switch width doubles with the unit, so every bit keeps the same Q
 XC3p tank_p m3p cap_cmim w=10.6u l=10.6u
 XS3 m3p gate3 m3n vss sg13_lv_nmos w=40u l=0.13u ng=16
 XC3n m3n tank_n cap_cmim w=10.6u l=10.6u

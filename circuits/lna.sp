@@ -21,17 +21,17 @@ XM1_p c_p g_p s_p vss sg13_lv_nmos w=160u l=0.13u ng=80
 XM1_n c_n g_n s_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * cascode
-* same size as the input pair, so its 1/40 replica in the bias generator fixes the drains near 0.3 V
+* the input pair's size, so its 1/40 replica in the bias generator fixes the drains near 0.3 V
 XM2_p out_p vb_casc c_p vss sg13_lv_nmos w=160u l=0.13u ng=80
 XM2_n out_n vb_casc c_n vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * load tank
-* 1 nH with an rppd de-Q resistor sets a loaded Q near 4, so the bank moves the gain by a few dB only
+* 1 nH with an rppd de-Q resistor for a loaded Q near 4, so the bank moves the gain by a few dB only
 XLd_p out_p vdd vss coil l=1.0n
 XLd_n out_n vdd vss coil l=1.0n
 XRq_p out_p vdd vss rppd w=4u l=9.8u
 XRq_n out_n vdd vss rppd w=4u l=9.8u
-* fixed tank cap, about 0.55 pF: puts the gain peak at 5.2 GHz between codes 7 and 8 at tt
+* fixed tank cap, about 0.55 pF, puts the gain peak at 5.2 GHz between codes 7 and 8 at tt
 XCt_p out_p vss cap_cmim w=19.2u l=19.2u
 XCt_n out_n vss cap_cmim w=19.2u l=19.2u
 .ends lna

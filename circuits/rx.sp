@@ -9,14 +9,14 @@ Xmix buf_p buf_n lo_p lo_n if_p if_n vb_gm vb_lo vb_bleed vdd vss mixer
 Xload if_p if_n vb_ifs vb_ifs ifs_ref ifs_tail vdd vss if_load
 Xbias iref vb_lna vb_casc vb_buf vb_gm vb_lo vb_bleed ifs_ref ifs_tail trim0 trim1 trim2 vdd vss bias
 
-* on-chip supply decoupling, two 70 um squares
-* the second is damped by about 9 Ohm, near sqrt(L/C) of the 1 nH package and 15 pF, because the
-* undamped resonance near 1.3 GHz pulls the LNA's common-mode mu below 1
+* supply decoupling
+* two 70 um squares, the second damped by about 9 Ohm, near sqrt(L/C) of the 1 nH package and 15 pF
+* the undamped resonance near 1.3 GHz pulls the LNA's common-mode mu below 1
 XCdec1 vdd vss cap_cmim w=70u l=70u
 XCdec2 vdd dec_damp cap_cmim w=70u l=70u
 XRdamp dec_damp vss vss rsil w=10u l=13u
 
-* wire load estimates outside the drawn core
+* wire load estimates
 Cw_tank_p tank_p vss 10f
 Cw_tank_n tank_n vss 10f
 Cw_buf_p buf_p vss 15f

@@ -1,8 +1,4 @@
-"""Writes the results table of doc/datasheet.md from the folder of a `signoff run signoff/ampvane.toml`.
-
-Run `make datasheet` after `make signoff`. The table lies between the two marker lines in the
-datasheet, and everything else there is written by hand.
-"""
+"""Writes the results table of doc/datasheet.md from a whole sign-off run (`make datasheet`)."""
 
 import csv
 import hashlib
@@ -93,6 +89,8 @@ def table():
         raise SystemExit(f"no sign-off run in {RUN}; run `make signoff` first")
     lines = ["| Figure | " + " | ".join(CORNERS) + " | Limit | From |",
              "|---|" + "---|" * len(CORNERS) + "---|---|"]
+
+    # corner rows
     for label, bench, name, form, limit, source in ROWS:
         cells = []
         for corner in CORNERS:
@@ -107,9 +105,12 @@ def table():
             raise SystemExit(f"the {bench} bench ran at no corner in {RUN}")
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {limit} | {source} |")
 
+    # offset row
     samples, sigma = offset_sigma()
     lines.append(f"| IF offset before trim, sigma of {samples} samples (mV) | {sigma:.2f} | "
                  + " | ".join(["not run"] * (len(CORNERS) - 1)) + " | at most 25 | extracted |")
+
+    # logic and flow rows
     for bench, names, source in (("logic", ("failures", "unknown_outputs"), "RTL in Icarus"),
                                  ("flow", ("violations", "setup_slack_ns", "hold_slack_ns", "period_ns",
                                            "derate_pct"), "routed register")):

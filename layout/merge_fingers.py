@@ -57,7 +57,7 @@ def parse_mos(words):
 
 
 def merge(text):
-    """The netlist with every group of fingers on the same four nets, model, length and width merged."""
+    """(netlist, fingers, devices): every group of fingers on the same four nets, model, length and width merged."""
     lines = logical_lines(text)
     subckts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
@@ -96,8 +96,8 @@ def merge(text):
         low, gate, high, bulk, model, width, others = key
         group = groups[key]
         count = group["count"]
-        # m and not ng: PSP models the inner fingers of an ng device with other edge and stress terms than
-        # lone fingers, which moved the chain's gain by 0.6 dB, while m is an exact parallel copy
+        # We write m, not ng, because PSP gives the inner fingers of an ng device other edge and stress
+        # terms than lone fingers (0.6 dB of chain gain), while m is an exact parallel copy.
         fields = [f"XM{number}", low, gate, high, bulk, model, f"w={width}", f"m={count}"]
         fields += [f"{name}={group[name] / count:.6g}" for name in SUMMED]
         fields += [f"{name}={value}" for name, value in others if name not in ("ng", "m")]

@@ -457,14 +457,14 @@ def build(schematic):
                 art.cuts(VIA2, x, a, x + TRUNK_WIDTH, b, VIA_SIZE, VIA_SPACE, 0.05)
             art.label(METAL3, net, x + TRUNK_WIDTH / 2, (low + high) / 2)
 
-    # substrate ring around the NMOS blocks, well ring inside the NWell
+    # substrate and well rings
     tap_ring(art, -nmos_half - TAP_MARGIN, quad_block.bottom - TAP_MARGIN, nmos_half + TAP_MARGIN, ring_top, well=False)
     bleed_inner = (-bleed_block.half - TAP_MARGIN, bleed_start - TAP_MARGIN, bleed_block.half + TAP_MARGIN, bleed_block.top + TAP_MARGIN)
     tap_ring(art, *bleed_inner, well=True)
     art.rect(NWELL, bleed_inner[0] - TAP_WIDTH - WELL_MARGIN, bleed_inner[1] - TAP_WIDTH - WELL_MARGIN,
              bleed_inner[2] + TAP_WIDTH + WELL_MARGIN, bleed_inner[3] + TAP_WIDTH + WELL_MARGIN)
 
-    # Metal3 stripes, with via2 onto the bands of their net
+    # Metal3 stripes
     slots = stripe_slots(blocks, shared)
     spans = {}
     for block, k, net in slots:
@@ -493,7 +493,7 @@ def build(schematic):
         low, high = spans[(k, net)]
         art.label(METAL3, net, k * STRIPE_PITCH, (low + high) / 2)
 
-    # Metal4 plates over each block for its own nets
+    # Metal4 plates
     for block in blocks:
         low, high = block.band_span
         share = (high - low - PLATE_GAP * (len(block.locals) - 1)) / len(block.locals)
@@ -518,7 +518,7 @@ def main():
     args = parser.parse_args()
     lib = build(args.schematic)
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    # a fixed date, so the same sources give the same bytes and a sign-off run can be matched to them
+    # A fixed date gives the same bytes from the same sources, so a sign-off run can be matched to them.
     lib.write_gds(args.output, timestamp=datetime(2000, 1, 1))
     print(f"wrote {args.output}")
 

@@ -1,14 +1,14 @@
-// Ampvane block model: gain, compression and third-order terms of each block
+// Ampvane block models
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Odd polynomial y = a1 x + a3 x^3 + a5 x^5, held at its value at the edge of the fitted range
+// Odd polynomial y = a1 x + a3 x^3 + a5 x^5, held at its edge value outside the fitted range
 `define ODD_POLY(y, x, a1, a3, a5, x_max) \
     if (x > x_max) x = x_max; \
     if (x < -x_max) x = -x_max; \
     y = a1 * x + a3 * x * x * x + a5 * x * x * x * x * x;
 
-// LNA from the matched RF port to its tank, at the trimmed tank code
+// LNA at the trimmed tank code
 module ampvane_lna(rf_p, rf_n, tank_p, tank_n);
     inout rf_p, rf_n, tank_p, tank_n;
     electrical rf_p, rf_n, tank_p, tank_n;
@@ -35,7 +35,7 @@ module ampvane_lna(rf_p, rf_n, tank_p, tank_n);
     end
 endmodule
 
-// Capacitive tap, buffer and coupling, from the tank to the transconductor gates
+// Tank tap and buffer
 module ampvane_buffer(tank_p, tank_n, gate_p, gate_n);
     inout tank_p, tank_n, gate_p, gate_n;
     electrical tank_p, tank_n, gate_p, gate_n;
@@ -57,28 +57,27 @@ module ampvane_buffer(tank_p, tank_n, gate_p, gate_n);
     end
 endmodule
 
-// Mixer and IF load: transconductor, commutation by the LO, IF pole, then the quad and IF
-// load's own compression on the IF voltage
+// Mixer and IF load
 module ampvane_mixer(gate_p, gate_n, lo_p, lo_n, if_p, if_n);
     inout gate_p, gate_n, lo_p, lo_n, if_p, if_n;
     electrical gate_p, gate_n, lo_p, lo_n, if_p, if_n;
     electrical commutated, filtered;
 
-    // transconductor, differential current against differential gate voltage
+    // transconductor
     parameter real g1 = 0.035;
     parameter real g3 = 0.0;
     parameter real g5 = 0.0;
     parameter real gate_max = 1.0 from (0:inf);
 
-    // LO termination per side, and the LO's differential peak at the pins that s = 1 stands for
+    // LO termination per side, and the differential LO peak at the pins that s = 1 stands for
     parameter real r_lo = 100.0 from (0:inf);
     parameter real lo_amp = 0.596 from (0:inf);
 
-    // commutated current to IF voltage, and the IF poles
+    // conversion and IF poles
     parameter real r_conv = 300.0;
     parameter real f_pole = 2.0e9 from (0:inf);
 
-    // quad and IF load, on the IF voltage
+    // IF compression
     parameter real b3 = 0.0;
     parameter real b5 = 0.0;
     parameter real if_max = 2.0 from (0:inf);
@@ -95,8 +94,8 @@ module ampvane_mixer(gate_p, gate_n, lo_p, lo_n, if_p, if_n);
         v_gate = V(gate_p, gate_n);
         `ODD_POLY(i_gate, v_gate, g1, g3, g5, gate_max)
 
-        // two IF poles on one-ohm internal nodes, x + tau dx/dt = input, so that the sum
-        // frequency near 9.7 GHz is gone before the quad and IF compression acts
+        // Two IF poles on one-ohm internal nodes (x + tau dx/dt = input) remove the sum
+        // frequency near 9.7 GHz before the quad and IF compression acts.
         s = V(lo_p, lo_n) / lo_amp;
         I(commutated) <+ V(commutated) + ddt(V(commutated)) / (`M_TWO_PI * f_pole) - r_conv * s * i_gate;
         I(filtered) <+ V(filtered) + ddt(V(filtered)) / (`M_TWO_PI * f_pole) - V(commutated);

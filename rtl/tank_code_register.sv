@@ -1,7 +1,7 @@
-// Tank-code register of the Ampvane front end.
-// The host shifts four bits in on rising sclk, code[3] first, and a rising edge of le copies the
-// shift register to code, which drives the LNA's tank bank. rst_n clears the shift register and
-// sets code to 8, the bank's centre, at once and whatever the clocks do.
+// Tank-code register for the LNA's tank bank.
+// The host shifts four bits in on rising sclk, code[3] first, and a rising le copies them to code.
+// rst_n clears the shift register and sets code to 8, the bank's centre, at once and whatever the
+// clocks do.
 `timescale 1ns / 1ps
 
 module tank_code_register (
@@ -16,7 +16,7 @@ module tank_code_register (
 
     logic [3:0] shift;
 
-    // shift register, most significant bit first
+    // shift register
     always_ff @(posedge sclk or negedge rst_n) begin
         if (!rst_n)
             shift <= 4'd0;

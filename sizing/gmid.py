@@ -139,7 +139,7 @@ def run_corner(corner, grid, vgs_max):
     return parse_sweep(run_dir / "sweep.txt", corner, grid, vgs_max)
 
 
-# Parse wrdata output
+# wrdata output
 
 def parse_sweep(path, corner, grid, vgs_max):
     if not path.is_file():
@@ -181,7 +181,7 @@ def parse_sweep(path, corner, grid, vgs_max):
             point = {quantity: values[columns[(device_type, quantity)]] for quantity in QUANTITIES}
             vgs = abs(values[0])
 
-            # Deep in weak inversion, with the bulk reverse biased, leakage can make gm negative.
+            # Deep in weak inversion with the bulk reverse biased, leakage can make gm negative.
             # Such points are dropped while they lead a sweep and are an error anywhere else.
             if min(point["ids"], point["gm"], point["gds"]) <= 0:
                 if above_floor[device_type]:
@@ -194,6 +194,7 @@ def parse_sweep(path, corner, grid, vgs_max):
             above_floor[device_type] = True
             rows[device_type].append(table_row(corner, device_type, fingers[device_type], vgs, point))
 
+    # points per bias
     points = round((vgs_max - VGS_MIN) / VGS_STEP) + 1
     for device_type in TYPES:
         counts = {}
@@ -217,7 +218,7 @@ def table_row(corner, device_type, ng, vgs, point):
     gm_ms = point["gm"] * 1e3
     gds_ms = point["gds"] * 1e3
 
-    # Gate capacitances include the overlap terms, which PSP reports apart
+    # PSP reports the overlap capacitances apart, so they are added here.
     cgs_ff = (point["cgs"] + point["cgsol"]) * 1e15
     cgg_ff = (point["cgg"] + point["cgsol"] + point["cgdol"]) * 1e15
 

@@ -58,7 +58,7 @@ def load_budget(path):
             raise BudgetError(f"{path}: {label}: vsb must be zero or a positive number")
         device["target"] = targets[0]
 
-    # A replica takes its drain voltage from the device it copies unless it has its own
+    # A replica takes its drain voltage from the device it copies unless it has its own.
     by_name = {device["name"]: device for device in devices}
     for device in devices:
         if device["target"] != "ratio_of":
@@ -89,7 +89,7 @@ class Curve:
         if len(self.rows) < 2:
             raise gmid.SweepError(f"{label}: fewer than two points")
 
-        # Weak-inversion tail below the gm/ID peak is left out
+        # drop the weak-inversion tail
         peak = max(range(len(self.rows)), key=lambda i: self.rows[i]["gm_id"])
         end = peak
         while end + 1 < len(self.rows) and self.rows[end + 1]["gm_id"] < self.rows[end]["gm_id"]:
@@ -216,7 +216,7 @@ def size_device(device, curve, sized):
         return result
     width = round(ng * finger, 2)
 
-    # Figures are taken again at the rounded width, where the device really sits
+    # Figures are taken again at the rounded width, where the device really sits.
     actual = curve.solve(log_density, math.log(device["id_ua"] / width), curve.full)
     if actual is None:
         result["problem"] = f"ID/W at W {width:.2f} um outside the table"

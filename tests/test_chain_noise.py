@@ -29,17 +29,16 @@ def test_noiseless_stage_adds_nothing():
 
 
 def test_3db_stage_after_unity_gain():
-    # a stage whose own noise at its output equals the source's adds exactly 1 to the noise factor
+    # after unity gain
     assert share(referred(SOURCE, 1.0)) == pytest.approx(1.0)
     assert chain_nf_db([referred(SOURCE, 1.0)]) == pytest.approx(10 * math.log10(2), abs=1e-9)
-    # ahead of 20 dB of voltage gain it adds a hundredth
+    # after 20 dB of gain
     assert share(referred(SOURCE, 10.0)) == pytest.approx(0.01)
-    # counted from both sidebands, the same stage at the tails adds 2
+    # at the tails, both sidebands
     assert share(mixer_density(0.5 * SOURCE + SOURCE, 0.5 * SOURCE)) == pytest.approx(2.0)
 
 
 def test_open_if_load_is_two_resistors_in_series():
-    # with nothing else at the IF, the differential impedance is 2R
     side = 250.0
     expected = 4 * BOLTZMANN * 290.0 * 2 * side
     assert load_density_at_if(side, 2 * side, T0_C) == pytest.approx(expected, rel=1e-12)
@@ -91,14 +90,19 @@ def write_run(folder, write_raw, tail_gain=4.0, drop=(), extra=None):
         types = {**density, **{name: "voltage-density" for name in extra or {}}, **(kinds or {})}
         write_raw(folder / f"{name}.raw", [("Noise Spectral Density Curves", vectors)], types)
 
+    # AC gains
     ac("chain_noise_ac", 5.2e9, [(chain_noise.TANK, 2.0), (chain_noise.GATES, 3.0), (chain_noise.TAILS, 4.0)])
     ac("chain_noise_ac_image", 3.8e9, [(chain_noise.GATES, 1.0), (chain_noise.TAILS, 1.0)])
     ac("chain_noise_if_ac", 7e8, [(chain_noise.IF_NODES, 250.0)])
+
+    # input-referred noise
     noise("chain_noise_tank", 5.2e9, 0.5 * SOURCE, 2.0)
     noise("chain_noise_gate", 5.2e9, SOURCE, 3.0)
     noise("chain_noise_tail", 5.2e9, 1.5 * SOURCE, tail_gain)
     noise("chain_noise_gate_image", 3.8e9, SOURCE, 1.0)
     noise("chain_noise_tail_image", 3.8e9, 2 * SOURCE, 1.0)
+
+    # IF noise parts
     # each load gives kT R at the IF when R and the IF impedance are both 250 Ohm
     side = math.sqrt(BOLTZMANN * 300.15 * 250.0)
     loads = {name: np.array([side]) for name in chain_noise.LOADS}

@@ -1,5 +1,3 @@
-"""Tian's loop gain, its margins, and the IF loop bench's open rx and raw reading."""
-
 import re
 import sys
 from pathlib import Path
@@ -92,7 +90,7 @@ def test_first_fall_through_one_is_taken():
 
 
 def test_tian_formula_on_ideal_breaks():
-    # a stiff driver into an open input leaves Ti unbounded and Tv = T, and the reverse break the reverse
+    # a stiff driver into an open input leaves Ti unbounded and Tv = T, and the reverse break swaps them
     loop = np.array([50.0, 3 - 4j, 0.2j])
     unbounded = np.full(3, 1e12)
     np.testing.assert_allclose(tian_loop_gain(loop, unbounded), loop, rtol=1e-9)

@@ -57,7 +57,7 @@ def test_chain_figures(chain_raw):
     assert figures["gain_db"] == pytest.approx(CHAIN_GAIN_DB, abs=0.05)
     assert figures["mixer_gain_db"] == pytest.approx(MIXER_GAIN_DB, abs=0.05)
 
-    # The two sides differ, so one side twice or a lost half shows
+    # unequal sides, so a doubled side or a lost half shows
     side_p, side_n = load_currents(chain_raw)
     assert side_p > 1.1 * side_n > 0
     assert figures["iq_ma"] == pytest.approx(1e3 * (side_p + side_n) / 2, rel=1e-3)
@@ -346,6 +346,7 @@ def write_startup_run(write_raw, folder, taps, settled=None, cm_settled=IF_CM, s
     stages = {tap.stage for tap in taps}
     op = {stage: STARTUP_OP.get(stage, 0.0) for stage in stages}
 
+    # operating point
     # the quad current reaches the supply through the IF load, and the bleed beside it
     bleed = TRANSCONDUCTOR - sum(op[stage] for stage in startup_post.QUAD_STAGES)
     op_vectors = {"i(vsup)": np.array([-(sum(op.values()) + bleed)]),
@@ -353,6 +354,7 @@ def write_startup_run(write_raw, folder, taps, settled=None, cm_settled=IF_CM, s
     op_vectors.update({name: np.array([value]) for name, value in tap_values(taps, op).items()})
     write_raw(folder / "startup_op.raw", [("Operating Point", op_vectors)], types={"i(vsup)": "current"})
 
+    # transient
     records = {stage: step_record(op[stage], settled.get(stage, op[stage]), *steps.get(stage, ()))
                for stage in stages}
     supply = sum(records.values()) + step_record(bleed, bleed)
@@ -362,6 +364,7 @@ def write_startup_run(write_raw, folder, taps, settled=None, cm_settled=IF_CM, s
     vectors.update(tap_values(taps, records))
     write_raw(folder / "startup.raw", [("Transient Analysis", vectors)])
 
+    # deck and log
     (folder / "run.sp").write_text("* start-up\n.param supply_start=0 supply_ramp=1u iref_step=0.1 iref_step_time=3.2u\n")
     (folder / "run.log").write_text("operating point at full supply\nNo. of Data Rows : 1\nsupply ramp from zero\n")
     return folder

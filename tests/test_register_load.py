@@ -1,5 +1,3 @@
-"""Register bench: code read from the bank's gates, host framing and gain on the shifted window."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The trim bench's decks, its proof of the tester's conditions and its band-edge readings."""
-
 import sys
 from pathlib import Path
 
@@ -84,7 +82,7 @@ def tail_lines(deck):
 def test_step_sets_trim_levels_after_the_bench(signoff_env, step, line):
     lines = trim.deck_circuit(ROOT / "benches/chain.sp", 8, step).splitlines()
     trims = [index for index, each in enumerate(lines) if each.startswith(".param t0=")]
-    # the shared bench's reset levels first, the step's own last, so the step's win
+    # the shared bench's reset levels first and the step's own last, so the step's levels win
     assert [lines[index] for index in trims] == [".param t0=0 t1=0 t2=1", line]
 
 

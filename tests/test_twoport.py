@@ -92,7 +92,7 @@ def test_port_order_matters():
     s4 = uncoupled_pair(FET)
     reference = mu_factor(FET)[0]
 
-    # The same pair numbered in_p, in_n, out_p, out_n
+    # renumbered in_p, in_n, out_p, out_n
     renumbered = s4[:, [0, 2, 1, 3]][:, :, [0, 2, 1, 3]]
     right = mixed_mode_stability([4e9], renumbered, order=(0, 2, 1, 3))
     wrong = mixed_mode_stability([4e9], renumbered)
@@ -106,7 +106,7 @@ def test_port_order_matters():
     assert wrong["mu_dd"][0] == pytest.approx(-1 / abs(x), rel=1e-9)
     assert wrong["mu_dd"][0] == pytest.approx(-0.4240, abs=1e-4)
 
-    # Inputs declared as outputs: K is symmetric, mu is not
+    # inputs declared as outputs
     reversed_ports = mixed_mode_stability([4e9], s4, order=(1, 0, 3, 2))
     assert reversed_ports["k_dd"][0] == pytest.approx(0.607, abs=1e-3)
     assert abs(reversed_ports["mu_dd"][0] - reference) > 0.05

@@ -1,6 +1,4 @@
-"""Generates chain_if_tt.png, gain_frequency.png, trim_codes.png, s11.png, noise_figure.png,
-compression.png and two_tone.png in doc/plots/ from the runs of `make plots`, or with --from-run
-from the folder of the last `signoff run signoff/ampvane.toml` (`make plots-from-run`)."""
+"""Datasheet plots in doc/plots from the bench runs, or with --from-run from a whole sign-off run."""
 
 import json
 import sys
@@ -42,7 +40,7 @@ CURVE_KEYS = ("code", "sweep_dbm", "sweep_gain_db", "transistor_gain_db", "compr
 MATCH_VECTORS = ("v(rf_p)", "v(rf_n)", GATE_P, GATE_N)
 
 
-# the `signoff sim` folder of each bench, or with --from-run the folder of a whole `signoff run`
+# run folders
 WHOLE_RUN = RUNS / "ampvane"
 FROM_RUN = "--from-run" in sys.argv[1:]
 
@@ -126,7 +124,7 @@ def plot_chain():
     v_if = np.real(plot.vector("v(if_p)") - plot.vector("v(if_n)"))
     inside = (t >= T_START) & (t <= T_STOP)
 
-    # uniform resampling of the window for the spectrum, Hann-windowed
+    # Hann-windowed spectrum
     n = 4096
     grid = np.linspace(T_START, T_STOP, n, endpoint=False)
     uniform = np.interp(grid, t, v_if)
@@ -193,7 +191,7 @@ def plot_s11():
     for corner in CORNERS:
         freq, plot = match_ac(corner)
         port = plot.vector("v(rf_p)") - plot.vector("v(rf_n)")
-        # the port voltage is the incident wave plus the reflected one, as in the deck's own s11
+        # The port voltage is the incident wave plus the reflected one, as in the deck's own s11.
         s11 = (port - HALF_EMF_DIFF) / HALF_EMF_DIFF
         axis.plot(freq / 1e9, 20 * np.log10(np.abs(s11)), color=COLORS[corner], label=corner)
     limit = spec_limit("s11")
@@ -237,7 +235,7 @@ def plot_compression():
                   label=f"{corner}, code {curves['code']}, P1dB {p1db:.1f} dBm")
         axis.plot(curves["sweep_dbm"], curves["sweep_gain_db"], "o", ms=4, color=color)
         axis.plot(-40, curves["transistor_gain_db"], "x", ms=6, color=color)
-    # the model runs on past the strongest transistor level, on its held polynomials
+    # Beyond the strongest transistor level the model runs on its held polynomials.
     axis.axvspan(max(curves["sweep_dbm"]), max(curves["compression_dbm"]), color="grey", alpha=0.12, lw=0)
     kinds = [Line2D([], [], color="grey", label="model"),
              Line2D([], [], color="grey", marker="o", ls="none", ms=4, label="transistor sweep"),
@@ -262,7 +260,7 @@ def plot_two_tone():
         tones = [TwoTone(*each) for each in curves["two_tone_v"]]
         fit = iip3_extrapolated(levels, tones)
 
-        # the worse side, which sets the IIP3
+        # worse side
         fund_index, im3_index = (0, 2) if fit.side == "lower" else (1, 3)
         fund = 20 * np.log10([each[fund_index] for each in curves["two_tone_v"]])
         im3 = 20 * np.log10([each[im3_index] for each in curves["two_tone_v"]])
