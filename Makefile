@@ -68,22 +68,22 @@ test: pytest signoff
 .PHONY: crossings twotone mismatch headroom chain-noise supply-sweep
 
 crossings: merged model
-	$(PYTHON) benches/crossings.py $(ARGS)
+	$(PYTHON) sweeps/crossings.py $(ARGS)
 
 twotone: merged model
-	$(PYTHON) benches/twotone.py $(ARGS)
+	$(PYTHON) sweeps/twotone.py $(ARGS)
 
 mismatch: merged model
-	$(PYTHON) benches/mismatch.py $(ARGS)
+	$(PYTHON) sweeps/mismatch.py $(ARGS)
 
 headroom: merged model
-	$(PYTHON) benches/headroom.py
+	$(PYTHON) sweeps/headroom.py
 
 chain-noise: merged model
-	$(PYTHON) benches/chain_noise.py $(ARGS)
+	$(PYTHON) sweeps/chain_noise.py $(ARGS)
 
 supply-sweep: merged model
-	$(PYTHON) benches/supply_sweep.py $(ARGS)
+	$(PYTHON) sweeps/supply_sweep.py $(ARGS)
 
 clean:
 	rm -rf build

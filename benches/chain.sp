@@ -2,23 +2,6 @@
 
 .include benches/rx_bench.sp
 
-* RF and LO frequencies, which the post reads from this line
-.param f_rf=5.2g f_lo=4.5g
-
-* RF source, 50 Ohm and 50 fF pad per side, -40 dBm available
-Vrf_p rfs_p 0 sin(0 4.472m {f_rf})
-Vrf_n rfs_n 0 sin(0 -4.472m {f_rf})
-Rrf_p rfs_p rf_p 50
-Rrf_n rfs_n rf_n 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO source, 0 dBm available into 100 Ohm differential
-Vlo_p los_p 0 sin(0 0.4472 {f_lo})
-Vlo_n los_n 0 sin(0 -0.4472 {f_lo})
-Rlo_p los_p lo_p 50
-Rlo_n los_n lo_n 50
-
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1
 

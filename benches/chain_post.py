@@ -107,22 +107,26 @@ def chain_figures(raw_path, f_rf=F_RF, f_lo=F_LO, f_if=F_IF):
             "cm_drift_mv": drift_mv}
 
 
-def deck_frequencies(deck_path):
-    """RF and LO frequencies of a chain deck as run, where a later .param line wins."""
-    values = deck_params(deck_path)
+def deck_frequencies(*deck_paths):
+    """RF and LO frequencies of a chain deck as run, where a later .param line wins, also over an
+    earlier file's."""
+    values = {}
+    for path in deck_paths:
+        values.update(deck_params(path))
     missing = [name for name in ("f_rf", "f_lo") if name not in values]
     if missing:
-        raise ValueError(f"{deck_path} sets no {' or '.join(missing)}")
+        raise ValueError(f"{' and '.join(str(path) for path in deck_paths)} set no {' or '.join(missing)}")
     f_rf, f_lo = spice_number(values["f_rf"]), spice_number(values["f_lo"])
     return f_rf, f_lo, abs(f_rf - f_lo)
 
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    # a folder without the deck as run is read at the chain deck's own frequencies
+    # a folder without the deck as run is read at the frequencies of the ports and the chain deck
     deck = folder / "run.sp"
+    decks = [deck] if deck.is_file() else [ROOT / "benches/ports.sp", ROOT / "benches/chain.sp"]
     try:
-        frequencies = deck_frequencies(deck if deck.is_file() else ROOT / "benches/chain.sp")
+        frequencies = deck_frequencies(*decks)
         figures = chain_figures(folder / "chain.raw", *frequencies)
     except (ValueError, BenchError) as error:
         sys.exit(f"chain post failed: {error}")

@@ -169,15 +169,8 @@ def bench_deck():
 .include {os.environ['SIGNOFF_NETLIST']}
 
 {fragment}
-* RF port terminated, 50 Ohm and 50 fF pad per side
-Rrf_p rf_p 0 50
-Rrf_n rf_n 0 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO port terminated, no tone
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
+* both ports terminated
+.param rf_source=0 lo_on=0
 
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1

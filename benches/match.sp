@@ -2,17 +2,8 @@
 
 .include benches/rx_bench.sp
 
-* 100 Ohm differential source of 1 V EMF, so the incident wave is 0.5 V
-Vrf_p rfs_p 0 dc 0 ac 0.5
-Vrf_n rfs_n 0 dc 0 ac 0.5 180
-Rrf_p rfs_p rf_p 50
-Rrf_n rfs_n rf_n 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO port terminated, no tone
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
+* 1 V differential EMF from the RF source, so the incident wave is 0.5 V; LO port terminated
+.param lo_on=0
 
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1

@@ -20,6 +20,7 @@ from rfmeas.tone import conversion_gain_db, tone_phasor, window_mean  # noqa: E4
 from rfmeas.twotone import (TwoTone, available_power_dbm, emf_peak_for_dbm, iip3_extrapolated,  # noqa: E402
                             input_p1db_dbm, two_tone_amplitudes)
 from chain_post import RECORD, check_settled, whole_window  # noqa: E402
+from startup_post import BenchError, spice_number  # noqa: E402
 from trim import (SimulationError, chain_gain, deck_circuit, production_search, resolve_includes,  # noqa: E402
                   run_ngspice, split_control)
 
@@ -41,10 +42,24 @@ TWO_TONE_WINDOW = (55e-9, 105e-9)
 MODEL_GAIN_LEVEL = -40
 COMPRESSION_LEVELS = tuple(range(-40, -13))
 
-# LO source: 0.4472 V peak per side behind 50 Ohm, into the model's 100 Ohm per side
-LO_EMF_SIDE = 0.4472
+# the benches' LO source behind 50 Ohm per side, into the model's 100 Ohm per side
+PORTS = ROOT / "benches/ports.sp"
+LO_SOURCE_LINE = re.compile(r"^Vlo_p\s+los_p\s+0\s+sin\(0\s+(\S+)\s", re.MULTILINE | re.IGNORECASE)
 LO_TERMINATION = 100.0
 LO_SOURCE = 50.0
+
+
+def lo_emf_side(path=PORTS):
+    found = LO_SOURCE_LINE.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{path}: expected one Vlo_p sine source, found {len(found)}")
+    try:
+        return spice_number(found[0])
+    except BenchError:
+        raise SimulationError(f"{path}: cannot read the LO amplitude '{found[0]}'") from None
+
+
+LO_EMF_SIDE = lo_emf_side()
 LO_AMPLITUDE = 2 * LO_EMF_SIDE * LO_TERMINATION / (LO_TERMINATION + LO_SOURCE)
 # IF poles of the mixer model, two at about the IF load's own pole
 IF_POLE = 2.0e9
@@ -134,9 +149,11 @@ def model_parameters(lna, buffer, transconductor, gate_max, r_conv, quad, if_max
 def model_deck(parameters, pin_dbm, tones, record):
     emf_side = half_emf(pin_dbm)
     second = emf_side if tones == 2 else 0.0
-    return f"""* Ampvane block model, {tones} tone(s) at {pin_dbm:g} dBm each
+    # The levels are written out rather than set as rf_emf, so ngspice reads them exactly as
+    # before; the LO comes from the benches' ports.
+    return resolve_includes(f"""* Ampvane block model, {tones} tone(s) at {pin_dbm:g} dBm each
 
-* RF source, two tones in series, 50 Ohm and 50 fF pad per side
+* RF source, two tones in series, 50 Ohm per side and no pads
 Vrf1_p rfs_p rfm_p sin(0 {emf_side:.9g} 5.2g)
 Vrf2_p rfm_p 0 sin(0 {second:.9g} 5.22g)
 Vrf1_n rfs_n rfm_n sin(0 {-emf_side:.9g} 5.2g)
@@ -144,11 +161,8 @@ Vrf2_n rfm_n 0 sin(0 {-second:.9g} 5.22g)
 Rrf_p rfs_p rf_p 50
 Rrf_n rfs_n rf_n 50
 
-* LO source, 0 dBm available into 100 Ohm differential
-Vlo_p los_p 0 sin(0 {LO_EMF_SIDE} 4.5g)
-Vlo_n los_n 0 sin(0 {-LO_EMF_SIDE} 4.5g)
-Rlo_p los_p lo_p {LO_SOURCE:g}
-Rlo_n los_n lo_n {LO_SOURCE:g}
+.include benches/ports.sp
+.param rf_source=3
 
 Nlna rf_p rf_n tank_p tank_n lna_fit
 Nbuffer tank_p tank_n gate_p gate_n buffer_fit
@@ -169,7 +183,7 @@ run
 write model.raw
 .endc
 .end
-"""
+""")
 
 
 def model_if(folder, parameters, pin_dbm, tones, record):

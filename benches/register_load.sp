@@ -7,20 +7,7 @@
 
 * RF and LO start after the latch enable, and the bench reads its record from t_rf on
 .param t_rf=80n
-
-* RF source, 50 Ohm and 50 fF pad per side, -40 dBm available
-Vrf_p rfs_p 0 sin(0 4.472m 5.2g {t_rf})
-Vrf_n rfs_n 0 sin(0 -4.472m 5.2g {t_rf})
-Rrf_p rfs_p rf_p 50
-Rrf_n rfs_n rf_n 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO source, 0 dBm available into 100 Ohm differential
-Vlo_p los_p 0 sin(0 0.4472 4.5g {t_rf})
-Vlo_n los_n 0 sin(0 -0.4472 4.5g {t_rf})
-Rlo_p los_p lo_p 50
-Rlo_n los_n lo_n 50
+.param rf_delay={t_rf} lo_delay={t_rf}
 
 * serial host at 50 MHz with 200 ps edges
 * reset from 1 to 3 ns, sclk rises at 5, 25, 45 and 65 ns, sdata changes on the falling

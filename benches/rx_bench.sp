@@ -33,3 +33,10 @@ Rif if_p if_n 1k
 Cif if_p if_n 200f
 
 Xdut rf_p rf_n lo_p lo_n if_p if_n iref code0 code1 code2 code3 trim0 trim1 trim2 vdd 0 rx
+
+* RF and LO ports
+.include benches/ports.sp
+
+* bond pads
+Cpad_p rf_p 0 50f
+Cpad_n rf_n 0 50f

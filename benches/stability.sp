@@ -4,22 +4,18 @@
 
 .param c0=0 c1=0 c2=0 c3=0
 
-* RF ports, 50 Ohm each, 50 fF pad per side; the LNA blocks DC at its own input
+* RF pins to ports of their own, LO port terminated
+.param rf_source=3 lo_on=0
+
+* RF ports, 50 Ohm each; the LNA blocks DC at its own input
 Vp1 rf_p 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rf_n 0 dc 0 ac 1 portnum 2 z0 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
 
 * tank ports, DC blocked so the tank keeps its bias
 Cblk_p xdut.tank_p tank_port_p 10n
 Cblk_n xdut.tank_n tank_port_n 10n
 Vp3 tank_port_p 0 dc 0 ac 1 portnum 3 z0 50
 Vp4 tank_port_n 0 dc 0 ac 1 portnum 4 z0 50
-
-* LO port terminated, no tone
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
-
 
 .control
 set num_threads=1

@@ -5,22 +5,7 @@
 * power available per tone from the 100 Ohm differential source; second_tone=0 gives one tone
 .param pin_dbm=-30 second_tone=1 record=105n
 .param emf_side={0.5*sqrt(0.8*pow(10,pin_dbm/10))}
-
-* RF source, two tones in series, 50 Ohm and 50 fF pad per side
-Vrf1_p rfs_p rfm_p sin(0 {emf_side} 5.2g)
-Vrf2_p rfm_p 0 sin(0 {emf_side*second_tone} 5.22g)
-Vrf1_n rfs_n rfm_n sin(0 {-emf_side} 5.2g)
-Vrf2_n rfm_n 0 sin(0 {-emf_side*second_tone} 5.22g)
-Rrf_p rfs_p rf_p 50
-Rrf_n rfs_n rf_n 50
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO source, 0 dBm available into 100 Ohm differential
-Vlo_p los_p 0 sin(0 0.4472 4.5g)
-Vlo_n los_n 0 sin(0 -0.4472 4.5g)
-Rlo_p los_p lo_p 50
-Rlo_n los_n lo_n 50
+.param rf_tones=2 rf_emf={emf_side} rf_emf2={emf_side*second_tone}
 
 * reset code 8 unless the run sets the trimmed code
 .param c0=0 c1=0 c2=0 c3=1

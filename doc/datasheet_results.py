@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
 from crossings import figures_in  # noqa: E402
 

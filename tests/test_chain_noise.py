@@ -9,6 +9,7 @@ from rfmeas.noise import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
 import chain_noise  # noqa: E402
 from chain_noise import (chain_nf_db, emf_conversion_gain, estimate, external_density_at_if,  # noqa: E402

@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
+import crossings  # noqa: E402
 import headroom  # noqa: E402
 import twotone  # noqa: E402
 from crossings import commit_of, uncommitted_paths  # noqa: E402
@@ -61,6 +63,21 @@ def test_two_files_are_joined_by_and(repository):
     (repository / "circuits/if_load.sp").write_text("second\n")
     (repository / "benches/chain.sp").write_text("second\n")
     assert commit_of(repository) == f"{head}, with uncommitted changes in benches/chain.sp and circuits/if_load.sp"
+
+
+# scratch configurations
+
+@pytest.mark.parametrize("bench, deck", [("twotone", "benches/twotone.sp"), ("headroom", "sweeps/headroom.sp"),
+                                         ("chain_noise", "sweeps/chain_noise.sp")])
+def test_scratch_config_names_the_deck_and_post_of_a_long_run(tmp_path, bench, deck):
+    text = crossings.scratch_config(tmp_path / "scratch.toml", bench=bench).read_text()
+    assert text.endswith(f'[[bench]]\nname = "{bench}"\ndeck = "{deck}"\npost = "python3 sweeps/{bench}.py --post"\n')
+    assert (ROOT / deck).is_file() and (ROOT / "sweeps" / f"{bench}.py").is_file()
+
+
+def test_scratch_config_refuses_a_bench_without_a_deck(tmp_path):
+    with pytest.raises(RuntimeError, match="found 0"):
+        crossings.scratch_config(tmp_path / "scratch.toml", bench="nothing")
 
 
 def test_rename_names_both_paths(repository):
@@ -270,7 +287,7 @@ def test_save_lists_hold_every_finger_in_short_commands():
 
 def test_saves_read_the_core_of_their_own_folder(tmp_path):
     saves = tmp_path / "headroom_saves.ngs"
-    command = [sys.executable, str(ROOT / "benches" / "headroom.py"), "--saves", str(saves)]
+    command = [sys.executable, str(ROOT / "sweeps" / "headroom.py"), "--saves", str(saves)]
     shutil.copy(CASES / "headroom_core.spice", tmp_path / "cells.spice")
     subprocess.run(command, check=True)
     assert "@n.xdut.xmix.xcore.x9.nsg13_lv_pmos[vds]" in saves.read_text()

@@ -50,6 +50,16 @@ def test_lo_amplitude_of_the_bench_source_into_the_model():
     assert model.LO_AMPLITUDE == pytest.approx(0.5963, abs=1e-4)
 
 
+def test_lo_amplitude_must_be_read_from_the_ports(tmp_path):
+    assert model.lo_emf_side() == 0.4472
+    (tmp_path / "ports.sp").write_text("* no LO source\nRlo_p lo_p 0 50\n")
+    with pytest.raises(SimulationError, match="one Vlo_p"):
+        model.lo_emf_side(tmp_path / "ports.sp")
+    (tmp_path / "ports.sp").write_text("Vlo_p los_p 0 sin(0 {lo} 4.5g)\n")
+    with pytest.raises(SimulationError, match="LO amplitude"):
+        model.lo_emf_side(tmp_path / "ports.sp")
+
+
 def test_port_amplitude_to_available_power():
     # 0.1 V peak across a matched 100 Ohm port is 50 uW available, -13 dBm
     assert model.iip3_dbm_at_port(0.1) == pytest.approx(-13.01, abs=0.01)

@@ -160,6 +160,11 @@ def test_record_without_a_settling_window_fails(write_raw, tmp_path):
         chain_post.chain_figures(raw)
 
 
+def test_chain_deck_takes_its_frequencies_from_the_ports():
+    decks = (ROOT / "benches/ports.sp", ROOT / "benches/chain.sp")
+    assert chain_post.deck_frequencies(*decks) == (5.2e9, 4.5e9, pytest.approx(0.7e9))
+
+
 def test_chain_post_reads_the_frequencies_of_its_deck(write_raw, tmp_path):
     settling_record(write_raw, tmp_path / "chain.raw", 60e-9)
     (tmp_path / "run.sp").write_text(".param f_rf=5.2g f_lo=4.5g\n")

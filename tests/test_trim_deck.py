@@ -107,7 +107,8 @@ def test_chain_deck_sets_band_and_probes(signoff_env):
     lines = tail_lines(circuit)
     assert lines[-2:] == [".temp 27", ".param vdd=1.2"]
     assert ".param f_rf=5.35e+09 f_lo=4.6e+09" in lines
-    assert lines.index(".param f_rf=5.35e+09 f_lo=4.6e+09") > lines.index(".param f_rf=5.2g f_lo=4.5g")
+    ports = [index for index, line in enumerate(lines) if line.startswith(".param ") and " f_rf=5.2g " in line]
+    assert len(ports) == 1 and lines.index(".param f_rf=5.35e+09 f_lo=4.6e+09") > ports[0]
     assert ".param c0=1 c1=0 c2=1 c3=0" in lines
     control_lines = tail_lines(control)
     tran = next(index for index, line in enumerate(control_lines) if line.startswith("tran "))

@@ -2,19 +2,8 @@
 
 .include benches/rx_bench.sp
 
-* RF source, one EMF through an ideal balun, 50 Ohm and 50 fF pad per side
-* The source resistors are noiseless, so the post can refer the figures to a 290 K source at every corner.
-Vemf emf 0 dc 0 ac 1
-Erf_p rfs_p 0 emf 0 0.5
-Erf_n rfs_n 0 emf 0 -0.5
-Rrf_p rfs_p rf_p 50 noisy=0
-Rrf_n rfs_n rf_n 50 noisy=0
-Cpad_p rf_p 0 50f
-Cpad_n rf_n 0 50f
-
-* LO port terminated, no tone
-Rlo_p lo_p 0 50
-Rlo_n lo_n 0 50
+* one RF EMF through the balun, LO port terminated
+.param rf_source=2 lo_on=0
 
 * differential test current into the IF, switched on by the control block for the IF impedance
 Iif if_n if_p dc 0 ac 0

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
 from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, finish,  # noqa: E402
                        generated_header, minutes, netlist_of, run_signoff, scratch_config)

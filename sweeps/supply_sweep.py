@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sweeps"))
 
 from crossings import (WORK, Corner, circuit_state, code_settings, command_of, commit_of, figures_in,  # noqa: E402
                        finish, generated_header, minutes, netlist_of, run_signoff, scratch_config)

@@ -29,7 +29,7 @@ F_IF = 700e6
 F_IMAGE = F_RF - 2 * F_IF
 SIDEBANDS = 2
 EXTERNAL_OHM = 1000.0
-# rppd noise in .noise against 4kT/R of the resistance at the operating point
+# load resistor noise in .noise against 4kT/R of the resistance at the operating point
 LOAD_NOISE_TOLERANCE = 0.05
 GATES = ("v(xdut.xmix.gm_p)", "v(xdut.xmix.gm_n)")
 TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
@@ -392,7 +392,7 @@ def main():
         f"\nngspice has no periodic noise analysis, so the single-sideband noise figure of the whole chain, "
         f"from the 100 Ohm source to the IF, is estimated here from .noise runs with the LO port terminated "
         f"and no tone, so the quad sits at its DC bias. It is an estimate and not a simulation of the switching "
-        f"mixer. The deck benches/chain_noise.sp ran at each locked corner with the tank code and trim step that the trim "
+        f"mixer. The deck sweeps/chain_noise.sp ran at each locked corner with the tank code and trim step that the trim "
         f"bench picked there. The trim runs took {minutes(trim_seconds)} and the noise runs "
         f"{minutes(noise_seconds)}, with {RUNS} ngspice runs at a time.\n\n"
         f"We refer every noise density to the source EMF at {F_RF / 1e9:g} GHz and add them, as Friis does, "
@@ -406,7 +406,7 @@ def main():
         f"and the quad add at the tails. We double it on the assumption that this broadband noise reaches the "
         f"IF from the image band at {F_IMAGE / 1e9:g} GHz (LO - IF) as it does from the signal band. Folding "
         f"from the LO harmonics is left out.\n"
-        f"- IF load. A 4kT/R current per side at the corner's temperature, with R the resistance of each rppd "
+        f"- IF load. A 4kT/R current per side at the corner's temperature, with R the resistance of each rsil "
         f"load at the operating point (its voltage over its current), into the differential impedance at the "
         f"IF. That impedance comes from an AC run with a test current across the IF, with the 1 kOhm || 200 fF "
         f"load and the quad in place. It is referred to the source through the conversion gain that the trim "
@@ -440,8 +440,8 @@ def main():
         f"is the quad's own noise. The LO passes the balanced state only briefly, so the term with the LO on "
         f"should be smaller. Load R is the IF "
         f"load at the operating point, and the last column is the loads' noise in .noise over 4kT/R, which "
-        f"must lie within {LOAD_NOISE_TOLERANCE:.0%} of 1 because the rppd resistors ahead of the gates rely "
-        f"on the same noise model.\n\n")
+        f"must lie within {LOAD_NOISE_TOLERANCE:.0%} of 1 because the rppd resistors ahead of the gates use the same resistor "
+        f"model (r3_cmc) as these rsil loads.\n\n")
     text += table(["Corner", "Mixer RF side, signal band", "Mixer RF side, image band", "1 kOhm load",
                    "Rest of the IF noise, LO off", "Load R (Ohm)", "Load noise over 4kT/R"], check_rows)
     text += (

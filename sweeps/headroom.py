@@ -203,7 +203,7 @@ def mos_devices(fingers=None):
 def role_of(path):
     role = ROLE_OF_DEVICE.get(short_name(path))
     if role is None:
-        raise RuntimeError(f"{short_name(path)} has no headroom role; add it to ROLE_OF_DEVICE in benches/headroom.py")
+        raise RuntimeError(f"{short_name(path)} has no headroom role; add it to ROLE_OF_DEVICE in sweeps/headroom.py")
     return role
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/ampvane.toml"
+SWEEPS = ROOT / "sweeps"
 WORK = ROOT / "build/longruns"
 # others share the machine, so signoff may start this many ngspice runs at once
 JOBS = 4
@@ -87,16 +88,24 @@ LIMITS = (("conversion gain", "gain_db", 18.0, None),
 
 # shared by the long runs
 
+def bench_deck(bench):
+    """A long run's own deck sweeps/NAME.sp, or benches/NAME.sp where a sign-off bench shares it."""
+    found = [folder / f"{bench}.sp" for folder in (SWEEPS, ROOT / "benches") if (folder / f"{bench}.sp").is_file()]
+    if len(found) != 1:
+        raise RuntimeError(f"the bench {bench} needs one deck in sweeps/ or benches/, found {len(found)}")
+    return found[0].relative_to(ROOT)
+
+
 def scratch_config(path, corners=(), bench=None):
     """The project's configuration with extra corners, under build/ and never committed.
 
-    A bench name adds the long run's own deck benches/NAME.sp, whose post is benches/NAME.py --post.
+    A bench name adds the long run's deck (bench_deck), whose post is sweeps/NAME.py --post.
     """
     text = CONFIG.read_text()
     text += "".join("\n" + corner.table() for corner in corners)
     if bench:
-        text += (f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n'
-                 f'post = "python3 benches/{bench}.py --post"\n')
+        text += (f'\n[[bench]]\nname = "{bench}"\ndeck = "{bench_deck(bench)}"\n'
+                 f'post = "python3 sweeps/{bench}.py --post"\n')
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -233,7 +242,7 @@ def commit_of(root=ROOT):
 def circuit_state():
     """A digest of the circuits, to tell whether they changed while a long run went on."""
     digest = hashlib.sha256()
-    for path in [*sorted((ROOT / "circuits").glob("*.sp")), ROOT / "benches/rx_bench.sp"]:
+    for path in [*sorted((ROOT / "circuits").glob("*.sp")), ROOT / "benches/rx_bench.sp", ROOT / "benches/ports.sp"]:
         digest.update(path.name.encode() + b"\0" + path.read_bytes())
     return digest.hexdigest()
 

@@ -123,7 +123,16 @@ These design targets were measured outside the long runs, on the schematic core 
 | flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
 | mixer_core_dc | core alone, servo-biased, switched quad | gm_ms | gm_per_side (signoff/mixer_core.toml) |
 
-Every deck includes benches/rx_bench.sp, which holds the package supply (1 nH and 0.5 Ohm), the reference, the code levels, the IF load and the rx instance, and sets its own RF and LO ports. The trim bench (benches/trim.py) builds its decks from the match and chain decks. The loop bench (benches/if_loop.py) builds its deck from circuits/rx.sp, which closes the IF loop on one net (vb_ifs) between two pins of the IF load, and moves the amplifier's pin to a net of its own so the probe can sit between them.
+Every deck includes benches/rx_bench.sp, which holds the package supply (1 nH and 0.5 Ohm), the reference, the code levels, the IF load, the rx instance, the 50 fF bond pads and, through benches/ports.sp, the RF and LO sources. A deck sets its ports after the include with these parameters:
+
+| Parameter | Default | Use |
+|---|---|---|
+| rf_source | 1 | 0 terminates the RF port in 50 Ohm per side; 1 is a tone of 4.472 mV peak per side behind 50 Ohm (-40 dBm available), with 0.5 V per side in an AC run; 2 is one EMF through an ideal balun behind noiseless 50 Ohm; 3 leaves the pads to the deck's own ports |
+| f_rf, rf_delay | 5.2g, 0 | tone frequency and start |
+| rf_tones, rf_emf, rf_emf2, f_rf2 | 1, 0, 0, 5.22g | rf_tones=2 gives two tones in series, rf_emf and rf_emf2 peak per side |
+| lo_on, f_lo, lo_delay | 1, 4.5g, 0 | 0.4472 V peak per side behind 50 Ohm (0 dBm into 100 Ohm differential); lo_on=0 terminates the port in 50 Ohm per side |
+
+The trim bench (benches/trim.py) builds its decks from the match and chain decks. The loop bench (benches/if_loop.py) builds its deck from circuits/rx.sp, which closes the IF loop on one net (vb_ifs) between two pins of the IF load, and moves the amplifier's pin to a net of its own so the probe can sit between them.
 
 ## Block model
 
@@ -166,7 +175,8 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: coil, lna, capbank, buffer, mixer_core, mixer, if_load (load resistors, IF sources and their common-mode loop), bias, rx |
-| benches/ | ngspice decks and their posts, the shared fragment rx_bench.sp, the trim, loop, model and register commands, the logic testbench and the flow script, and the long-run scripts |
+| benches/ | what the sign-off runs: ngspice decks and their posts, the shared fragments rx_bench.sp and ports.sp, the trim, loop, model and register commands, the logic testbench and the flow script |
+| sweeps/ | the long-run scripts (crossings, twotone, mismatch, headroom, chain_noise, supply_sweep) and the decks only they use (headroom.sp, chain_noise.sp); the two-tone records share benches/twotone.sp with the model bench |
 | model/ | the Verilog-A block model |
 | rtl/ | the tank-code register |
 | flow/ | the register's ORFS configuration, constraints and power grid |
