@@ -45,6 +45,7 @@ MEASURED_STAGES = ("lna", "buffer", "bias", "load", "if_sources", "if_loop")
 REPORTED_STAGES = ("lna", "buffer", "transconductor", "quad", "if_sources", "if_loop")
 STEP_STAGES = ("lna", "quad")
 IF_NODES = ("v(if_p)", "v(if_n)")
+REFERENCE_NODE = "v(iref)"
 
 MOS_CELLS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos",
              "sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
@@ -218,7 +219,7 @@ def supply_taps(folder=CIRCUITS):
 def save_script(taps):
     """An ngspice script that lists every tap in the variable startup_taps, for the deck to save."""
     # a save inside a sourced script does not reach the circuit, so the deck saves the list itself
-    names = " ".join(f'"{name}"' for name in ["i(vsup)", *IF_NODES] + [tap.save for tap in taps])
+    names = " ".join(f'"{name}"' for name in ["i(vsup)", *IF_NODES, REFERENCE_NODE] + [tap.save for tap in taps])
     return f"*ng_script\n.control\nset startup_taps = ( {names} )\n.endc\n"
 
 
@@ -345,6 +346,9 @@ def startup_figures(folder, taps):
     figures["if_cm_error_pct"] = errors["if_cm"]
     for stage in ("load", "bias", "supply"):
         figures[f"{stage}_op_ma"] = float(op[stage][0]) * 1e3
+
+    # iref pin level for the datasheet
+    figures["iref_op_v"] = float(read_vector(op_plot, REFERENCE_NODE)[0])
 
     # iref step
     overshoots = {}

@@ -309,6 +309,7 @@ STARTUP_OP = {"lna": 1.8e-3, "buffer": 0.6e-3, "bias": 0.1e-3, "load": 2.0e-3, "
               "if_loop": 50e-6}
 TRANSCONDUCTOR = 4.7e-3
 IF_CM = 0.9
+IREF_PIN = 0.437
 RAMP_END = 1e-6
 STEP_TIME = 3.2e-6
 STARTUP_TIME = np.linspace(0, 5e-6, 5001)
@@ -355,7 +356,8 @@ def write_startup_run(write_raw, folder, taps, settled=None, cm_settled=IF_CM, s
     # the quad current reaches the supply through the IF load, and the bleed beside it
     bleed = TRANSCONDUCTOR - sum(op[stage] for stage in startup_post.QUAD_STAGES)
     op_vectors = {"i(vsup)": np.array([-(sum(op.values()) + bleed)]),
-                  "v(if_p)": np.array([IF_CM + 0.02]), "v(if_n)": np.array([IF_CM - 0.02])}
+                  "v(if_p)": np.array([IF_CM + 0.02]), "v(if_n)": np.array([IF_CM - 0.02]),
+                  "v(iref)": np.array([IREF_PIN])}
     op_vectors.update({name: np.array([value]) for name, value in tap_values(taps, op).items()})
     write_raw(folder / "startup_op.raw", [("Operating Point", op_vectors)], types={"i(vsup)": "current"})
 
@@ -433,6 +435,7 @@ def test_startup_figures(write_raw, tmp_path, sources, common_mode, lna_peak, qu
     assert figures["transconductor_op_ma"] == pytest.approx(4.7, abs=1e-9)
     assert figures["if_loop_op_ma"] == pytest.approx(0.05, abs=1e-9)
     assert figures["if_cm_op_v"] == pytest.approx(IF_CM, abs=1e-9)
+    assert figures["iref_op_v"] == pytest.approx(IREF_PIN, abs=1e-9)
     assert figures["if_cm_error_pct"] == pytest.approx((common_mode - 1) * 100, abs=1e-3)
     assert figures["error_pct"] == pytest.approx(10, abs=1e-3)
     assert figures["quad_step_pct"] == pytest.approx(0.3 / 3.5 * 100, abs=1e-3)
@@ -468,6 +471,7 @@ def drop_vector(write_raw, path, name, flip=None):
 @pytest.mark.parametrize("raw_name, dropped, flipped, message", [
     ("startup.raw", "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])", None, "xdut.xload.xms_n"),
     ("startup.raw", "v(if_n)", None, r"v\(if_n\) is missing"),
+    ("startup_op.raw", "v(iref)", None, r"v\(iref\) is missing"),
     ("startup_op.raw", None, ["i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])", "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"],
      "the if_sources current at the operating point is -"),
 ])
