@@ -271,6 +271,13 @@ def corner_readings(work, pool, search, untrimmed=None):
     return readings
 
 
+def trimmed_record(work, search):
+    """Folder of the chain record at the chosen codes, 5.2 GHz and the corner's own conditions."""
+    if corner_conditions() == PRODUCTION:
+        return work / f"search_step{search.step}"
+    return work / "chain_gain"
+
+
 def print_search(search):
     for code in CODES:
         mark = " (chosen)" if code == search.code else ""
@@ -308,6 +315,15 @@ def main():
     print(f"trim = {search.step}")
     for name in ("gain_db", "gain_untrimmed_db", "gain_low_edge_db", "gain_high_edge_db"):
         print(f"{name} = {readings[name]:.3f}")
+
+    # currents of the trimmed chain
+    try:
+        currents = chain_figures(trimmed_record(work, search) / "chain.raw", F_RF, F_LO, abs(F_RF - F_LO))
+    except (RawFileError, ValueError, KeyError, OSError) as error:
+        print(f"trim bench failed: no currents from the trimmed chain ({error})", file=sys.stderr)
+        sys.exit(1)
+    print(f"idd_ma = {currents['idd_ma']:.3f}")
+    print(f"iq_ma = {currents['iq_ma']:.3f}")
 
 
 if __name__ == "__main__":

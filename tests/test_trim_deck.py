@@ -256,3 +256,17 @@ def test_window_holds_whole_if_periods():
     assert (60e-9 - start) * 750e6 == pytest.approx(8, abs=1e-9)
     assert chain_post.whole_window(700e6, 60e-9) == pytest.approx(50e-9, abs=1e-15)
     assert (60e-9 - chain_post.whole_window(5.15e9, 60e-9, 60e-9 - start)) * 5.15e9 == pytest.approx(55, abs=1e-9)
+
+
+def test_trimmed_record_at_the_tester_conditions_is_the_search_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    search = trim.Search(7, 2, {}, {})
+    assert trim.trimmed_record(tmp_path, search) == tmp_path / "search_step2"
+
+
+def test_trimmed_record_elsewhere_is_the_corner_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    search = trim.Search(7, 2, {}, {})
+    assert trim.trimmed_record(tmp_path, search) == tmp_path / "chain_gain"
