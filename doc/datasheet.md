@@ -90,17 +90,18 @@ From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of co
 
 ## Linearity
 
-IIP3 is where the fitted tone and third-order lines of a two-tone test (5.20 and 5.22 GHz, at -41, -38 and -35 dBm per tone) cross, on the worse side, and P1dB is the available input power where the conversion gain has fallen by 1 dB. The model's IIP3 meets the specification's -14 dBm at every corner with 1.9 dB to spare. The model splits the third-order products into shares of each block, and the quad and IF load still set the IIP3 at every corner.
+IIP3 is where the fitted tone and third-order lines of a two-tone test (5.20 and 5.22 GHz, at -41, -38 and -35 dBm per tone) cross, on the worse side, and P1dB is the available input power where the conversion gain has fallen by 1 dB. The model's IIP3 meets the specification's -14 dBm at every corner with 1.89 dB to spare, and the transistors' with 1.97 dB. The model splits the third-order products into shares of each block, and the quad and IF load still set the IIP3 at every corner.
 
-| Corner | Codes (tank, trim) | IIP3, model (dBm) | P1dB, model (dBm) | Quad and IF load's share (dBm) |
-|---|---|---|---|---|
-| tt | 7, 2 | -11.50 | -20.25 | -10.68 |
-| ss_hot | 3, 2 | -11.61 | -20.19 | -11.24 |
-| ss_cold | 3, 2 | -12.10 | -21.02 | -10.28 |
-| ff_cold | 11, 2 | -11.75 | -20.61 | -9.79 |
-| ss_hot_bcs | 11, 2 | -11.69 | -20.39 | -10.61 |
+| Corner | Codes (tank, trim) | IIP3, transistors (dBm) | IIP3, model (dBm) | P1dB, transistors (dBm) | P1dB, model (dBm) | Quad and IF load's share, model (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 7, 2 | -11.75 | -11.62 | -20.20 | -20.25 | -10.61 |
+| ss_hot | 3, 1 | -11.43 | -11.79 | -20.30 | -20.31 | -10.51 |
+| ss_cold | 3, 1 | -10.53 | -11.65 | -20.18 | -20.13 | -10.44 |
+| ff_cold | 11, 3 | -11.68 | -11.21 | -19.94 | -19.93 | -9.88 |
+| ss_hot_bcs | 11, 2 | -12.03 | -12.11 | -20.70 | -20.71 | -10.29 |
+| ff_cold_wcs | 3, 1 | -11.43 | -11.07 | -18.80 | -18.99 | |
 
-These come from the model bench in the sign-off run of the results table (commit 86e03d7). The transistor two-tone of `make twotone`, which holds the model to the transistors, has not been run on this design. On the design before the short-device core it gave -12.4 to -13.4 dBm at five of its six cases and -7.7 dBm at ss_cold, where the model gave -10.3 to -12.8 dBm, with the hot corners trimmed about 2 dB higher in gain than they are now (doc/failures/iip3-miss.md).
+The transistor figures are from `make twotone` on commit 26c5f54 (doc/twotone.md, extracted core), and the model's at the five locked corners from the model bench in the sign-off run of the results table; the ff_cold_wcs model figures come from the model bench inside `make twotone`. The transistors meet the -12 dBm design target at five of the six cases and miss it at ss_hot_bcs by 0.03 dB (doc/failures/iip3-miss.md). The model lies within 0.5 dB of the transistors except at ss_cold, where it reads 1.12 dB low, so it is pessimistic there. No sign-off row holds the model to the transistors yet (signoff/pending, model_iip3_agreement).
 
 A designer who needs more input range can take it from the gain: every dB taken away ahead of the transconductor gates raises the input IIP3 by about a dB, because the quad and IF load's share is fixed at the IF.
 
