@@ -22,7 +22,9 @@ DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$", re.MULTILINE)
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\S+) net violations\.", re.MULTILINE)
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
-UNANNOTATED = re.compile(r"^Found (\S+) (partially )?unannotated drivers\.", re.MULTILINE)
+UNANNOTATED = re.compile(r"^Found (\S+) (partially )?unannotated drivers\.\n((?:[ \t]+\S+\n)*)",
+                         re.MULTILINE)
+UNCONNECTED = re.compile(r"^unconnected driver (\S+)\s*$", re.MULTILINE)
 CLOCK = re.compile(r"^create_clock\b.*?-period\s+(\S+)", re.MULTILINE)
 DERATE = re.compile(r"^set_timing_derate\b(.*)$", re.MULTILINE)
 LIBERTY = re.compile(r"^read_liberty -corner (\S+) (\S+)\s*$", re.MULTILINE)
@@ -32,7 +34,12 @@ STA_SCRIPT = """\
 read_db {odb}
 read_sdc {sdc}
 read_spef {spef}
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+foreach pin [get_pins -hierarchical -filter "direction == output" *] {{
+  if {{[get_nets -quiet -of_objects $pin] in {{"" NULL}}}} {{
+    puts "unconnected driver [get_full_name $pin]"
+  }}
+}}
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay min_max -format full_clock_expanded -digits 4
@@ -152,12 +159,20 @@ def corner_liberty(log_text, where="the final report log"):
 
 def worst_slacks(text, where="the timing report"):
     """Setup and hold slack (ns) of one corner's report."""
-    for found, partial in UNANNOTATED.findall(text):
-        if count(found, where):
-            kind = "partially unannotated" if partial else "unannotated"
-            raise FlowError(f"{where} has {found} {kind} drivers")
-    if len(UNANNOTATED.findall(text)) != 2:
+    summaries = UNANNOTATED.findall(text)
+    if len(summaries) != 2:
         raise FlowError(f"{where} has no parasitic annotation summary")
+    # CTS balances a clock tree with dummy loads whose outputs drive no net, so they have
+    # nothing to annotate
+    unconnected = set(UNCONNECTED.findall(text))
+    for found, partial, names in summaries:
+        kind = "partially unannotated" if partial else "unannotated"
+        listed = names.split()
+        if count(found, where) != len(listed):
+            raise FlowError(f"{where} has {found} {kind} drivers but names {len(listed)}")
+        left = [name for name in listed if partial or name not in unconnected]
+        if left:
+            raise FlowError(f"{where} has {len(left)} {kind} drivers ({', '.join(left[:5])})")
 
     slacks = {}
     for kind, value in WORST_SLACK.findall(text):

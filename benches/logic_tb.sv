@@ -5,15 +5,15 @@ module logic_tb;
 
     localparam int SEED = 5200;
     localparam int RANDOM_OPERATIONS = 4000;
-    localparam logic [3:0] RESET_CODE = 4'd8;
+    localparam int WIDTH = 7;
+    localparam logic [WIDTH-1:0] RESET_WORD = {4'b1000, 3'b100};
 
     // 50 MHz sclk; sdata moves on the falling edge, so set-up and hold are both 10 ns
     localparam real HALF_PERIOD = 10.0;
-    // le rises 15 ns after the last rising sclk, holds for 20 ns, and the next rising sclk
-    // comes at least 15 ns after it falls
-    localparam real LE_DELAY = 5.0;
-    localparam real LE_WIDTH = 20.0;
-    localparam real LE_GAP = 5.0;
+    // le rises 10 ns after the last rising sclk, the least the host may leave, and the next
+    // rising sclk comes 20 ns after le rises
+    localparam real LE_DELAY = 10.0;
+    localparam real LE_WIDTH = 10.0;
     localparam real SETTLE = 2.0;
 
     logic sclk;
@@ -21,53 +21,62 @@ module logic_tb;
     logic le;
     logic rst_n;
     logic [3:0] code;
+    logic [2:0] trim;
 
     tank_code_register dut (
         .sclk(sclk),
         .sdata(sdata),
         .le(le),
         .rst_n(rst_n),
-        .code(code)
+        .code(code),
+        .trim(trim)
     );
 
-    // model: the bits shifted since reset, oldest first, and the code last loaded
+    // model: the bits shifted since reset, oldest first, and the word last loaded
     logic history[$];
-    logic [3:0] expected;
+    logic [WIDTH-1:0] expected;
 
     int failures = 0;
     int unknown_outputs = 0;
     int checks = 0;
     int seed = SEED;
+    bit reset_seen = 1'b0;
     string sequence_name = "power-up";
 
-    function automatic logic [3:0] model_word();
-        logic [3:0] word;
-        word = 4'd0;
-        // the latest bit lands in code[0], the one shifted three bits before it in code[3]
-        for (int position = 0; position < 4; position++)
+    function automatic logic [WIDTH-1:0] model_word();
+        logic [WIDTH-1:0] word;
+        word = '0;
+        // the latest bit lands in trim[0], the one shifted six bits before it in code[3]
+        for (int position = 0; position < WIDTH; position++)
             if (position < history.size())
                 word[position] = history[history.size() - 1 - position];
         return word;
     endfunction
 
-    function automatic int unknown_bits(input logic [3:0] value);
+    function automatic int unknown_bits(input logic [WIDTH-1:0] value);
         int count;
         count = 0;
-        for (int position = 0; position < 4; position++)
+        for (int position = 0; position < WIDTH; position++)
             if (value[position] !== 1'b0 && value[position] !== 1'b1)
                 count++;
         return count;
     endfunction
 
+    // unknown monitor, live from the end of the first reset
+    always @(code or trim or reset_seen)
+        if (reset_seen && unknown_bits({code, trim}) != 0) begin
+            unknown_outputs += unknown_bits({code, trim});
+            $display("FAIL %s at %0t: unknown output, code 4'b%b trim 3'b%b",
+                     sequence_name, $time, code, trim);
+        end
+
     task automatic check(input string moment);
-        int unknown;
         checks++;
-        unknown = unknown_bits(code);
-        unknown_outputs += unknown;
-        if (code !== expected || unknown != 0) begin
+        if ({code, trim} !== expected) begin
             failures++;
-            $display("FAIL %s, %s at %0t: code 4'b%b, expected 4'b%b (%0d)",
-                     sequence_name, moment, $time, code, expected, expected);
+            $display("FAIL %s, %s at %0t: code 4'b%b trim 3'b%b, expected code 4'b%b trim 3'b%b",
+                     sequence_name, moment, $time, code, trim,
+                     expected[WIDTH-1:3], expected[2:0]);
         end
     endtask
 
@@ -76,33 +85,33 @@ module logic_tb;
         sdata = value;
         #(HALF_PERIOD) sclk = 1'b1;
         history.push_back(value);
-        if (history.size() > 4)
+        if (history.size() > WIDTH)
             void'(history.pop_front());
         #(HALF_PERIOD) sclk = 1'b0;
     endtask
 
-    task automatic shift_word(input logic [3:0] word);
-        for (int position = 3; position >= 0; position--)
+    task automatic shift_word(input logic [WIDTH-1:0] word);
+        for (int position = WIDTH - 1; position >= 0; position--)
             shift_bit(word[position]);
     endtask
 
+    // shift_bit returns on the falling sclk, half a period after the rising one
     task automatic load();
-        #(LE_DELAY - SETTLE) check("before le");
-        #(SETTLE) le = 1'b1;
+        #(LE_DELAY - HALF_PERIOD) check("before le");
+        le = 1'b1;
         expected = model_word();
         #(SETTLE) check("after le");
         #(LE_WIDTH - SETTLE) le = 1'b0;
-        #(LE_GAP);
     endtask
 
-    task automatic write_code(input logic [3:0] word);
-        shift_word(word);
+    task automatic write_word(input logic [3:0] code_bits, input logic [2:0] trim_bits);
+        shift_word({code_bits, trim_bits});
         load();
     endtask
 
     task automatic clear_model();
         history.delete();
-        expected = RESET_CODE;
+        expected = RESET_WORD;
     endtask
 
     task automatic reset_pulse(input real width);
@@ -110,25 +119,34 @@ module logic_tb;
         clear_model();
         #(SETTLE) check("during reset");
         #(width - SETTLE) rst_n = 1'b1;
+        reset_seen = 1'b1;
         #(SETTLE) check("after reset");
         #(HALF_PERIOD - SETTLE);
     endtask
 
     // directed sequences
     task automatic directed();
-        sequence_name = "0011 shifted code[3] first";
-        write_code(4'b0011);
+        // a reversed order loads code 7 trim 4, swapped fields code 14 trim 1
+        sequence_name = "code 3 trim 6 shifted code[3] first";
+        write_word(4'd3, 3'd6);
+
+        sequence_name = "code 12 trim 1 shifted code[3] first";
+        write_word(4'd12, 3'd1);
 
         sequence_name = "le straight after reset";
         reset_pulse(15.0);
         load();
 
-        sequence_name = "all 16 codes";
-        for (int word = 0; word < 16; word++)
-            write_code(word[3:0]);
+        sequence_name = "all 128 words";
+        for (int word = 0; word < 128; word++)
+            write_word(word[6:3], word[2:0]);
+
+        sequence_name = "trim alone";
+        for (int step = 0; step < 8; step++)
+            write_word(4'd8, step[2:0]);
 
         sequence_name = "le after two bits";
-        write_code(4'b1010);
+        write_word(4'b1010, 3'b101);
         shift_bit(1'b1);
         shift_bit(1'b1);
         load();
@@ -137,16 +155,22 @@ module logic_tb;
         shift_bit(1'b0);
         load();
 
+        sequence_name = "le after nine bits";
+        shift_word({4'b0110, 3'b011});
+        shift_bit(1'b1);
+        shift_bit(1'b0);
+        load();
+
         sequence_name = "back-to-back loads";
-        write_code(4'b0110);
+        write_word(4'b0110, 3'b010);
         load();
         load();
-        write_code(4'b1001);
-        write_code(4'b0101);
+        write_word(4'b1001, 3'b001);
+        write_word(4'b0101, 3'b110);
 
         // rst_n falls while sclk is high and rises with sclk low, clear of both edges
         sequence_name = "reset in the middle of a shift";
-        write_code(4'b1111);
+        write_word(4'b1111, 3'b111);
         shift_bit(1'b1);
         shift_bit(1'b1);
         sdata = 1'b1;
@@ -163,10 +187,40 @@ module logic_tb;
         shift_bit(1'b1);
         load();
 
+        // rst_n pulses low and comes back while le is still high, so nothing reloads the
+        // outputs until le rises again, and then it loads the cleared shift register
+        sequence_name = "reset while le is high";
+        write_word(4'b0101, 3'b011);
+        shift_word({4'b1010, 3'b110});
+        #(LE_DELAY - HALF_PERIOD) le = 1'b1;
+        expected = model_word();
+        #(SETTLE) check("after le");
+        rst_n = 1'b0;
+        clear_model();
+        #(SETTLE) check("during reset");
+        rst_n = 1'b1;
+        #(SETTLE) check("after reset");
+        le = 1'b0;
+        #(SETTLE) check("after le falls");
+        #(HALF_PERIOD) load();
+
+        // le rises and falls inside the reset
+        sequence_name = "le during reset";
+        write_word(4'b0011, 3'b001);
+        shift_word({4'b1110, 3'b010});
+        rst_n = 1'b0;
+        clear_model();
+        #(SETTLE) le = 1'b1;
+        #(SETTLE) check("le high in reset");
+        #(SETTLE) le = 1'b0;
+        #(SETTLE) rst_n = 1'b1;
+        #(SETTLE) check("after reset");
+        #(HALF_PERIOD) write_word(4'b0001, 3'b010);
+
         sequence_name = "reset between loads";
-        write_code(4'b0011);
+        write_word(4'b0011, 3'b110);
         reset_pulse(40.0);
-        write_code(4'b1100);
+        write_word(4'b1100, 3'b011);
     endtask
 
     // random operations from the fixed seed
@@ -182,7 +236,7 @@ module logic_tb;
             else if (choice < 75)
                 load();
             else if (choice < 95)
-                write_code(draw[3:0]);
+                write_word(draw[6:3], draw[2:0]);
             else
                 reset_pulse(5.0 + ($unsigned($random(seed)) % 30));
         end

@@ -1,4 +1,4 @@
-"""Register bench: the trim search's tank code loaded through the code register, then the chain at it."""
+"""Register bench: a fixed tank code and trim loaded through the register, then the chain at them."""
 
 import os
 import re
@@ -16,14 +16,23 @@ from chain_post import EMF_DIFF_PEAK, F_IF, RECORD, check_settled, whole_window 
 from rfmeas import RawFileError, find_plot, read_raw  # noqa: E402
 from rfmeas.tone import conversion_gain_db  # noqa: E402
 from startup_post import BenchError, spice_number  # noqa: E402
-from trim import (SimulationError, ac_gains, chain_gain, deck_circuit, pick_code,  # noqa: E402
-                  run_ngspice, split_control)
+from trim import (SimulationError, chain_gain, deck_circuit, run_ngspice,  # noqa: E402
+                  split_control)
 
 DECK = ROOT / "benches/register_load.sp"
 RTL = ROOT / "rtl/tank_code_register.sv"
 VVP = "tank_code_register.vvp"
 GATES = [f"v(xdut.xbank.gate{bit})" for bit in range(4)]
+TRIM_GATES = [f"v(trim{bit})" for bit in range(3)]
 CODE_SOURCE = re.compile(r"^Vc[0-3]\s+code[0-3]\s+0\s.*\n", re.MULTILINE | re.IGNORECASE)
+TRIM_SOURCE = re.compile(r"^Vt[0-2]\s+trim[0-2]\s+0\s.*\n", re.MULTILINE | re.IGNORECASE)
+
+# The host sends 0011 110. Sent in reverse it loads code 7 and trim 4, with the fields swapped
+# code 14 and trim 1 (or code 12 and trim 3 from a host that sends trim first), and without le
+# the reset's code 8 and trim 4, so each of these faults changes both fields.
+CODE = 3
+TRIM = 6
+
 RF_START_LINE = re.compile(r"^\.param t_rf=(\S+)\s*$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE | re.IGNORECASE)
 # a d_cosim that cannot load its simulation or match its ports only warns, and ngspice runs on
@@ -41,16 +50,16 @@ def rf_start(deck_text):
         raise SimulationError(f"cannot read '{found[0]}' as a number") from None
 
 
-def register_deck(code):
-    """The register deck with the code to send, the kit and cells from signoff, and the code pins
-    left to the register.
-
-    The trim pins keep the reset step as levels, because the register carries no trim bits yet.
-    """
-    circuit = deck_circuit(DECK, code)
+def register_deck(code, trim):
+    """The register deck with the code and trim to send, the kit and cells from signoff, and the
+    code and trim pins left to the register."""
+    circuit = deck_circuit(DECK, code, step=trim)
     circuit, removed = CODE_SOURCE.subn("", circuit)
     if removed != 4:
         raise SimulationError(f"expected the four code sources of rx_bench.sp, found {removed}")
+    circuit, removed = TRIM_SOURCE.subn("", circuit)
+    if removed != 3:
+        raise SimulationError(f"expected the three trim sources of rx_bench.sp, found {removed}")
     _, control = split_control(DECK)
     # the record runs a chain record past the RF start, so the IF loop settles before the window
     if len(TRAN_LINE.findall(control)) != 1:
@@ -76,8 +85,8 @@ def check_cosim(log_path):
                               f"see {log_path}")
 
 
-def received_code(t, gates, vdd, t_from):
-    """Code from the bank's switch gates, which must each stay on one side of vdd/2 after t_from."""
+def received_code(t, gates, vdd, t_from, name="gate"):
+    """Word from switch gates, bit 0 first, each of which must stay on one side of vdd/2 after t_from."""
     after = np.asarray(t) >= t_from
     if after.sum() < 2:
         raise SimulationError(f"the record holds fewer than two points after {t_from:.4g} s")
@@ -85,31 +94,33 @@ def received_code(t, gates, vdd, t_from):
     for bit, gate in enumerate(gates):
         high = np.asarray(gate)[after] > vdd / 2
         if not (high.all() or not high.any()):
-            raise SimulationError(f"gate{bit} crosses vdd/2 after {t_from:.4g} s")
+            raise SimulationError(f"{name}{bit} crosses vdd/2 after {t_from:.4g} s")
         code |= int(high[0]) << bit
     return code
 
 
-def bit_errors(sent, received):
-    return bin((sent ^ received) & 0xF).count("1")
+def bit_errors(sent, received, width=4):
+    return bin((sent ^ received) & ((1 << width) - 1)).count("1")
 
 
 def register_figures(raw_path, t_rf, vdd):
-    """Received code, and the chain gain on the chain's window counted from t_rf."""
+    """Received code and trim, and the chain gain on the chain's window counted from t_rf."""
     plot = find_plot(read_raw(raw_path), "transient")
     t = plot.scale
     gates = [np.real(plot.vector(name)) for name in GATES]
+    trim_gates = [np.real(plot.vector(name)) for name in TRIM_GATES]
     if_p, if_n = np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)"))
     code = received_code(t, gates, vdd, t_rf)
+    trim = received_code(t, trim_gates, vdd, t_rf, "trim")
     start = whole_window(F_IF, RECORD)
     gain = conversion_gain_db(t - t_rf, if_p - if_n, F_IF, EMF_DIFF_PEAK, start, RECORD)
     check_settled(t - t_rf, if_p, if_n, start, RECORD)
-    return code, gain
+    return code, trim, gain
 
 
-def register_run(folder, code):
+def register_run(folder, code, trim):
     compile_register(folder)
-    deck = register_deck(code)
+    deck = register_deck(code, trim)
     run_ngspice(deck, folder, "register_load")
     check_cosim(folder / "register_load.log")
     return register_figures(folder / "register_load.raw", rf_start(deck),
@@ -119,18 +130,17 @@ def register_run(folder, code):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     try:
-        gains = ac_gains(work / "ac")
-        sent = pick_code(gains)
-        print(f"code {sent} picked by the AC search at 27 C and 1.20 V, "
-              f"{gains[sent]:.3f} dB to the transconductor gates")
-        received, gain = register_run(work / f"register_code{sent}", sent)
-        plain = chain_gain(work / f"chain_code{sent}", sent)
+        code, trim, gain = register_run(work / "register", CODE, TRIM)
+        plain = chain_gain(work / "chain", CODE, TRIM)
     except (SimulationError, RawFileError, ValueError, OSError) as error:
         print(f"register bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"code_sent = {sent}")
-    print(f"code_received = {received}")
-    print(f"code_errors = {bit_errors(sent, received)}")
+    print(f"code_sent = {CODE}")
+    print(f"code_received = {code}")
+    print(f"code_errors = {bit_errors(CODE, code)}")
+    print(f"trim_sent = {TRIM}")
+    print(f"trim_received = {trim}")
+    print(f"trim_errors = {bit_errors(TRIM, trim, 3)}")
     print(f"gain_db = {gain:.3f}")
     print(f"gain_plain_db = {plain:.3f}")
     print(f"gain_difference_db = {abs(gain - plain):.4f}")

@@ -1,52 +1,65 @@
-* Ampvane chain with the tank code shifted in through the code register
+* Ampvane chain with the tank code and trim shifted in through the register
 
 .include benches/rx_bench.sp
 
-* code sent by the host, c3 the most significant bit
-.param c0=0 c1=0 c2=0 c3=1
+* code and trim sent by the host, c3 and t2 the most significant bits
+.param c0=1 c1=1 c2=0 c3=0
+.param t0=0 t1=1 t2=1
 
 * RF and LO start after the latch enable, and the bench reads its record from t_rf on
-.param t_rf=80n
+* The trim step moves the bias core, and the chain's gain then settles with a time constant
+* near 22 ns (0.12 dB low 55 ns after le at tt), so the RF waits 65 ns after le.
+.param t_rf=200n
 .param rf_delay={t_rf} lo_delay={t_rf}
 
 * serial host at 50 MHz with 200 ps edges
-* reset from 1 to 3 ns, sclk rises at 5, 25, 45 and 65 ns, sdata changes on the falling
-* edges with c3 first, and le rises at 75 ns
+* reset from 1 to 3 ns, sclk rises every 20 ns from 5 to 125 ns, sdata changes on the falling
+* edges in the order c3, c2, c1, c0, t2, t1, t0, and le rises at 135 ns, the earliest the
+* register allows after the last rising sclk
 Vrst host_rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 3n 0 3.2n {vdd})
 Vsclk host_sclk 0 pwl(0 0 4.9n 0 5.1n {vdd} 14.9n {vdd} 15.1n 0
 + 24.9n 0 25.1n {vdd} 34.9n {vdd} 35.1n 0 44.9n 0 45.1n {vdd} 54.9n {vdd} 55.1n 0
-+ 64.9n 0 65.1n {vdd} 74.9n {vdd} 75.1n 0)
++ 64.9n 0 65.1n {vdd} 74.9n {vdd} 75.1n 0 84.9n 0 85.1n {vdd} 94.9n {vdd} 95.1n 0
++ 104.9n 0 105.1n {vdd} 114.9n {vdd} 115.1n 0 124.9n 0 125.1n {vdd} 134.9n {vdd} 135.1n 0)
 Vsdata host_sdata 0 pwl(0 {c3*vdd} 14.9n {c3*vdd} 15.1n {c2*vdd}
-+ 34.9n {c2*vdd} 35.1n {c1*vdd} 54.9n {c1*vdd} 55.1n {c0*vdd})
-Vle host_le 0 pwl(0 0 74.9n 0 75.1n {vdd} 84.9n {vdd} 85.1n 0)
++ 34.9n {c2*vdd} 35.1n {c1*vdd} 54.9n {c1*vdd} 55.1n {c0*vdd}
++ 74.9n {c0*vdd} 75.1n {t2*vdd} 94.9n {t2*vdd} 95.1n {t1*vdd}
++ 114.9n {t1*vdd} 115.1n {t0*vdd})
+Vle host_le 0 pwl(0 0 134.9n 0 135.1n {vdd} 144.9n {vdd} 145.1n 0)
 Rrst host_rst_n rst_n 50
 Rsclk host_sclk sclk 50
 Rsdata host_sdata sdata 50
 Rle host_le le 50
 
-* code register, compiled by the bench into the run folder
+* register, compiled by the bench into the run folder
 Ahost [sclk sdata le rst_n] [sclk_d sdata_d le_d rst_n_d] host_input
-Areg [sclk_d sdata_d le_d rst_n_d] [code3_d code2_d code1_d code0_d] register
-Acode [code3_d code2_d code1_d code0_d] [code3_o code2_o code1_o code0_o] register_output
+Areg [sclk_d sdata_d le_d rst_n_d] [code3_d code2_d code1_d code0_d trim2_d trim1_d trim0_d] register
+Aout [code3_d code2_d code1_d code0_d trim2_d trim1_d trim0_d]
++ [code3_o code2_o code1_o code0_o trim2_o trim1_o trim0_o] register_output
 * the bridges' default 1 ns delays are cut to the host's own edges and about a flip-flop's
 * clock-to-output delay
 .model host_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model register d_cosim simulation="ivlng" sim_args=["tank_code_register.vvp"] delay=100p
 .model register_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
-* register outputs into the bank's code inverters, about a small logic gate's output resistance
-* The bench drops the fixed code sources of rx_bench.sp, so these alone drive code0 to code3.
+* register outputs into the rx pins, about a small logic gate's output resistance
+* The bench drops the fixed code and trim sources of rx_bench.sp, so these alone drive the pins.
 Rcode0 code0_o code0 1k
 Rcode1 code1_o code1 1k
 Rcode2 code2_o code2 1k
 Rcode3 code3_o code3 1k
+Rtrim0 trim0_o trim0 1k
+Rtrim1 trim1_o trim1 1k
+Rtrim2 trim2_o trim2 1k
 
 .control
 set num_threads=1
+* the trim switches' gates are the bias cell's trim pins, so they are read on trim0 to trim2
 save v(if_p) v(if_n) v(xdut.xbank.gate0) v(xdut.xbank.gate1) v(xdut.xbank.gate2) v(xdut.xbank.gate3)
+save v(trim0) v(trim1) v(trim2)
 * ngspice runs any circuit with XSPICE devices at trtol=1, which holds the RF record near
 * 2.6 ps steps, so a 100 ps TMAX only coarsens the quiet load phase
-tran 4p 100n 0 100p
+tran 4p 260n 0 100p
 write register_load.raw
 .endc
 .end

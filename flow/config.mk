@@ -19,23 +19,13 @@ export SDC_FILE = $(CONFIG_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
 export CORE_UTILIZATION = 30
+# At the platform's 0.65 the detailed router was clean only after its 17th iteration, against
+# its 1st at 0.6.
 export PLACE_DENSITY = 0.6
 
-# The platform's top straps come in pairs about 40 um across, wider than this core, and pdngen
-# stops on them (PDN-0185). The core is small enough to be fed from its ring alone.
+# The platform's top straps need 40 um of strap pairs past a 13.6 um offset, more than this
+# core's 48.5 um, and pdngen stops on them (PDN-0185). The core is fed from its ring and rails.
 export PDN_TCL = $(CONFIG_DIR)/pdn.tcl
-
-# The platform's tracks are off the cells' grid, which slows the router a lot.
-export MAKE_TRACKS = $(CONFIG_DIR)/tracks.tcl
-export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
-
-# Liberty's fanout limit of 8 holds on the clock nets too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# Decap cells are left out of the filler list, to keep them off the routed rows.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

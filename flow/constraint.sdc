@@ -9,10 +9,10 @@ set output_share 0.2
 # clocks
 create_clock -name sclk -period $clk_period [get_ports sclk]
 
-# The host raises le from its own serial clock, one period or more after the last sclk edge.
-# We time le as a second clock of the same period, so the shift-to-code transfer gets a
-# one-period setup check and a same-edge hold check.
-create_clock -name le -period $clk_period [get_ports le]
+# The host raises le at least half an sclk period (10 ns) after the last rising sclk, and sclk
+# rises again at least 10 ns after le. We time le as a second clock of the same period that
+# rises half a period after sclk, so the shift-to-code transfer gets 10 ns for setup and hold.
+create_clock -name le -period $clk_period -waveform [list [expr {$clk_period / 2}] $clk_period] [get_ports le]
 
 # port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

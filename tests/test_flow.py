@@ -38,8 +38,41 @@ def test_garbled_slack_fails():
 
 
 def test_unannotated_driver_fails():
-    text = case("flow_sta_clean.rpt").replace("Found 0 unannotated", "Found 3 unannotated")
+    text = case("flow_sta_clean.rpt").replace("Found 0 unannotated drivers.\n",
+                                              "Found 3 unannotated drivers.\n _4_/Y\n _5_/Y\n _6_/Y\n")
     with pytest.raises(FlowError, match="3 unannotated drivers"):
+        flow.worst_slacks(text)
+
+
+def test_unlisted_unannotated_driver_fails():
+    text = case("flow_sta_clean.rpt").replace("Found 0 unannotated", "Found 3 unannotated")
+    with pytest.raises(FlowError, match="3 unannotated drivers but names 0"):
+        flow.worst_slacks(text)
+
+
+def test_unconnected_dummy_loads_pass():
+    text = case("flow_sta_clean.rpt").replace(
+        "Found 0 unannotated drivers.\n",
+        "Found 2 unannotated drivers.\n clkload0/Y\n clkload1/Y\n")
+    text += "unconnected driver clkload0/Y\nunconnected driver clkload1/Y\n"
+    assert flow.worst_slacks(text) == (15.2988, 0.2770)
+
+
+def test_connected_unannotated_driver_fails():
+    text = case("flow_sta_clean.rpt").replace(
+        "Found 0 unannotated drivers.\n",
+        "Found 2 unannotated drivers.\n clkload0/Y\n _4_/Y\n")
+    text += "unconnected driver clkload0/Y\n"
+    with pytest.raises(FlowError, match=r"1 unannotated drivers \(_4_/Y\)"):
+        flow.worst_slacks(text)
+
+
+def test_partially_unannotated_driver_fails():
+    text = case("flow_sta_clean.rpt").replace(
+        "Found 0 partially unannotated drivers.\n",
+        "Found 1 partially unannotated drivers.\n clkload0/Y\n")
+    text += "unconnected driver clkload0/Y\n"
+    with pytest.raises(FlowError, match="1 partially unannotated drivers"):
         flow.worst_slacks(text)
 
 

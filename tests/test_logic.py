@@ -69,16 +69,71 @@ def test_missing_simulator_fails(tmp_path):
     assert "failures" not in result.stdout
 
 
-def test_bit_order_fault_is_caught(tmp_path):
-    require_tools("iverilog", "vvp", "patch")
+def scratch_copy(tmp_path):
     copy = tmp_path / "copy"
     (copy / "benches").mkdir(parents=True)
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     for name in ("logic.py", "logic_tb.sv"):
         shutil.copy(ROOT / "benches" / name, copy / "benches")
+    return copy
+
+
+def mutate(copy, old, new):
+    source = copy / "rtl" / "tank_code_register.sv"
+    text = source.read_text()
+    assert text.count(old) == 1, f"'{old}' is not in the register exactly once"
+    source.write_text(text.replace(old, new))
+
+
+def test_bit_order_fault_is_caught(tmp_path):
+    require_tools("iverilog", "vvp", "patch")
+    copy = scratch_copy(tmp_path)
     patch = ROOT / "tests" / "faults" / "register_lsb_first.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
 
     result = run_bench(copy, tmp_path / "work")
     assert printed(result)["failures"] > 0
-    assert "FAIL 0011 shifted code[3] first, after le" in result.stderr
+    assert "FAIL code 3 trim 6 shifted code[3] first, after le" in result.stderr
+
+
+def test_swapped_fields_are_caught(tmp_path):
+    require_tools("iverilog", "vvp")
+    copy = scratch_copy(tmp_path)
+    mutate(copy, "code <= shift[6:3];", "code <= shift[3:0];")
+    mutate(copy, "trim <= shift[2:0];", "trim <= shift[6:4];")
+
+    result = run_bench(copy, tmp_path / "work")
+    assert printed(result)["failures"] > 0
+    assert "FAIL code 3 trim 6 shifted code[3] first, after le" in result.stderr
+
+
+def test_wrong_trim_reset_is_caught(tmp_path):
+    require_tools("iverilog", "vvp")
+    copy = scratch_copy(tmp_path)
+    mutate(copy, "localparam logic [2:0] RESET_TRIM = 3'b100;", "localparam logic [2:0] RESET_TRIM = 3'b000;")
+
+    result = run_bench(copy, tmp_path / "work")
+    assert printed(result)["failures"] > 0
+    assert "FAIL power-up, during reset" in result.stderr
+
+
+def test_unreset_trim_counts_unknown_outputs(tmp_path):
+    require_tools("iverilog", "vvp")
+    copy = scratch_copy(tmp_path)
+    mutate(copy, "trim <= RESET_TRIM;", "")
+
+    figures = printed(run_bench(copy, tmp_path / "work"))
+    assert figures["unknown_outputs"] > 0
+
+
+def test_reset_that_reloads_on_release_is_caught(tmp_path):
+    require_tools("iverilog", "vvp")
+    copy = scratch_copy(tmp_path)
+    # a latch that follows le while it is high reloads the outputs as rst_n rises
+    mutate(copy, "always_ff @(posedge le or negedge rst_n) begin",
+           "always @(le or rst_n or shift) begin")
+    mutate(copy, "end else begin\n            code", "end else if (le) begin\n            code")
+
+    result = run_bench(copy, tmp_path / "work")
+    assert printed(result)["failures"] > 0
+    assert "FAIL reset while le is high, after reset" in result.stderr
