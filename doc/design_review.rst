@@ -155,8 +155,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R26
      - A 2-bit trim field has no middle step to reset to.
      - low
-     - The trim has eight steps with step 4 at reset. The register does not carry the trim bits yet, so the benches drive them as levels.
-     - signoff/pending (register_trim_bits).
+     - The trim has eight steps with step 4 at reset, and the register carries the trim bits after the tank code (seven bits, trim 3'b100 at reset).
+     - logic bench (logic_failures), register bench (register_code_errors, register_trim_errors).
    * - R27
      - On a fresh clone the README's main job stops with "spice.osdi: there is no file build/model/ampvane.osdi".
      - medium

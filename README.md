@@ -32,15 +32,16 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 
 The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
-The tank code comes from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0. The register does not carry the trim bits yet, so every bench drives trim0..trim2 as levels (signoff/pending, register_trim_bits).
+The tank code and the trim step come from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0 and whose trim[2:0] drive trim2..trim0. The register bench drives the pins through the register, and the other benches drive them as levels.
 
 | Register port | Direction | Function |
 |---|---|---|
 | sclk | input | serial clock up to 50 MHz, data taken on the rising edge |
-| sdata | input | serial data, code[3] first |
-| le | input | the rising edge copies the four shifted bits to code |
-| rst_n | input | low clears the shift register and sets code to 8, asynchronously |
-| code[3:0] | output | tank code to the bank |
+| sdata | input | serial data, seven bits in the order code[3], code[2], code[1], code[0], trim[2], trim[1], trim[0] |
+| le | input | the rising edge copies the seven shifted bits to code and trim; it must rise at least 10 ns after the last rising sclk, and sclk must not rise again until 10 ns after it |
+| rst_n | input | low clears the shift register and sets code to 8 and trim to 4, asynchronously |
+| code[3:0] | output | tank code to the bank (code3..code0) |
+| trim[2:0] | output | trim step to the bias core (trim2..trim0) |
 
 The datasheet (doc/datasheet.md) gives every figure at every corner, the operating conditions, the linearity of the model against the transistors, the whole-chain noise estimate and the plots. The error budget of the trimmed gain is in doc/error_budget.md.
 
@@ -118,7 +119,7 @@ These design targets were measured outside the long runs, on the schematic core 
 | startup | op, then a 1 us supply ramp and a 10% iref step | each stage's current (LNA, buffer, transconductor, quad, IF sources, IF loop) and the IF common mode against the operating point, error_pct, overshoot_pct | bias_startup, bias_settling |
 | if_loop | AC with the LO port terminated, the IF loop broken at the sources' gate by Tian's probe (a series voltage and a shunt current injection), 100 kHz to 20 GHz | phase_margin_deg, unity_gain_mhz, dc_loop_gain_db, gain_margin_db | if_loop_stability |
 | model | the trim bench's search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
-| register | the tank-code search at 27 C and 1.20 V, then the rx with the code shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code | code_sent, code_received, code_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
+| register | the rx with code 3 and trim 6 shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code and trim | code_sent, code_received, code_errors, trim_sent, trim_received, trim_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
 | logic | self-checking Icarus testbench of the register (directed and 4000 random operations) and its reset test | failures, unknown_outputs | logic_failures, logic_unknown_outputs |
 | flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
 | mixer_core_dc | core alone, servo-biased, switched quad | gm_ms | gm_per_side (signoff/mixer_core.toml) |
@@ -154,7 +155,7 @@ The IF common-mode loop settles for about 45 ns after the LO starts, so every ch
 
 ## Tank code and register
 
-The register shifts four bits in on rising sclk, code[3] first, and copies them to code on the rising edge of le. rst_n clears the shift register and sets code to 8, the bank's centre, at once. The logic bench checks it against its own model of the register with directed cases (0011 sent code[3] first must load 3, reset in the middle of a shift, le after two bits) and 4000 random operations from a fixed seed. The register bench runs the same RTL inside the analog run and reads the code back from the bank's switch gates. The flow bench (flow/) takes it through ORFS on ihp-sg13g2 with slow and fast Liberty corners, a 20 ns clock and a 5% derate, and reads the figures from the flow's own reports and SDC.
+The register shifts seven bits in on rising sclk, code[3] first and trim[0] last, and copies them to code and trim on the rising edge of le, which must come at least 10 ns after the last rising sclk. rst_n clears the shift register and sets code to 8, the bank's centre, and trim to step 4 at once. The logic bench checks it against its own model of the register with directed cases (code 3 with trim 6 and code 12 with trim 1, whose fields differ so that a swapped field or a reversed order is caught, all 128 words, reset in the middle of a shift, reset while le is high, le during reset, le after two bits) and 4000 random operations from a fixed seed, and a monitor counts every unknown output bit at any moment after the first reset. The register bench runs the same RTL inside the analog run, shifts in code 3 and trim 6 (0, 0, 1, 1, 1, 1, 0), reads both back from the bank's switch gates and from the trim pins at the bias core, and starts the RF 65 ns after le, because a new trim step moves the bias core's current with a time constant of about 22 ns. A reversed order would load code 7 and trim 4, and swapped fields code 14 and trim 1. The flow bench (flow/) takes it through ORFS on ihp-sg13g2 with slow and fast Liberty corners, a 20 ns clock and a 5% derate, and reads the figures from the flow's own reports and SDC.
 
 ## Commands
 

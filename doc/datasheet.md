@@ -20,17 +20,18 @@ Figures below name the run that made them and say what was simulated. "Extracted
 
 The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels from the start-up bench's operating point with the LO off in the same run, and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
-The tank-code register is a separate logic block whose code[3:0] drive code3..code0. It does not carry the trim bits yet, so trim0..trim2 must be driven as levels.
+The tank-code register is a separate logic block whose code[3:0] drive code3..code0 and whose trim[2:0] drive trim2..trim0.
 
 | Register port | Direction | Function |
 |---|---|---|
-| sclk | input | serial clock, up to 50 MHz, data taken on the rising edge |
-| sdata | input | serial data, code[3] first |
-| le | input | the rising edge copies the four shifted bits to code |
-| rst_n | input | low clears the shift register and sets code to 8, asynchronously |
-| code[3:0] | output | tank code to the bank |
+| sclk | input | serial clock up to 50 MHz, data taken on the rising edge |
+| sdata | input | serial data, seven bits in the order code[3], code[2], code[1], code[0], trim[2], trim[1], trim[0] |
+| le | input | the rising edge copies the seven shifted bits to code and trim; it must rise at least 10 ns after the last rising sclk, and sclk must not rise again until 10 ns after it |
+| rst_n | input | low clears the shift register and sets code to 8 and trim to 4, asynchronously |
+| code[3:0] | output | tank code to the bank (code3..code0) |
+| trim[2:0] | output | trim step to the bias core (trim2..trim0) |
 
-To load code 3, the host shifts 0, 0, 1, 1 on four rising edges of sclk and then raises le.
+To load code 3 with trim step 6, the host shifts 0, 0, 1, 1, 1, 1, 0 on seven rising edges of sclk and raises le at least 10 ns after the last of them. The gain settles within about 65 ns of le, because a new trim step moves the bias core's current with a time constant of about 22 ns.
 
 ## Operating conditions
 
@@ -47,7 +48,7 @@ The five corners of the sign-off are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wc
 
 ## Using it
 
-After power-up, rst_n must be pulsed low once so that the register holds code 8, and the trim pins start at step 4. The production trim is chosen at 27 C and 1.20 V. The chain's AC gain to the transconductor gates is read at all 16 codes at step 4 and the highest is kept (the lower code on a tie). Then the conversion gain is measured at that code over the trim steps, and the step nearest 20.25 dB is kept (the lower step on a tie). One step is 0.57 to 0.65 dB. In the sign-off run the corners chose steps 1 to 3, and the crossings steps 1 to 4, so the range leaves at least one step below and three above. The bias starts by itself from iref.
+After power-up, rst_n must be pulsed low once so that the register holds code 8 and trim step 4. The production trim is chosen at 27 C and 1.20 V. The chain's AC gain to the transconductor gates is read at all 16 codes at step 4 and the highest is kept (the lower code on a tie). Then the conversion gain is measured at that code over the trim steps, and the step nearest 20.25 dB is kept (the lower step on a tie). One step is 0.57 to 0.65 dB. In the sign-off run the corners chose steps 1 to 3, and the crossings steps 1 to 4, so the range leaves at least one step below and three above. The bias starts by itself from iref.
 
 At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.08 V and 1.05 V at ff_cold (start-up bench), so the next stage must accept that common mode or couple through capacitors. The IF common-mode loop holds that level within about 20 mV of vdd less its reference drop, and it takes about 45 ns to settle within 2 mV after the LO starts. A next stage that loads the IF in common mode (a resistor to ground, say) moves the sources' current and not the level, up to the point where the sources run out of current. The LO is terminated on chip at 100 Ohm per side to ground, which is a 200 Ohm differential load and about -9.5 dB of return loss to a 100 Ohm LO driver. The LO drive is the chain's largest lever on gain and linearity, and a weaker LO costs conversion gain.
 
@@ -111,9 +112,9 @@ The LNA's noise figure at the tank is given in the results table (noise bench, .
 
 ## Register and flow
 
-The register was checked three ways. The logic bench runs the RTL in Icarus against a model of its own, with the directed cases (0011 sent code[3] first must load 3, reset in the middle of a shift, le after two bits, every code) and 4000 random operations, and a reset test that counts every unknown output bit. The register bench runs the same RTL inside the analog run through ngspice's d_cosim: a 50 MHz serial host with 200 ps edges and 50 Ohm sources shifts in the code that the trim search chose, and the code is read back from the bank's switch gates before the chain's record starts. The flow bench takes the register through the kit's stock OpenROAD flow at a 20 ns clock with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate, early and late. The results table above gives their figures.
+The register was checked three ways. The logic bench runs the RTL in Icarus against a model of its own, with directed cases (code 3 with trim 6 and code 12 with trim 1, all 128 words, reset in the middle of a shift, reset while le is high, le during reset, le after two bits) and 4000 random operations, and a monitor that counts every unknown output bit at any moment after the first reset. The register bench runs the same RTL inside the analog run through ngspice's d_cosim: a 50 MHz serial host with 200 ps edges and 50 Ohm sources shifts in code 3 and trim 6, and both are read back from the bank's switch gates and the trim pins before the chain's record starts. The flow bench takes the register through the kit's stock OpenROAD flow at a 20 ns clock with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate, early and late. The results table above gives their figures.
 
-The register synthesises to eight flip-flops with asynchronous reset and two inverters. Its setup slack is large because every serial path is one flip-flop deep, and its least hold slack, at the fast corner, is the same-edge check from the shift register to code.
+The register synthesises to 14 flip-flops with asynchronous reset and four inverters. le is timed as a clock 10 ns after sclk, so the transfer from the shift register to the outputs has about 10 ns of setup and hold slack, and the least setup slack is rst_n's recovery against le.
 
 ## Plots
 
@@ -137,9 +138,8 @@ The plots are drawn by doc/plots/plot_figures.py from the sign-off run of the re
 
 | Item | Figure | Limit or target | Where recorded |
 |---|---|---|---|
-| IIP3, stretch (model) | -12.10 dBm worst (ss_cold), -11.50 dBm best (tt) | at least -10 dBm | doc/failures/iip3-miss.md, signoff/pending |
-| Gain after trim at 5.35 GHz | 18.47 dB at ss_hot_bcs | design target 18.5 dB | doc/failures/band-edge-droop.md, signoff/pending |
-| Gain over the supply at 27 C | 0.73 dB from 1.08 to 1.32 V at tt | design target 0.5 dB | doc/failures/bias-supply-gain.md, signoff/pending |
-| Mixer gain over temperature | falls 1.04 dB from -40 to 85 C at tt | the hot corners inside 19 to 21.5 dB with margin | doc/failures/mixer-gain-temperature.md |
-| Transistor two-tone, headroom, chain noise, crossings, mismatch, supply sweep | not run on this design | design targets | signoff/pending |
-| Trim bits in the register | not built | seven-bit register | signoff/pending |
+| IIP3, stretch (model) | -12.11 dBm worst (ss_hot_bcs), -11.21 dBm best (ff_cold) | at least -10 dBm | doc/failures/iip3-miss.md, signoff/pending |
+| IIP3 on transistors | -12.03 dBm at ss_hot_bcs (`make twotone`) | design target -12 dBm | doc/failures/iip3-miss.md, doc/twotone.md |
+| Gain over the supply at 27 C | 0.75 to 0.76 dB from 1.08 to 1.32 V after the trim (`make supply-sweep`) | design target 0.5 dB | doc/failures/bias-supply-gain.md, signoff/pending |
+| Headroom | 11 of 67 devices under their targets without tones, worst -33 mV (xbias.xmp4 at ss_hot) | 100 mV signal path and replicas, 50 mV bias legs | doc/failures/headroom-bias-legs.md, doc/headroom.md |
+| Model IIP3 against transistors | 1.12 dB apart at ss_cold | within 1 dB | doc/twotone.md, signoff/pending |
