@@ -15,10 +15,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rfmeas import find_plot, read_raw  # noqa: E402
-from rfmeas.blockfit import OddPolynomial, fit_after, fit_compression, fit_static  # noqa: E402
+from rfmeas.blockfit import conversion_resistance, fit_cascade  # noqa: E402
 from rfmeas.tone import conversion_gain_db, tone_phasor, window_mean  # noqa: E402
-from rfmeas.twotone import (TwoTone, available_power_dbm, emf_peak_for_dbm, iip3_extrapolated,  # noqa: E402
-                            input_p1db_dbm, two_tone_amplitudes)
+from rfmeas.twotone import (available_power_dbm, emf_peak_for_dbm, iip3_extrapolated, input_p1db_dbm,  # noqa: E402
+                            two_tone_amplitudes)
 from chain_post import RECORD, check_settled, whole_window  # noqa: E402
 from startup_post import BenchError, spice_number  # noqa: E402
 from trim import (SimulationError, chain_gain, deck_circuit, production_search, resolve_includes,  # noqa: E402
@@ -42,6 +42,14 @@ TWO_TONE_WINDOW = (55e-9, 105e-9)
 MODEL_GAIN_LEVEL = -40
 COMPRESSION_LEVELS = tuple(range(-40, -13))
 
+# Transistor two-tone at two levels on the 3:1 line, run only at the corners where the model's IIP3
+# is held to it, since each record costs about five chain records.
+CHECK_CORNERS = ("ss_hot_bcs",)
+CHECK_LEVELS = (-41, -35)
+# the first 50 ns of a transistor record hold a settling transient near -55 dBc
+CHECK_SETTLING = 50e-9
+SLOPE_RANGE = (2.7, 3.3)
+
 # the benches' LO source behind 50 Ohm per side, into the model's 100 Ohm per side
 PORTS = ROOT / "benches/ports.sp"
 LO_SOURCE_LINE = re.compile(r"^Vlo_p\s+los_p\s+0\s+sin\(0\s+(\S+)\s", re.MULTILINE | re.IGNORECASE)
@@ -61,22 +69,25 @@ def lo_emf_side(path=PORTS):
 
 LO_EMF_SIDE = lo_emf_side()
 LO_AMPLITUDE = 2 * LO_EMF_SIDE * LO_TERMINATION / (LO_TERMINATION + LO_SOURCE)
-# IF poles of the mixer model, two at about the IF load's own pole
+# Both IF poles of the mixer model are fixed at about the IF load's own pole. The records hold the
+# IF at 700 MHz alone, which cannot tell the pole from r_conv, so r_conv absorbs their loss there.
 IF_POLE = 2.0e9
-# each polynomial is held beyond this share of the largest amplitude its fit saw
+# each polynomial is held beyond this multiple of the largest amplitude its fit saw
 HOLD_MARGIN = 1.5
 
 LEVEL_LINE = re.compile(r"^\.param pin_dbm=\S+ second_tone=\S+ record=\S+$", re.MULTILINE)
-BIAS_LINE = re.compile(r"^\.param gate_cm=\S+ tail=\S+ if_dc=\S+ lo_dc=\S+ bleed=\S+ supply=\S+$", re.MULTILINE)
+RUN_LINE = re.compile(r"^run$", re.MULTILINE)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+
+# transconductor devices of the core, found by their nets because extraction renames them
+CORE = "mixer_core"
+TRANSCONDUCTOR_NETS = {"p": ("tail_p", "g_p", "vss", "vss"), "n": ("tail_n", "g_n", "vss", "vss")}
+TRANSCONDUCTOR_MODEL = "sg13_lv_nmos"
+CORE_PATH = "xdut.xmix.xcore"
 
 
 def diff(plot, positive, negative):
     return np.real(plot.vector(positive)) - np.real(plot.vector(negative))
-
-
-def mean(plot, name):
-    return window_mean(plot.scale, np.real(plot.vector(name)), *WINDOW)
 
 
 def half_emf(pin_dbm):
@@ -84,7 +95,7 @@ def half_emf(pin_dbm):
     return 0.5 * emf_peak_for_dbm(pin_dbm)
 
 
-# transistor sweeps
+# transistor records
 
 def set_line(text, pattern, line):
     if len(pattern.findall(text)) != 1:
@@ -92,58 +103,122 @@ def set_line(text, pattern, line):
     return pattern.sub(line, text)
 
 
-def sweep_record(folder, code, step, pin_dbm):
+def transconductor_devices(netlist_text):
+    """Instance names of the transconductor on each side of the core in a netlist."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {side: [] for side in TRANSCONDUCTOR_NETS}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == CORE
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) > 5 and words[5] == TRANSCONDUCTOR_MODEL:
+            for side, nets in TRANSCONDUCTOR_NETS.items():
+                if tuple(words[1:5]) == nets:
+                    found[side].append(words[0].lower())
+    missing = [side for side, names in found.items() if not names]
+    if missing:
+        raise SimulationError(f"no transconductor device of {CORE} on side {', '.join(missing)} in the netlist")
+    return found
+
+
+def channel_probe(name):
+    # PSP's ids counts the multiplier and flows into the drain
+    return f"@n.{CORE_PATH}.{name}.n{TRANSCONDUCTOR_MODEL}[ids]"
+
+
+def record_deck(code, step, pin_dbm, tones, record, saves=()):
     deck_path = ROOT / "benches/twotone.sp"
     _, control = split_control(deck_path)
+    if saves:
+        control = set_line(control, RUN_LINE, "save " + " ".join(saves) + "\nrun")
     deck = set_line(deck_circuit(deck_path, code, step), LEVEL_LINE,
-                    f".param pin_dbm={pin_dbm:g} second_tone=0 record={SWEEP_RECORD * 1e9:g}n")
-    run_ngspice(deck + control, folder, "sweep")
+                    f".param pin_dbm={pin_dbm:g} second_tone={tones - 1} record={record * 1e9:g}n")
+    return deck + control
+
+
+def block_amplitudes(t, vector, devices):
+    """Fundamental peak amplitudes at the block boundaries over the settled window of a sweep record."""
+    start, stop = WINDOW
+
+    def tone(wave, freq):
+        return abs(tone_phasor(t, wave, freq, start, stop))
+
+    current = {side: sum(vector(f"i({channel_probe(name)})") for name in names) for side, names in devices.items()}
+    return {
+        "tank": tone(vector("v(xdut.tank_p)") - vector("v(xdut.tank_n)"), F_RF),
+        "gate": tone(vector("v(xdut.xmix.gm_p)") - vector("v(xdut.xmix.gm_n)"), F_RF),
+        "current": tone(current["p"] - current["n"], F_RF),
+        "if": tone(vector("v(if_p)") - vector("v(if_n)"), F_IF),
+    }
+
+
+def sweep_record(folder, code, step, pin_dbm, devices):
+    saves = [channel_probe(name) for names in devices.values() for name in names]
+    run_ngspice(record_deck(code, step, pin_dbm, 1, SWEEP_RECORD, saves), folder, "sweep")
     plot = find_plot(read_raw(folder / "twotone.raw"), "transient")
     t = plot.scale
-    check_settled(t, np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)")), *WINDOW)
-    amplitude = {
-        "port": half_emf(pin_dbm),
-        "tank": abs(tone_phasor(t, diff(plot, "v(xdut.tank_p)", "v(xdut.tank_n)"), F_RF, *WINDOW)),
-        "gate": abs(tone_phasor(t, diff(plot, "v(xdut.xmix.gm_p)", "v(xdut.xmix.gm_n)"), F_RF, *WINDOW)),
-        "if": abs(tone_phasor(t, diff(plot, "v(if_p)", "v(if_n)"), F_IF, *WINDOW)),
-    }
-    bias = {
-        "gate_cm": 0.5 * (mean(plot, "v(xdut.xmix.gm_p)") + mean(plot, "v(xdut.xmix.gm_n)")),
-        "tail": 0.5 * (mean(plot, "v(xdut.xmix.tail_p)") + mean(plot, "v(xdut.xmix.tail_n)")),
-        "if_dc": 0.5 * (mean(plot, "v(if_p)") + mean(plot, "v(if_n)")),
-        "lo_dc": 0.5 * (mean(plot, "v(xdut.xmix.ql_p)") + mean(plot, "v(xdut.xmix.ql_n)")),
-        "bleed": mean(plot, "v(xdut.vb_bleed)"),
-        "supply": mean(plot, "v(vdd)"),
-    }
-    return amplitude, bias
+    if_p, if_n = np.real(plot.vector("v(if_p)")), np.real(plot.vector("v(if_n)"))
+    check_settled(t, if_p, if_n, *WINDOW)
+    amplitude = block_amplitudes(t, lambda name: np.real(plot.vector(name)), devices)
+    amplitude["port"] = half_emf(pin_dbm)
+    return amplitude, 0.5 * window_mean(t, if_p + if_n, *WINDOW)
 
 
-def transconductor_sweep(folder, bias):
-    deck_path = ROOT / "benches/transconductor_dc.sp"
-    circuit, control = split_control(deck_path)
-    values = " ".join(f"{name}={bias[name]:.6f}" for name in ("gate_cm", "tail", "if_dc", "lo_dc", "bleed", "supply"))
-    circuit = set_line(resolve_includes(circuit), BIAS_LINE, f".param {values}")
-    title, _, body = circuit.partition("\n")
-    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n{control}")
-    run_ngspice(deck, folder, "transconductor_dc")
-    plot = find_plot(read_raw(folder / "transconductor_dc.raw"), "dc")
-    # the pair pulls its current out of the tail sources
-    current = -(np.real(plot.vector("i(vt_p)")) - np.real(plot.vector("i(vt_n)")))
-    return np.real(plot.scale), current
+def two_tone_from_raw(raw_path):
+    """Tone and IM3 amplitudes over the last 50 ns of a 105 ns transistor record."""
+    plot = find_plot(read_raw(raw_path), "transient")
+    t = plot.scale
+    stop = float(t[-1])
+    if stop < TWO_TONE_RECORD * (1 - 1e-6):
+        raise SimulationError(f"{raw_path}: the record ends at {stop:.4g} s, short of {TWO_TONE_RECORD:.4g} s")
+    start = stop - (TWO_TONE_WINDOW[1] - TWO_TONE_WINDOW[0])
+    if start < CHECK_SETTLING:
+        raise SimulationError(f"{raw_path}: the window from {start:.4g} s starts inside the settling")
+    return two_tone_amplitudes(t, diff(plot, "v(if_p)", "v(if_n)"), start, stop)
+
+
+def two_tone_record(folder, code, step, pin_dbm):
+    run_ngspice(record_deck(code, step, pin_dbm, 2, TWO_TONE_RECORD), folder, "two_tone")
+    return two_tone_from_raw(folder / "twotone.raw")
+
+
+def transistor_iip3(levels, tones):
+    """IIP3 of the transistor two-tone, which must lie on the 3:1 line."""
+    if len(tones) != len(levels):
+        raise SimulationError(f"{len(tones)} transistor two-tone records for {len(levels)} levels")
+    fit = iip3_extrapolated(levels, tones)
+    if not SLOPE_RANGE[0] <= fit.im3_slope <= SLOPE_RANGE[1]:
+        raise SimulationError(f"the transistor IM3 slope {fit.im3_slope:.2f} lies off the 3:1 line")
+    return fit
+
+
+def iip3_difference(model_iip3_dbm, transistor_iip3_dbm):
+    return model_iip3_dbm - transistor_iip3_dbm
 
 
 # model runs
 
-def model_parameters(lna, buffer, transconductor, gate_max, r_conv, quad, if_max, v_cm, port_max, tank_max):
+def model_parameters(cascade, r_conv, gate_max, if_max, v_cm, port_max, tank_max):
     def poly(fit):
         return f"a1={fit.a1:.8g} a3={fit.a3:.8g} a5={fit.a5:.8g}"
-    return (f".model lna_fit ampvane_lna {poly(lna)} x_max={port_max:.6g}\n"
-            f".model buffer_fit ampvane_buffer {poly(buffer)} x_max={tank_max:.6g}\n"
+    transconductor = cascade.transconductor
+    return (f".model lna_fit ampvane_lna {poly(cascade.lna)} x_max={port_max:.6g}\n"
+            f".model buffer_fit ampvane_buffer {poly(cascade.buffer)} x_max={tank_max:.6g}\n"
             f".model mixer_fit ampvane_mixer g1={transconductor.a1:.8g} g3={transconductor.a3:.8g} "
             f"g5={transconductor.a5:.8g} gate_max={gate_max:.6g} r_lo={LO_TERMINATION:g} "
-            f"lo_amp={LO_AMPLITUDE:.6g} r_conv={r_conv:.8g} f_pole={IF_POLE:g} b3={quad.a3:.8g} "
-            f"b5={quad.a5:.8g} if_max={if_max:.6g} v_cm={v_cm:.6g}\n")
+            f"lo_amp={LO_AMPLITUDE:.6g} r_conv={r_conv:.8g} f_pole={IF_POLE:g} b3={cascade.quad.a3:.8g} "
+            f"b5={cascade.quad.a5:.8g} if_max={if_max:.6g} v_cm={v_cm:.6g}\n")
 
 
 def model_deck(parameters, pin_dbm, tones, record):
@@ -202,8 +277,6 @@ def model_two_tone(folder, parameters, pin_dbm):
     return two_tone_amplitudes(t, v_if, *TWO_TONE_WINDOW)
 
 
-# shares of third-order distortion, referred to the available input power
-
 def iip3_dbm_at_port(amplitude_at_port):
     return available_power_dbm(2 * amplitude_at_port)
 
@@ -211,6 +284,8 @@ def iip3_dbm_at_port(amplitude_at_port):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     try:
+        check = os.environ["SIGNOFF_CORNER"] in CHECK_CORNERS
+        devices = transconductor_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         with ThreadPoolExecutor(JOBS) as pool:
             # the trim bench's own search, so the model sees the codes a tester would set
             search = production_search(work / "trim", pool)
@@ -218,33 +293,32 @@ def main():
             print(f"code = {code}")
             print(f"trim = {step}")
 
-            # transistor sweeps and the chain record
+            # transistor two-tone first, as its records are the longest, then the sweeps and the chain
+            checks = [pool.submit(two_tone_record, work / f"two_tone{abs(level)}", code, step, level)
+                      for level in (CHECK_LEVELS if check else ())]
             chain = pool.submit(chain_gain, work / f"chain_code{code}_step{step}", code, step)
-            sweeps = [pool.submit(sweep_record, work / f"sweep{abs(level)}", code, step, level)
+            sweeps = [pool.submit(sweep_record, work / f"sweep{abs(level)}", code, step, level, devices)
                       for level in SWEEP_LEVELS]
             records = [each.result() for each in sweeps]
             transistor_gain = chain.result()
-        amplitudes = {name: np.array([record[0][name] for record in records]) for name in ("port", "tank", "gate", "if")}
-        bias = records[0][1]
+            transistor_tones = [each.result() for each in checks]
+        amplitudes = {name: np.array([record[0][name] for record in records])
+                      for name in ("port", "tank", "gate", "current", "if")}
+        v_cm = records[0][1]
         for level, (amplitude, _) in zip(SWEEP_LEVELS, records):
             print(f"sweep {level:g} dBm: tank {amplitude['tank'] * 1e3:.3f} mV, gates {amplitude['gate'] * 1e3:.3f} mV, "
-                  f"IF {amplitude['if'] * 1e3:.3f} mV, gain "
+                  f"transconductor {amplitude['current'] * 1e3:.4f} mA, IF {amplitude['if'] * 1e3:.3f} mV, gain "
                   f"{20 * math.log10(amplitude['if'] / amplitude['port']):.3f} dB")
 
         # fits
-        lna = fit_compression(amplitudes["port"], amplitudes["tank"])
-        buffer = fit_compression(amplitudes["tank"], amplitudes["gate"])
-        gate_max = HOLD_MARGIN * float(np.max(amplitudes["gate"]))
-        v_diff, current = transconductor_sweep(work / "transconductor", bias)
-        transconductor = fit_static(v_diff, current, gate_max)
-        if_gain, quad = fit_after(transconductor, amplitudes["gate"], amplitudes["if"])
-        pole = abs(1 / (1 + 1j * F_IF / IF_POLE)) ** 2
-        r_conv = 2 * if_gain / (transconductor.a1 * pole)
+        cascade = fit_cascade(amplitudes["port"], amplitudes["tank"], amplitudes["gate"], amplitudes["current"],
+                              amplitudes["if"])
+        r_conv = conversion_resistance(cascade.if_gain, cascade.transconductor.a1, F_IF, IF_POLE)
+        largest = {name: float(np.max(values)) for name, values in amplitudes.items()}
         parameters = model_parameters(
-            lna, buffer, transconductor, gate_max, r_conv, quad,
-            if_max=HOLD_MARGIN * if_gain * float(np.max(amplitudes["gate"])),
-            v_cm=bias["if_dc"], port_max=HOLD_MARGIN * float(np.max(amplitudes["port"])),
-            tank_max=HOLD_MARGIN * float(np.max(amplitudes["tank"])))
+            cascade, r_conv, gate_max=HOLD_MARGIN * largest["gate"],
+            if_max=HOLD_MARGIN * cascade.if_gain * largest["gate"], v_cm=v_cm,
+            port_max=HOLD_MARGIN * largest["port"], tank_max=HOLD_MARGIN * largest["tank"])
         (work / "model_parameters.sp").write_text(parameters)
 
         # model runs
@@ -254,6 +328,7 @@ def main():
         compression = [model_gain(work / f"model_compression{abs(level)}", parameters, level)
                        for level in COMPRESSION_LEVELS]
         p1db = input_p1db_dbm(COMPRESSION_LEVELS, compression)
+        transistor = transistor_iip3(CHECK_LEVELS, transistor_tones) if check else None
 
         # curves for the datasheet's plots
         curves = {
@@ -268,35 +343,40 @@ def main():
             "two_tone_v": [[tone.fund_low, tone.fund_high, tone.im3_low, tone.im3_high] for tone in tones],
         }
         (work / "model_curves.json").write_text(json.dumps(curves, indent=1))
-    except (SimulationError, ValueError, KeyError) as error:
+    except (SimulationError, ValueError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # fitted parameters and the shares of IM3, each referred to the port
-    ahead_of_gates = lna.a1 * buffer.a1
-    print(f"lna_a1 = {lna.a1:.5g}")
-    print(f"lna_a3 = {lna.a3:.5g}")
-    print(f"lna_a5 = {lna.a5:.5g}")
-    print(f"buffer_a1 = {buffer.a1:.5g}")
-    print(f"buffer_a3 = {buffer.a3:.5g}")
-    print(f"buffer_a5 = {buffer.a5:.5g}")
-    print(f"transconductor_g1_ms = {transconductor.a1 * 1e3:.5g}")
-    print(f"transconductor_g3 = {transconductor.a3:.5g}")
-    print(f"transconductor_g5 = {transconductor.a5:.5g}")
+    # fitted parameters, a zero fifth-order term being one the sweep did not resolve
+    for name, fit in (("lna", cascade.lna), ("buffer", cascade.buffer)):
+        print(f"{name}_a1 = {fit.a1:.5g}")
+        print(f"{name}_a3 = {fit.a3:.5g}")
+        print(f"{name}_a5 = {fit.a5:.5g}")
+    print(f"transconductor_g1_ms = {cascade.transconductor.a1 * 1e3:.5g}")
+    print(f"transconductor_g3 = {cascade.transconductor.a3:.5g}")
+    print(f"transconductor_g5 = {cascade.transconductor.a5:.5g}")
     print(f"mixer_r_conv = {r_conv:.5g}")
-    print(f"quad_b3 = {quad.a3:.5g}")
-    print(f"quad_b5 = {quad.a5:.5g}")
-    print(f"gain_ahead_of_gates_db = {20 * math.log10(ahead_of_gates):.3f}")
-    print(f"share_lna_iip3_dbm = {iip3_dbm_at_port(lna.iip3_amplitude()):.3f}")
-    print(f"share_buffer_iip3_dbm = {iip3_dbm_at_port(buffer.iip3_amplitude() / lna.a1):.3f}")
-    print(f"share_transconductor_iip3_dbm = {iip3_dbm_at_port(transconductor.iip3_amplitude() / ahead_of_gates):.3f}")
-    print(f"share_quad_if_iip3_dbm = {iip3_dbm_at_port(quad.iip3_amplitude() / (ahead_of_gates * if_gain)):.3f}")
+    print(f"mixer_if_pole_fixed_ghz = {IF_POLE / 1e9:g}")
+    print(f"quad_b3 = {cascade.quad.a3:.5g}")
+    print(f"quad_b5 = {cascade.quad.a5:.5g}")
+    print(f"gain_ahead_of_gates_db = {20 * math.log10(cascade.gain_ahead_of_gates()):.3f}")
+
+    # shares of IM3, each referred to the available input power
+    for name, amplitude in cascade.iip3_shares().items():
+        print(f"share_{name}_iip3_dbm = {iip3_dbm_at_port(amplitude):.3f}")
+
     print(f"im3_slope = {iip3.im3_slope:.3f}")
     print(f"model_gain_db = {gain:.3f}")
     print(f"transistor_gain_db = {transistor_gain:.3f}")
     print(f"iip3_dbm = {iip3.iip3_dbm:.3f}")
     print(f"p1db_dbm = {p1db:.3f}")
     print(f"gain_error_db = {abs(gain - transistor_gain):.3f}")
+    if transistor is not None:
+        difference = iip3_difference(iip3.iip3_dbm, transistor.iip3_dbm)
+        print(f"transistor_iip3_dbm = {transistor.iip3_dbm:.3f}")
+        print(f"transistor_im3_slope = {transistor.im3_slope:.3f}")
+        print(f"model_iip3_difference_db = {difference:.3f}")
+        print(f"model_iip3_error_db = {abs(difference):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Odd-polynomial block models fitted to single-tone compression and to static transfer sweeps."""
+"""Odd-polynomial block models fitted to single-tone compression sweeps, and the cascade they make."""
 
 from __future__ import annotations
 
@@ -10,6 +10,9 @@ import numpy as np
 
 # fundamental of a_n x^n driven by A cos(wt) is WEIGHT[n] a_n A^n
 WEIGHT = {1: 1.0, 3: 0.75, 5: 0.625}
+# A fifth-order term is fitted only where the block's gain moves at least this much over its
+# sweep, because a shallower sweep leaves it to the fit's residue and its sign wanders by corner.
+FIFTH_ORDER_DEPTH_DB = 0.5
 
 
 @dataclass(frozen=True)
@@ -45,6 +48,8 @@ def _check(inputs, outputs, terms):
         raise ValueError("a block amplitude is not a finite number")
     if len(x) < terms + 1:
         raise ValueError(f"{len(x)} points cannot fit {terms} terms with a residual left")
+    if np.any(x <= 0) or np.any(y <= 0):
+        raise ValueError("single-tone amplitudes must be positive")
     return x, y
 
 
@@ -59,33 +64,39 @@ def _solve(columns, y):
     return solution / scale
 
 
+def depth_db(inputs, outputs) -> float:
+    """How far the gain at the largest input lies from the gain at the smallest, in dB."""
+    x, y = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    gain = y / x
+    return abs(20 * math.log10(gain[np.argmax(x)] / gain[np.argmin(x)]))
+
+
+def fifth_order_kept(poly: OddPolynomial, amplitude: float) -> bool:
+    """The fifth-order term stays below the third at this input amplitude."""
+    return abs(poly.a5) * amplitude ** 2 <= abs(poly.a3)
+
+
 def fit_compression(inputs: Sequence[float], outputs: Sequence[float], orders=(1, 3, 5)) -> OddPolynomial:
     """Odd polynomial whose fundamental passes through single-tone (input, output) peak amplitudes."""
     x, y = _check(inputs, outputs, len(orders))
-    if np.any(x <= 0) or np.any(y <= 0):
-        raise ValueError("single-tone amplitudes must be positive")
     # fitted as gain against amplitude, so each level weighs the same in dB
     coefficients = _solve([WEIGHT[order] * x ** (order - 1) for order in orders], y / x)
     terms = dict(zip(orders, coefficients))
     return OddPolynomial(*(float(terms.get(order, 0.0)) for order in (1, 3, 5)))
 
 
-def fit_static(x: Sequence[float], y: Sequence[float], x_max: float, orders=(1, 3, 5)) -> OddPolynomial:
-    """Odd polynomial fitted to the odd part of a static transfer y(x), for |x| up to x_max.
+def fit_resolved(inputs: Sequence[float], outputs: Sequence[float]) -> OddPolynomial:
+    """Cubic fit, with a fifth-order term only where the sweep resolves it.
 
-    The sweep must be symmetric about zero, so that y(x) - y(-x) can be formed point by point.
+    The fifth-order term needs FIFTH_ORDER_DEPTH_DB of compression or expansion over the sweep,
+    and must stay below the third-order term at the largest amplitude fitted.
     """
-    x, y = _check(x, y, len(orders))
-    order = np.argsort(x)
-    x, y = x[order], y[order]
-    if not np.allclose(x, -x[::-1], atol=1e-9 * max(1.0, float(np.max(np.abs(x))))):
-        raise ValueError("the static sweep is not symmetric about zero")
-    odd = 0.5 * (y - y[::-1])
-    keep = (x > 0) & (x <= x_max * (1 + 1e-9))
-    x_fit, odd_fit = _check(x[keep], odd[keep], len(orders))
-    coefficients = _solve([x_fit ** order for order in orders], odd_fit)
-    terms = dict(zip(orders, coefficients))
-    return OddPolynomial(*(float(terms.get(order, 0.0)) for order in (1, 3, 5)))
+    x, y = _check(inputs, outputs, 2)
+    if depth_db(x, y) >= FIFTH_ORDER_DEPTH_DB:
+        full = fit_compression(x, y)
+        if fifth_order_kept(full, float(np.max(x))):
+            return full
+    return fit_compression(x, y, orders=(1, 3))
 
 
 def fit_after(front: OddPolynomial, inputs: Sequence[float], outputs: Sequence[float]) -> tuple[float, OddPolynomial]:
@@ -93,14 +104,69 @@ def fit_after(front: OddPolynomial, inputs: Sequence[float], outputs: Sequence[f
 
     The front end's fundamental, normalised by its own a1, gives u. The output is modelled as
     y = x + b3 x^3 + b5 x^5 on x = gain u, and (gain, b3, b5) come from one linear fit of y/u.
+    The fifth-order term follows the rule of fit_resolved, on x.
     """
-    amplitudes, y = _check(inputs, outputs, 3)
-    if np.any(amplitudes <= 0) or np.any(y <= 0):
-        raise ValueError("single-tone amplitudes must be positive")
+    amplitudes, y = _check(inputs, outputs, 2)
     u = front.fundamental(amplitudes) / front.a1
     if np.any(u <= 0):
         raise ValueError("the front end's fundamental turns negative inside the sweep")
-    gain, c3, c5 = _solve([np.ones_like(u), WEIGHT[3] * u ** 2, WEIGHT[5] * u ** 4], y / u)
-    if gain <= 0:
-        raise ValueError(f"the fitted gain {gain:.4g} is not positive")
-    return float(gain), OddPolynomial(1.0, float(c3 / gain ** 3), float(c5 / gain ** 5))
+
+    def solve(orders):
+        if len(u) < len(orders) + 2:
+            raise ValueError(f"{len(u)} points cannot fit {len(orders) + 1} terms with a residual left")
+        gain, *terms = _solve([np.ones_like(u), *(WEIGHT[order] * u ** (order - 1) for order in orders)], y / u)
+        if gain <= 0:
+            raise ValueError(f"the fitted gain {gain:.4g} is not positive")
+        scaled = {order: float(term / gain ** order) for order, term in zip(orders, terms)}
+        return float(gain), OddPolynomial(1.0, scaled.get(3, 0.0), scaled.get(5, 0.0))
+
+    if depth_db(u, y) >= FIFTH_ORDER_DEPTH_DB:
+        gain, stage = solve((3, 5))
+        if fifth_order_kept(stage, gain * float(np.max(u))):
+            return gain, stage
+    return solve((3,))
+
+
+def pole_factor(f_if: float, f_pole: float) -> float:
+    """Gain at f_if of two real poles at f_pole."""
+    return 1.0 / (1.0 + (f_if / f_pole) ** 2)
+
+
+def conversion_resistance(if_gain: float, g1: float, f_if: float, f_pole: float) -> float:
+    """r_conv of the mixer model that gives if_gain of IF per volt at the gates.
+
+    The LO's unit sine puts half of the RF current at the IF, hence the factor 2.
+    """
+    if not (if_gain > 0 and g1 > 0):
+        raise ValueError(f"IF gain {if_gain:.4g} and g1 {g1:.4g} must both be positive")
+    return 2 * if_gain / (g1 * pole_factor(f_if, f_pole))
+
+
+@dataclass(frozen=True)
+class Cascade:
+    """Block polynomials from the port to the IF; if_gain is the IF amplitude per volt at the gates."""
+    lna: OddPolynomial
+    buffer: OddPolynomial
+    transconductor: OddPolynomial
+    if_gain: float
+    quad: OddPolynomial
+
+    def gain_ahead_of_gates(self) -> float:
+        return self.lna.a1 * self.buffer.a1
+
+    def iip3_shares(self) -> dict[str, float]:
+        """Port amplitude per tone at which each block's own IM3 would meet the tones."""
+        ahead = self.gain_ahead_of_gates()
+        return {
+            "lna": self.lna.iip3_amplitude(),
+            "buffer": self.buffer.iip3_amplitude() / self.lna.a1,
+            "transconductor": self.transconductor.iip3_amplitude() / ahead,
+            "quad_if": self.quad.iip3_amplitude() / (ahead * self.if_gain),
+        }
+
+
+def fit_cascade(port, tank, gate, current, if_amplitude) -> Cascade:
+    """Each block from the single-tone amplitudes at its own boundaries, the quad and IF term from the rest."""
+    transconductor = fit_resolved(gate, current)
+    if_gain, quad = fit_after(transconductor, gate, if_amplitude)
+    return Cascade(fit_resolved(port, tank), fit_resolved(tank, gate), transconductor, if_gain, quad)

@@ -4,14 +4,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from rfmeas.blockfit import OddPolynomial  # noqa: E402
-from rfmeas.twotone import iip3_dbm, iip3_extrapolated  # noqa: E402
+from rfmeas import RawFileError  # noqa: E402
+from rfmeas.blockfit import Cascade, OddPolynomial, conversion_resistance  # noqa: E402
+from rfmeas.twotone import TwoTone, iip3_dbm, iip3_extrapolated  # noqa: E402
 from trim import SimulationError  # noqa: E402
 
 
@@ -35,14 +37,12 @@ def folder_with_model(base, name, osdi):
 
 
 def parameters(quad_b3=0.0, lna_a3=0.0):
-    # 20 dB in the LNA, unity buffer, and r_conv chosen for unity gain from the gates to the IF
-    g1 = 0.01
-    pole = abs(1 / (1 + 1j * model.F_IF / model.IF_POLE)) ** 2
-    r_conv = 2 / (g1 * pole)
-    return model.model_parameters(
-        OddPolynomial(10.0, lna_a3), OddPolynomial(1.0), OddPolynomial(g1), gate_max=10.0,
-        r_conv=r_conv, quad=OddPolynomial(1.0, quad_b3), if_max=100.0, v_cm=0.7,
-        port_max=10.0, tank_max=100.0)
+    # 20 dB in the LNA, unity buffer, and unity gain from the gates to the IF
+    cascade = Cascade(OddPolynomial(10.0, lna_a3), OddPolynomial(1.0), OddPolynomial(0.01), 1.0,
+                      OddPolynomial(1.0, quad_b3))
+    r_conv = conversion_resistance(1.0, 0.01, model.F_IF, model.IF_POLE)
+    return model.model_parameters(cascade, r_conv, gate_max=10.0, if_max=100.0, v_cm=0.7, port_max=10.0,
+                                  tank_max=100.0)
 
 
 def test_lo_amplitude_of_the_bench_source_into_the_model():
@@ -102,3 +102,107 @@ def test_model_im3_slope(tmp_path, osdi):
 def test_level_line_must_be_there_once():
     with pytest.raises(SimulationError):
         model.set_line("* no level here\n", model.LEVEL_LINE, ".param pin_dbm=-40 second_tone=0 record=20n")
+
+
+# transistor records
+
+MERGED_CORE = """.subckt mixer_core g_p g_n lo_p lo_n if_p if_n tail_p tail_n vb_bleed vdd vss
+XM0 if_n lo_n tail_p vss sg13_lv_nmos w=2u m=80 l=0.13u
+XM3 tail_p vb_bleed vdd vdd sg13_lv_pmos w=1.5u m=80 l=0.35u
+XM4 tail_n g_n vss vss sg13_lv_nmos w=2u m=80
++ l=0.13u
+XM9 tail_p g_p vss vss sg13_lv_nmos w=2u m=80 l=0.13u
+XM11 tail_p tail_p tail_p vss sg13_lv_nmos w=2u m=4 l=0.13u
+.ends mixer_core
+.subckt other g_p tail_p vss
+XM9 tail_p g_p vss vss sg13_lv_nmos w=2u l=0.13u
+.ends other
+"""
+
+
+def test_transconductor_devices_found_by_their_nets():
+    assert model.transconductor_devices(MERGED_CORE) == {"p": ["xm9"], "n": ["xm4"]}
+    schematic = (ROOT / "circuits/mixer_core.sp").read_text()
+    assert model.transconductor_devices(schematic) == {"p": ["xmg_p"], "n": ["xmg_n"]}
+    with pytest.raises(SimulationError, match="side n"):
+        model.transconductor_devices(MERGED_CORE.replace("XM4 tail_n g_n", "XM4 tail_n g_p"))
+
+
+def test_sweep_deck_saves_the_channel_currents(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = model.record_deck(7, 2, -36, 1, 60e-9, [model.channel_probe("xm9")])
+    assert ".param pin_dbm=-36 second_tone=0 record=60n" in deck
+    assert "save @n.xdut.xmix.xcore.xm9.nsg13_lv_nmos[ids]\nrun\n" in deck
+
+
+# A sweep record of a known cascade whose first 50 ns run 50% high, as a settling transient would.
+TANK, GATE, CURRENT, IF = 0.2, 0.1, 3.5e-3, 0.22
+DEVICES = {"p": ["xm9"], "n": ["xm4"]}
+
+
+def sweep_vectors():
+    t = np.linspace(0, model.SWEEP_RECORD, 30001)
+    settling = np.where(t < 50e-9, 1.5, 1.0)
+    rf = np.cos(2 * np.pi * model.F_RF * t + 0.4) * settling
+    if_wave = np.cos(2 * np.pi * model.F_IF * t - 0.9) * settling
+    vectors = {
+        "v(xdut.tank_p)": 0.9 + 0.5 * TANK * rf, "v(xdut.tank_n)": 0.9 - 0.5 * TANK * rf,
+        "v(xdut.xmix.gm_p)": 0.6 + 0.5 * GATE * rf, "v(xdut.xmix.gm_n)": 0.6 - 0.5 * GATE * rf,
+        f"i({model.channel_probe('xm9')})": 2e-3 + 0.5 * CURRENT * rf,
+        f"i({model.channel_probe('xm4')})": 2e-3 - 0.5 * CURRENT * rf,
+        "v(if_p)": 0.7 + 0.5 * IF * if_wave, "v(if_n)": 0.7 - 0.5 * IF * if_wave,
+    }
+    return t, vectors
+
+
+def test_block_amplitudes_read_the_settled_window():
+    t, vectors = sweep_vectors()
+    amplitudes = model.block_amplitudes(t, vectors.__getitem__, DEVICES)
+    assert amplitudes["tank"] == pytest.approx(TANK, rel=1e-3)
+    assert amplitudes["gate"] == pytest.approx(GATE, rel=1e-3)
+    assert amplitudes["current"] == pytest.approx(CURRENT, rel=1e-3)
+    assert amplitudes["if"] == pytest.approx(IF, rel=1e-3)
+
+
+# Two-tone IF of a memoryless cubic with its intercept at 10 dBm per tone (2.828 V EMF), in 105 ns
+# records whose first 50 ns carry a spur at 740 MHz, as the transistors' settling does.
+INTERCEPT_EMF = math.sqrt(8.0)
+LINEAR = 3.0
+CUBIC = -4 * LINEAR / (3 * INTERCEPT_EMF ** 2)
+
+
+def two_tone_record(write_raw, path, pin_dbm, stop=105e-9):
+    emf = math.sqrt(0.8 * 10 ** (pin_dbm / 10))
+    t = np.linspace(0, stop, int(stop / 4e-12) + 1)
+    drive = emf * (np.cos(2 * np.pi * 700e6 * t + 0.3) + np.cos(2 * np.pi * 720e6 * t - 1.1))
+    v_if = LINEAR * drive + CUBIC * drive ** 3 + np.where(t < 50e-9, 0.01 * emf, 0) * np.cos(2 * np.pi * 740e6 * t)
+    return write_raw(path, [("Transient Analysis", {"time": t, "v(if_p)": 0.7 + 0.5 * v_if,
+                                                    "v(if_n)": 0.7 - 0.5 * v_if})])
+
+
+def test_transistor_iip3_of_a_known_cubic(tmp_path, write_raw):
+    tones = [model.two_tone_from_raw(two_tone_record(write_raw, tmp_path / f"tone{abs(level)}.raw", level))
+             for level in model.CHECK_LEVELS]
+    fit = model.transistor_iip3(model.CHECK_LEVELS, tones)
+    assert fit.iip3_dbm == pytest.approx(10.0, abs=0.02)
+    assert fit.im3_slope == pytest.approx(3.0, abs=0.01)
+    # the model 0.4 dB under the transistors reads -0.4
+    assert model.iip3_difference(9.6, fit.iip3_dbm) == pytest.approx(-0.4, abs=0.02)
+
+
+def test_transistor_iip3_refuses_levels_out_of_order(tmp_path, write_raw):
+    tones = [model.two_tone_from_raw(two_tone_record(write_raw, tmp_path / f"tone{abs(level)}.raw", level))
+             for level in model.CHECK_LEVELS]
+    with pytest.raises(ValueError):
+        model.transistor_iip3(model.CHECK_LEVELS[::-1], tones)
+
+
+def test_missing_transistor_record_fails(tmp_path, write_raw):
+    with pytest.raises(RawFileError):
+        model.two_tone_from_raw(tmp_path / "absent.raw")
+    short = two_tone_record(write_raw, tmp_path / "short.raw", -41, stop=60e-9)
+    with pytest.raises(SimulationError, match="short of"):
+        model.two_tone_from_raw(short)
+    with pytest.raises(SimulationError, match="1 transistor two-tone records for 2 levels"):
+        model.transistor_iip3(model.CHECK_LEVELS, [TwoTone(0.1, 0.1, 1e-4, 1e-4)])
