@@ -16,7 +16,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - A starved quad clips early, and IIP3 falls near -18 dBm.
      - high
      - Bleed pair in the mixer core, set by a replica stack. The quad runs 2.12 mA per tail at tt with the LO on (chain bench) and the bleed takes about half of the transconductor current.
-     - chain.iq_ma. IIP3: the model's iip3 row at every corner, and `make twotone` (not run on this design).
+     - chain.iq_ma. IIP3: the model's iip3 row at every corner, and `make twotone`.
    * - R2
      - The LNA gives far more than its budget, or its tank Q is too low to trim.
      - high
@@ -81,7 +81,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - Transconductor with 28 mV of margin at ss_hot, quad-gate and bleed replicas in triode.
      - high
      - Level shift by rppd in the bleed stack, wider quad, near-weak-inversion mirrors. Bias legs and the quad at its LO peak stay under 100 mV (doc/failures/headroom-bias-legs.md).
-     - `make headroom` (not run on this design, signoff/pending).
+     - `make headroom` (doc/failures/headroom-bias-legs.md).
    * - R12
      - The raw reader refuses repeated noise vectors, and four one-line mutations pass every test.
      - medium
@@ -125,8 +125,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R20
      - IM3 rises from -71.7 dBc at the transconductor gates to -43.2 dBc in the IF current, because the conducting quad device sits 224 mV inside triode at its LO peak with the IF at 0.66 V. IIP3 -17.2 to -18.1 dBm at tt and ss_hot (model).
      - high
-     - A PMOS source beside each IF load resistor and a common-mode loop hold the IF about 0.3 V below vdd, the quad is 160 um a device on a 1.7 nH tail coil, and the gain ahead of the mixer is 1.5 dB lower. The model gives -12.10 to -11.50 dBm over the corners. `make twotone` gave -12.4 to -13.4 dBm on transistors at five of six cases on the design before the short-device core, short of the -12 dBm design target (doc/failures/iip3-miss.md), and has not been run on this design.
-     - the model's iip3 row at every corner, `make twotone` (not run on this design).
+     - A PMOS source beside each IF load resistor and a common-mode loop hold the IF about 0.3 V below vdd, the quad is 160 um a device on a 1.7 nH tail coil, and the gain ahead of the mixer is 1.5 dB lower. The model gives -12.11 to -11.21 dBm over the corners (sign-off run of commit 26c5f54). `make twotone` on commit 26c5f54 gives -10.53 to -12.03 dBm on transistors, short of the -12 dBm design target at ss_hot_bcs by 0.03 dB (doc/failures/iip3-miss.md).
+     - the model's iip3 row at every corner, the model_iip3_agreement row at ss_hot_bcs, `make twotone`.
    * - R21
      - The trimmed gain at tt spans 21.35 to 23.73 dB from -40 to 85 C, which a trim at one temperature cannot take out.
      - high
@@ -141,7 +141,7 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
      - Open-mirror IF sources sit in triode with bcs resistors at 85 C, because their vds is (I_q - I_ifs) R_L.
      - high
      - The loop sets the sources' current, so their vds is the loop's drop in volts. The drop's reference is half iref and half core current, so it holds over the resistor corner (doc/failures/if-drop-resistor-corner.md).
-     - if_loop bench (if_loop_stability), `make headroom` with and without tones and `make twotone` at ss_hot_bcs (neither run on this design).
+     - if_loop bench (if_loop_stability), `make headroom` with and without tones and `make twotone` at ss_hot_bcs.
    * - R24
      - A 2-bit trim cannot hold a 2.5 dB window, and the gain table did not add up.
      - medium
@@ -165,8 +165,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R28
      - The model's IIP3 is held by nothing, its transconductor comes from a DC sweep, and a fifth-order LNA term outweighs the third.
      - medium
-     - Not built yet. The model's IIP3 is compared with the transistors only by `make twotone`, which has not been run on this design.
-     - signoff/pending (model_single_tone_fit, model_iip3_agreement).
+     - The model bench fits every block, the transconductor included, from its own single-tone chain records, keeps a fifth-order term only where the sweep resolves it, and runs a transistor two-tone at ss_hot_bcs, where the model's IIP3 is held within 1 dB (model_iip3_agreement).
+     - model bench (iip3, model_gain_error, model_iip3_agreement), tests/test_blockfit.py, tests/test_model.py.
    * - R29
      - The chain at tt spans 21.27 to 24.89 dB from 1.08 to 1.32 V, which the per-corner trim hid.
      - high

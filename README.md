@@ -85,16 +85,15 @@ Four planted faults, each a patch applied by signoff to a copy of the project, m
 
 These runs are too long for CI. Each is a make target that writes its table under doc/, with the command and commit that made it. A target missed there is recorded in a failure note under doc/failures/.
 
-| Target | Command | Table |
+| Target | Command | Result on commit 26c5f54 |
 |---|---|---|
-| Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | doc/twotone.md |
-| 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | doc/headroom.md |
-| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | doc/chain_noise.md |
-| Trimmed gain 19 to 21.5 dB and both band edges at least 18.5 dB at every crossing | `make crossings` | doc/crossings.md |
-| Offset sigma (200 samples at tt) and trimmed-gain mismatch (30 samples at tt and at ss_cold, each trimmed on its own) | `make mismatch` | doc/mismatch.md |
-| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C, and within 0.3 dB at 45 and 55 uA of iref | `make supply-sweep` | doc/supply_sweep.md |
-
-None of these has been run on the present design (the short-device core, the cascoded buffer and the production trim), so their tables are not in the tree and the targets stand in signoff/pending (longruns_current_design). The tables made on the design before were removed with it.
+| Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | IIP3 -10.53 to -12.03 dBm, missed at ss_hot_bcs by 0.03 dB; P1dB -20.20 dBm at tt; the model within 0.5 dB except 1.12 dB at ss_cold (doc/twotone.md) |
+| 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | 11 of 67 devices miss at some corner, worst -33 mV at xbias.xmp4 (doc/headroom.md, doc/failures/headroom-bias-legs.md) |
+| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | 3.44 (ff_cold) to 5.58 dB (ss_hot), 3.73 to 5.84 dB with the image band (doc/chain_noise.md) |
+| Trimmed gain 19 to 21.5 dB and both band edges at least 18.5 dB at every crossing | `make crossings` | met at all 13: 19.23 to 20.48 dB, band edges 18.67 dB least (doc/crossings.md) |
+| Offset sigma (200 samples at tt) and trimmed-gain mismatch (30 samples at tt and at ss_cold, each trimmed on its own) | `make mismatch` | offset sigma 3.13 mV; trimmed gain sigma 0.68 dB at tt and 1.00 dB at ss_cold, one sample at 17.70 dB (doc/mismatch.md, doc/failures/trimmed-gain-mismatch.md) |
+| Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C, and within 0.3 dB at 45 and 55 uA of iref | `make supply-sweep` | supply span 0.75 to 0.76 dB, missed; iref -0.16 and +0.15 dB (doc/supply_sweep.md) |
+| Merged and per-finger extracted core agree within 0.05 dB and 0.5% of current | `make merge-check` | doc/merged_fingers.md |
 
 These design targets were measured outside the long runs, on the schematic core at tt with the codes held at code 7 and step 3, with `signoff sim signoff/ampvane.toml chain --schematic --at ...` on commit 073cc1f (the circuits of commit 26c5f54), and from the sign-off run of the results:
 

@@ -108,7 +108,17 @@ A designer who needs more input range can take it from the gain: every dB taken 
 
 ## Noise
 
-The LNA's noise figure at the tank is given in the results table (noise bench, .noise at 5.2 GHz, code 8, 290 K source). The whole chain's noise figure is an estimate built from .noise runs by `make chain-noise`, with the LO off and the quad at its DC bias, and it has not been run on this design.
+The LNA's noise figure at the tank is given in the results table (noise bench, .noise at 5.2 GHz, code 8, 290 K source). The whole chain's noise figure is an estimate built from .noise runs by `make chain-noise`, with the LO off and the quad at its DC bias, at each corner's trimmed codes (doc/chain_noise.md, commit 26c5f54, extracted core). It leaves out the switching itself, so it is not a simulation of the mixer's noise.
+
+| Corner | LNA NF (dB) | NF to the transconductor gates (dB) | Chain NF, estimate (dB) | With the image band ahead of the tails (dB) |
+|---|---|---|---|---|
+| tt | 2.51 | 3.45 | 4.51 | 4.79 |
+| ss_hot | 3.05 | 4.23 | 5.58 | 5.84 |
+| ss_cold | 2.20 | 3.11 | 4.16 | 4.42 |
+| ff_cold | 1.93 | 2.65 | 3.44 | 3.73 |
+| ss_hot_bcs | 2.75 | 3.81 | 5.08 | 5.39 |
+
+The LNA column here is at the trimmed code, so it differs from the results table's figure at code 8.
 
 ## Register and flow
 

@@ -16,7 +16,7 @@ The conversion gain after trim must stay at or above 18 dB at every corner, and 
 | Band edges | trim bench in the `make signoff` run above | -0.18 to -0.32 dB at 5.15 GHz and -0.52 to -0.68 dB at 5.35 GHz against 5.2 GHz |
 | Extraction | chain at tt at the reset codes: schematic core (`signoff sim --schematic` on commit 26c5f54) against the extracted core (the `make signoff` run above) | +0.17 dB (20.92 against 21.09 dB) |
 | Model | model bench in the `make signoff` run above, every corner | the model's gain lies within 0.02 dB of the transistors' |
-| Mismatch | `make mismatch` | see doc/mismatch.md |
+| Mismatch | `make mismatch` on commit 26c5f54, 30 samples at tt and at ss_cold, each trimmed on its own, extracted core | sigma 0.68 dB at tt (18.62 to 22.99 dB) and 1.00 dB at ss_cold (17.70 to 23.64 dB); about half the samples end the search at step 0 or 7 |
 
 The corners combine the temperature and supply terms. ss_hot, ss_cold and ss_hot_bcs sit at 1.08 V, which takes about 0.4 dB, and at a temperature end, which takes another 0.2 to 0.3 dB, so they are the three lowest corners. ff_cold gains at 1.32 V about what it loses at -40 C.
 
@@ -26,4 +26,6 @@ The main devices' gm follows 1/R of the core's rppd within 2% from -40 to 85 C, 
 
 ## Against the floor
 
-The lowest corner, ss_hot, keeps 1.25 dB over the 18 dB floor at 5.2 GHz and 0.19 dB over the 18.5 dB design target at 5.35 GHz. The largest term left is the supply, about 0.4 dB at 1.08 V (doc/failures/bias-supply-gain.md, signoff/pending). The LO level comes next, and it is the user's: 2 dB less LO drive than the 0 dBm of every bench takes about 0.6 dB.
+The lowest corner, ss_hot, keeps 1.25 dB over the 18 dB floor at 5.2 GHz and 0.19 dB over the 18.5 dB design target at 5.35 GHz. At the nominal part the largest term left is the supply, about 0.4 dB at 1.08 V (doc/failures/bias-supply-gain.md, signoff/pending). The LO level comes next, and it is the user's: 2 dB less LO drive than the 0 dBm of every bench takes about 0.6 dB.
+
+Mismatch is the largest term. Before the trim the samples spread by a sigma of 1.84 dB at tt, because the bias core's small devices set every stage's current, and the trim's range of about 2.4 dB down and 1.8 dB up from step 4 cannot take that out. One sample of 30 at ss_cold fell to 17.70 dB, under the floor (doc/failures/trimmed-gain-mismatch.md, signoff/pending). ss_cold was run because it was the corner of least gain when the run was planned; ss_hot, now 0.15 dB lower, was not run with samples.
