@@ -117,7 +117,7 @@ These design targets were measured outside the long runs, on the schematic core 
 | offset | transient with the LO on and the RF port terminated | offset_mv | if_offset (30 samples) |
 | startup | op, then a 1 us supply ramp and a 10% iref step | each stage's current (LNA, buffer, transconductor, quad, IF sources, IF loop) and the IF common mode against the operating point, error_pct, overshoot_pct | bias_startup, bias_settling |
 | if_loop | AC with the LO port terminated, the IF loop broken at the sources' gate by Tian's probe (a series voltage and a shunt current injection), 100 kHz to 20 GHz | phase_margin_deg, unity_gain_mhz, dc_loop_gain_db, gain_margin_db | if_loop_stability |
-| model | the trim bench's search, six single-tone chain records (-36 to -21 dBm) and a DC sweep of the transconductor, the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms and each block's share of IIP3 | iip3, iip3_stretch, model_gain_error, model_conversion_gain |
+| model | the trim bench's search, six single-tone chain records (-36 to -21 dBm), the block model fitted to them, then the model's two-tone, compression and gain against one chain record at -40 dBm; at ss_hot_bcs also a transistor two-tone at -41 and -35 dBm per tone | iip3_dbm, p1db_dbm, gain_error_db, model_gain_db, the fitted terms, each block's share of IIP3, and at ss_hot_bcs transistor_iip3_dbm and model_iip3_error_db | iip3, iip3_stretch, model_gain_error, model_conversion_gain, model_iip3_agreement |
 | register | the rx with code 3 and trim 6 shifted in through the register (Icarus in d_cosim) by a 50 MHz serial host, and the plain chain at that code and trim | code_sent, code_received, code_errors, trim_sent, trim_received, trim_errors, gain_db, gain_plain_db, gain_difference_db | register_code_errors, register_gain_difference |
 | logic | self-checking Icarus testbench of the register (directed and 4000 random operations) and its reset test | failures, unknown_outputs | logic_failures, logic_unknown_outputs |
 | flow | the register through the kit's stock OpenROAD flow at a 20 ns clock, timed at the slow and fast Liberty corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, period_ns, derate_pct | flow_violations, flow_setup_slack, flow_hold_slack, flow_period, flow_derate |
@@ -144,7 +144,7 @@ model/ampvane.va holds three Verilog-A modules, compiled by OpenVAF (`make model
 | ampvane_buffer | tank to transconductor gates | a1, a3, a5 |
 | ampvane_mixer | gates to IF | transconductor g1, g3, g5 (current), multiplied by the LO at its pins over its nominal peak, two IF poles at 2 GHz, then the quad and IF load's own b3 and b5 on the IF voltage |
 
-The model bench fits the LNA and buffer from the fundamental amplitudes at the block boundaries of six chain records, the transconductor from a DC sweep of the drawn core with its pins held at the running chain's mean voltages, and the quad and IF load from what remains of the gates-to-IF compression. The model's gain is measured by running it, not computed from the fit, and is compared with a separate chain record at -40 dBm.
+The model bench fits every block from the fundamental amplitudes in six single-tone chain records: the LNA and buffer from the voltages at their boundaries, the transconductor from its RF channel current against its gate amplitude (so its drains swing as they do in the chain), and the quad and IF load from what remains of the gates-to-IF compression. A fifth-order term is fitted only where a block's gain moves at least 0.5 dB over the sweep, and kept only if it stays under the third-order term at the largest amplitude, so today only the quad and IF load keep one. The IF poles are fixed at 2 GHz, because records at one IF cannot tell a pole from the conversion resistance. The transistor two-tone at ss_hot_bcs, the corner where `make twotone` gives the least IIP3, holds the model's IIP3 within 1 dB of the transistors in every sign-off run. The model's gain is measured by running it, not computed from the fit, and is compared with a separate chain record at -40 dBm.
 
 ## Production trim
 
