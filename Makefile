@@ -65,7 +65,7 @@ signoff: merged model
 test: pytest signoff
 
 # long runs, outside CI: each writes its table under doc/ (ARGS=--schematic keeps the schematic core)
-.PHONY: crossings twotone mismatch headroom chain-noise supply-sweep merge-check
+.PHONY: crossings twotone mismatch headroom chain-noise supply-sweep supply merge-check
 
 crossings: merged model
 	$(PYTHON) sweeps/crossings.py $(ARGS)
@@ -84,6 +84,10 @@ chain-noise: merged model
 
 supply-sweep: merged model
 	$(PYTHON) sweeps/supply_sweep.py $(ARGS)
+
+# supply steps of +100 and -100 mV and supply ripple during a chain record at tt, ss_hot and ss_hot_bcs
+supply: merged model
+	$(PYTHON) sweeps/supply_steps.py $(ARGS)
 
 # the per-finger and the merged extracted core side by side at tt and ss_hot
 merge-check: merged model
