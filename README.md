@@ -25,12 +25,12 @@ Lumped coils (Q of 10, outside the drawn core) tune the LNA tank, the buffer loa
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential (S11 under -13 dB) |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss (200 Ohm differential, about -9.5 dB return loss) |
 | if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point (0.92 V at tt), 0.27 to 0.29 V below vdd | drives 1 kOhm and 200 fF differential; 254 Ohm (rsil) per side to vdd, with a PMOS source beside each |
-| iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
+| iref | input | 50 uA into the pin | diode-connected NMOS, 0.44 V at tt, 0.41 to 0.50 V over the corners |
 | code0..code3 | input | CMOS, code3 the most significant bit, code 8 after reset | inverter gates |
 | trim0..trim2 | input | CMOS, trim2 the most significant bit, step 4 after reset; a higher step gives more gain | gates of the core resistor's trim switches |
 | vdd, vss | supply | 1.08 to 1.32 V | 14.2 mA at tt, LO drive excluded |
 
-The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+The levels come from these runs: S11 from the match bench, the supply current from the chain bench, the IF levels from the start-up bench's operating point with the LO off (all in the sign-off run of the results), and the iref voltage from the same operating point (0.41 V at ff_cold to 0.50 V at ss_cold). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank code and the trim step come from the tank-code register (rtl/tank_code_register.sv), a separate logic block whose code[3:0] drive code3..code0 and whose trim[2:0] drive trim2..trim0. The register bench drives the pins through the register, and the other benches drive them as levels.
 
@@ -47,7 +47,7 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, the operati
 
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` under `make signoff` on commit 26c5f54, which ended in SIGNOFF PASS. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
+The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone of commit d3f7217, which ended in SIGNOFF PASS. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
@@ -66,16 +66,17 @@ The rows are from `signoff run signoff/ampvane.toml` under `make signoff` on com
 | IF loop phase margin, broken at the sources' gate | if_loop | at least 45 degrees | 78.0 degrees worst, at 16.4 MHz | ss_hot |
 | IF offset, sigma of 30 samples | offset | at most 25 mV | 2.74 mV | tt |
 | Supply current, LO drive excluded | chain | at most 17 mA | 14.19 mA | tt |
-| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -12.11 dBm worst | ss_hot_bcs |
-| IIP3, stretch | model | at least -10 dBm | not met: -12.11 dBm worst, -11.21 dBm best (signoff/pending) | ss_hot_bcs |
-| Model gain against transistors | model | at most 1 dB | 0.020 dB worst | ss_cold |
+| IIP3, 5.20 and 5.22 GHz | model | at least -14 dBm | -11.91 dBm worst | ss_hot_bcs |
+| IIP3, stretch | model | at least -10 dBm | not met: -11.91 dBm worst, -11.43 dBm best (signoff/pending) | ss_hot_bcs |
+| Model gain against transistors | model | at most 1 dB | 0.024 dB worst | ff_cold |
+| Model IIP3 against a transistor two-tone (project row) | model | at most 1 dB | 0.12 dB (-11.91 against -12.03 dBm) | ss_hot_bcs |
 | Model conversion gain, at ss_hot (project row) | model | at least 18 dB | 19.23 dB | ss_hot |
-| Code bits lost between the register and the bank (project row) | register | 0 | 0 | every corner |
-| Gain through the register against the plain chain (project row) | register | at most 0.1 dB | 0.058 dB worst | tt |
+| Code and trim bits lost between the register and the bank and bias core (project rows) | register | 0 | 0 and 0 | every corner |
+| Gain through the register against the plain chain, code 3 and trim 6 (project row) | register | at most 0.1 dB | 0.052 dB worst | ss_hot_bcs |
 | Register testbench failures, and unknown outputs after reset | logic | 0 and 0 | 0 and 0 | RTL |
-| Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 15.30 ns, 0.117 ns, 20 ns, 5% | slow and fast Liberty |
+| Routed register: violations, setup and hold slack, period, derate | flow | 0, at least 0 ns, at least 0 ns, at most 20 ns, at least 5% | 0, 5.32 ns, 0.131 ns, 20 ns, 5% | slow and fast Liberty |
 
-In that run the trim chose, at 27 C and 1.20 V, code 7 at tt, 3 at ss_hot and ss_cold and 11 at ff_cold and ss_hot_bcs, and trim steps 2, 1, 1, 3 and 2. At each corner's own temperature and supply the trimmed gain is 20.15, 19.25, 19.40, 20.44 and 19.31 dB at 5.2 GHz, 19.93, 18.93, 19.15, 20.26 and 19.08 dB at 5.15 GHz and 19.47, 18.69, 18.83, 19.92 and 18.75 dB at 5.35 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). Every corner lies inside the design window of 19 to 21.5 dB at 5.2 GHz and over 18.5 dB at both band edges. The three corners at 1.08 V sit lowest, because the chain still loses about 0.4 dB at 1.08 V. The chain at tt gives 7.29 dB from the transconductor gates to the IF and 2.16 mA of quad current per tail. The model gives -11.21 to -12.11 dBm of IIP3, with the quad and IF load's share at -9.9 to -10.6 dBm. The stretch IIP3 row is the one row not met, and it is in signoff/pending with the parts that are not built yet.
+In that run the trim chose, at 27 C and 1.20 V, code 7 at tt, 3 at ss_hot and ss_cold and 11 at ff_cold and ss_hot_bcs, and trim steps 2, 1, 1, 3 and 2. At each corner's own temperature and supply the trimmed gain is 20.15, 19.25, 19.40, 20.44 and 19.31 dB at 5.2 GHz, 19.93, 18.93, 19.15, 20.26 and 19.08 dB at 5.15 GHz and 19.47, 18.69, 18.83, 19.92 and 18.75 dB at 5.35 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_bcs). Every corner lies inside the design window of 19 to 21.5 dB at 5.2 GHz and over 18.5 dB at both band edges. The three corners at 1.08 V sit lowest, because the chain still loses about 0.4 dB at 1.08 V. The chain at tt gives 7.29 dB from the transconductor gates to the IF and 2.16 mA of quad current per tail. The model gives -11.43 to -11.91 dBm of IIP3, with the quad and IF load's share at -7.2 to -8.9 dBm. The stretch IIP3 row is the one row not met, and it is in signoff/pending with the parts that are not built yet.
 
 `signoff run signoff/mixer_core.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck, an LVS match in netgen, and its transconductance per side through the switched quad (at least 20 mS).
 

@@ -13,12 +13,12 @@ Figures below name the run that made them and say what was simulated. "Extracted
 | rf_p, rf_n | input | 5.15 to 5.35 GHz, DC-blocked on chip | 100 Ohm differential |
 | lo_p, lo_n | input | 4.4 to 4.6 GHz, 0 dBm available from 100 Ohm differential | 100 Ohm per side to vss |
 | if_p, if_n | output | 600 to 800 MHz, DC 0.79 to 1.05 V over the corners at the operating point, 0.27 to 0.29 V below vdd | 254 Ohm (rsil) per side to vdd, with a PMOS source beside each |
-| iref | input | 50 uA into the pin | diode-connected NMOS, about 0.44 V at tt |
+| iref | input | 50 uA into the pin | diode-connected NMOS, 0.44 V at tt, 0.41 to 0.50 V over the corners |
 | code0..code3 | input | CMOS levels, code3 the most significant bit, 8 after reset | inverter gates |
 | trim0..trim2 | input | CMOS levels, trim2 the most significant bit, 4 after reset, a higher step more gain | gates of the core resistor's trim switches |
 | vdd, vss | supply | 1.08 to 1.32 V | 14.2 mA at tt, LO drive excluded |
 
-The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels from the start-up bench's operating point with the LO off in the same run, and the iref voltage from an operating point at tt with the RF and LO ports terminated (0.440 V, a scratch deck of rx_bench.sp under `signoff sim` on commit 8150932, merged extracted core). The 200 Ohm LO load and its return loss are arithmetic on the termination.
+The levels come from these runs: the supply current from the chain bench (in the sign-off run of the results table), the IF levels from the start-up bench's operating point with the LO off in the same run, and the iref voltage from the same operating point (0.41 V at ff_cold to 0.50 V at ss_cold). The 200 Ohm LO load and its return loss are arithmetic on the termination.
 
 The tank-code register is a separate logic block whose code[3:0] drive code3..code0 and whose trim[2:0] drive trim2..trim0.
 
@@ -63,6 +63,8 @@ At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.0
 | Gain after trim at 5.15 GHz, LO 4.4 GHz, 750 MHz IF (dB) | 19.93 | 18.93 | 19.15 | 20.26 | 19.08 | at least 18.5 (design target) | extracted |
 | Gain after trim at 5.35 GHz, LO 4.6 GHz, 750 MHz IF (dB) | 19.47 | 18.69 | 18.83 | 19.92 | 18.75 | at least 18.5 (design target) | extracted |
 | Conversion gain at code 8 and trim step 4 (dB) | 21.09 | 19.26 | 19.44 | 20.60 | 20.28 |  | extracted |
+| Quad current per tail after trim (mA) | 2.13 | 2.01 | 1.93 | 2.25 | 2.15 |  | extracted |
+| Supply current after trim, LO drive excluded (mA) | 13.21 | 11.62 | 9.98 | 15.08 | 15.53 |  | extracted |
 | Conversion gain at code 8 and step 4, chain bench (dB) | 21.09 | not run | not run | not run | not run | at least 18 at tt | extracted |
 | Gain from the transconductor gates to the IF (dB) | 7.29 | not run | not run | not run | not run |  | extracted |
 | Quad current per tail (mA) | 2.16 | not run | not run | not run | not run |  | extracted |
@@ -74,35 +76,36 @@ At the operating point the IF outputs sit at 0.92 V at tt, 0.79 to 0.81 V at 1.0
 | Bias start-up error (%) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 2 | extracted |
 | Overshoot after a 10% iref step (%) | 0.8 | 0.1 | 0.6 | 2.1 | 3.7 | at most 25 | extracted |
 | IF common mode at the operating point, LO off (V) | 0.919 | 0.786 | 0.807 | 1.048 | 0.802 |  | extracted |
+| iref pin at the operating point (V) | 0.440 | 0.479 | 0.499 | 0.406 | 0.479 |  | extracted |
 | IF loop phase margin (degrees) | 78.3 | 78.0 | 80.0 | 80.6 | 80.0 | at least 45 | extracted |
 | IF loop unity-gain frequency (MHz) | 17.9 | 16.4 | 16.8 | 16.6 | 14.1 |  | extracted |
-| IIP3, 5.20 and 5.22 GHz (dBm) | -11.62 | -11.79 | -11.65 | -11.21 | -12.11 | at least -14 | model |
-| Input 1 dB compression (dBm) | -20.25 | -20.31 | -20.13 | -19.93 | -20.71 |  | model |
+| IIP3, 5.20 and 5.22 GHz (dBm) | -11.51 | -11.54 | -11.43 | -11.54 | -11.91 | at least -14 | model |
+| Input 1 dB compression (dBm) | -20.22 | -20.28 | -20.09 | -19.91 | -20.70 |  | model |
 | Conversion gain at the trimmed codes (dB) | 20.13 | 19.23 | 19.38 | 20.42 | 19.30 | at least 18 at ss_hot | model |
-| Model gain against transistors (dB) | 0.017 | 0.018 | 0.020 | 0.020 | 0.017 | at most 1 | model |
-| Code received by the bank through the register | 7 | 3 | 3 | 11 | 11 | the code sent | extracted, register in Icarus |
-| Gain through the register against the plain chain (dB) | 0.058 | 0.048 | 0.049 | 0.044 | 0.053 | at most 0.1 | extracted, register in Icarus |
+| Model gain against transistors (dB) | 0.017 | 0.016 | 0.021 | 0.024 | 0.017 | at most 1 | model |
+| Code received by the bank through the register | 3 | 3 | 3 | 3 | 3 | the code sent | extracted, register in Icarus |
+| Gain through the register against the plain chain (dB) | 0.023 | 0.033 | 0.032 | 0.038 | 0.052 | at most 0.1 | extracted, register in Icarus |
 | IF offset before trim, sigma of 30 samples (mV) | 2.74 | not run | not run | not run | not run | at most 25 | extracted |
 | Logic bench: failures 0, unknown_outputs 0 | | | | | | see its rows | RTL in Icarus |
-| Flow bench: violations 0, setup_slack_ns 15.2989, hold_slack_ns 0.1169, period_ns 20, derate_pct 5 | | | | | | see its rows | routed register |
+| Flow bench: violations 0, setup_slack_ns 5.3157, hold_slack_ns 0.1306, period_ns 20, derate_pct 5 | | | | | | see its rows | routed register |
 
-From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit 26c5f54. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
+From `signoff run signoff/ampvane.toml`, whose recorded inputs equal those of commit d119c8c. "Not run" marks a corner where the bench has no row. The offset row runs its samples at tt only, and the logic and flow benches run once.
 <!-- end of results table -->
 
 ## Linearity
 
-IIP3 is where the fitted tone and third-order lines of a two-tone test (5.20 and 5.22 GHz, at -41, -38 and -35 dBm per tone) cross, on the worse side, and P1dB is the available input power where the conversion gain has fallen by 1 dB. The model's IIP3 meets the specification's -14 dBm at every corner with 1.89 dB to spare, and the transistors' with 1.97 dB. The model splits the third-order products into shares of each block, and the quad and IF load still set the IIP3 at every corner.
+IIP3 is where the fitted tone and third-order lines of a two-tone test (5.20 and 5.22 GHz, at -41, -38 and -35 dBm per tone) cross, on the worse side, and P1dB is the available input power where the conversion gain has fallen by 1 dB. The model's IIP3 meets the specification's -14 dBm at every corner with 2.09 dB to spare, and the transistors' with 1.97 dB. The model splits the third-order products into shares of each block, and the quad and IF load still set the IIP3 at every corner.
 
 | Corner | Codes (tank, trim) | IIP3, transistors (dBm) | IIP3, model (dBm) | P1dB, transistors (dBm) | P1dB, model (dBm) | Quad and IF load's share, model (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 7, 2 | -11.75 | -11.62 | -20.20 | -20.25 | -10.61 |
-| ss_hot | 3, 1 | -11.43 | -11.79 | -20.30 | -20.31 | -10.51 |
-| ss_cold | 3, 1 | -10.53 | -11.65 | -20.18 | -20.13 | -10.44 |
-| ff_cold | 11, 3 | -11.68 | -11.21 | -19.94 | -19.93 | -9.88 |
-| ss_hot_bcs | 11, 2 | -12.03 | -12.11 | -20.70 | -20.71 | -10.29 |
-| ff_cold_wcs | 3, 1 | -11.43 | -11.07 | -18.80 | -18.99 | |
+| tt | 7, 2 | -11.75 | -11.51 | -20.20 | -20.22 | -8.77 |
+| ss_hot | 3, 1 | -11.43 | -11.54 | -20.30 | -20.28 | -8.85 |
+| ss_cold | 3, 1 | -10.53 | -11.43 | -20.18 | -20.09 | -7.61 |
+| ff_cold | 11, 3 | -11.68 | -11.54 | -19.94 | -19.91 | -7.25 |
+| ss_hot_bcs | 11, 2 | -12.03 | -11.91 | -20.70 | -20.70 | -8.79 |
+| ff_cold_wcs | 3, 1 | -11.43 | | -18.80 | | |
 
-The transistor figures are from `make twotone` on commit 26c5f54 (doc/twotone.md, extracted core), and the model's at the five locked corners from the model bench in the sign-off run of the results table; the ff_cold_wcs model figures come from the model bench inside `make twotone`. The transistors meet the -12 dBm design target at five of the six cases and miss it at ss_hot_bcs by 0.03 dB (doc/failures/iip3-miss.md). The model lies within 0.5 dB of the transistors except at ss_cold, where it reads 1.12 dB low, so it is pessimistic there. No sign-off row holds the model to the transistors yet (signoff/pending, model_iip3_agreement).
+The transistor figures are from `make twotone` on commit 26c5f54 (doc/twotone.md, extracted core), and the model's from the model bench in the sign-off run of the results table, which fits every block from single-tone chain records. The model of `make twotone` was the earlier one, fitted with the transconductor from a DC sweep, so its ff_cold_wcs figures are left out here. The transistors meet the -12 dBm design target at five of the six cases and miss it at ss_hot_bcs by 0.03 dB (doc/failures/iip3-miss.md). The model lies within 0.25 dB of the transistors except at ss_cold, where it reads 0.90 dB low. At ss_hot_bcs the model bench runs its own transistor two-tone in every sign-off run (-12.03 dBm, 0.12 dB from the model, row model_iip3_agreement).
 
 A designer who needs more input range can take it from the gain: every dB taken away ahead of the transconductor gates raises the input IIP3 by about a dB, because the quad and IF load's share is fixed at the IF.
 
@@ -148,8 +151,9 @@ The plots are drawn by doc/plots/plot_figures.py from the sign-off run of the re
 
 | Item | Figure | Limit or target | Where recorded |
 |---|---|---|---|
-| IIP3, stretch (model) | -12.11 dBm worst (ss_hot_bcs), -11.21 dBm best (ff_cold) | at least -10 dBm | doc/failures/iip3-miss.md, signoff/pending |
+| IIP3, stretch (model) | -11.91 dBm worst (ss_hot_bcs), -11.43 dBm best (ss_cold) | at least -10 dBm | doc/failures/iip3-miss.md, signoff/pending |
 | IIP3 on transistors | -12.03 dBm at ss_hot_bcs (`make twotone`) | design target -12 dBm | doc/failures/iip3-miss.md, doc/twotone.md |
 | Gain over the supply at 27 C | 0.75 to 0.76 dB from 1.08 to 1.32 V after the trim (`make supply-sweep`) | design target 0.5 dB | doc/failures/bias-supply-gain.md, signoff/pending |
 | Headroom | 11 of 67 devices under their targets without tones, worst -33 mV (xbias.xmp4 at ss_hot) | 100 mV signal path and replicas, 50 mV bias legs | doc/failures/headroom-bias-legs.md, doc/headroom.md |
-| Model IIP3 against transistors | 1.12 dB apart at ss_cold | within 1 dB | doc/twotone.md, signoff/pending |
+| Trimmed gain over mismatch | sigma 0.68 dB at tt and 1.00 dB at ss_cold after each sample's own trim, one sample of 30 at 17.70 dB (`make mismatch`) | 19 to 21.5 dB, and the 18 dB floor | doc/failures/trimmed-gain-mismatch.md, signoff/pending |
+| Gain after a supply step | settles within 0.5 dB after 31 to 46 ns in five of six cases (`make supply`) | design target 20 ns | doc/failures/supply-step-settling.md, signoff/pending |
