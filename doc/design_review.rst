@@ -30,8 +30,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R4
      - The quad current is a small difference of two mirrors.
      - medium
-     - Bleed gate from a replica stack, so the quad current is 7 units of iref times 40, 1.82 to 2.22 mA per tail with the LO on over the five corners (trim bench on a scratch configuration, schematic core).
-     - chain.iq_ma and the offset mismatch run.
+     - Bleed gate from a replica stack, so the quad current is 7 units of iref times 40, 1.93 to 2.25 mA per tail with the LO on over the five corners after the trim (trim bench, iq_ma, in .ci/run of commit d3f7217, extracted core).
+     - chain.iq_ma, trim.iq_ma and the offset mismatch run.
    * - R5
      - The CPU budget was undercounted.
      - medium
@@ -135,8 +135,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R22
      - A +100 mV supply step with a 1 ns edge pulls the IF common mode to 0.36 V and the gain 2.2 to 2.8 dB low for 6 ns.
      - medium
-     - The IF loop is built and its sources' gate returns to vdd. The shorter gate-bias time constant and the supply-step runs are not built yet.
-     - signoff/pending (supply_steps).
+     - The IF loop is built and its sources' gate returns to vdd. `make supply` steps the supply by +100 and -100 mV at tt, ss_hot and ss_hot_bcs: the IF common mode settles within 15 ns and no signal-path device leaves saturation, but the gain takes 31 to 46 ns to settle within 0.5 dB in five of six cases, against 20 ns. Shorter gate-bias resistors were tried and not taken (doc/failures/supply-step-settling.md).
+     - `make supply` (doc/supply_steps.md), signoff/pending (supply_steps).
    * - R23
      - Open-mirror IF sources sit in triode with bcs resistors at 85 C, because their vds is (I_q - I_ifs) R_L.
      - high
@@ -150,8 +150,8 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R25
      - A -100 mV supply step starves the quad below the IF sources' current for about 6 ns.
      - medium
-     - The loop is built. The step runs of both signs are not built yet.
-     - signoff/pending (supply_steps).
+     - The loop holds the IF sources under the quad current: in `make supply` no signal-path device leaves saturation after a -100 mV step at tt, ss_hot or ss_hot_bcs, and the IF common mode settles within 15 ns.
+     - `make supply` (doc/supply_steps.md).
    * - R26
      - A 2-bit trim field has no middle step to reset to.
      - low
@@ -185,5 +185,5 @@ The table keeps the findings of the design review of the front end (R1 to R8), o
    * - R32
      - The settled gain follows the supply by about 1 dB per 100 mV, and a supply step carries into the transconductor gates through the buffer's load coils and coupling caps.
      - high
-     - The settled part is the row R29 above. The supply steps are not run yet.
-     - signoff/pending (supply_tracking, supply_steps).
+     - The settled part is the row R29 above. The steps still move the transconductor gates by 55 to 62 mV, and the gain settles in 31 to 46 ns (R22).
+     - signoff/pending (supply_tracking, supply_steps), `make supply`.
