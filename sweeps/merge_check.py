@@ -1,4 +1,4 @@
-"""Per-finger against merged extracted mixer core at tt and ss_hot; writes doc/merged_fingers.md."""
+"""Per-finger against merged mixer core; writes doc/merged_fingers.md."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -137,7 +137,7 @@ def main():
         f"bench simulates and once on the per-finger netlist that `signoff extract` writes, by two scratch "
         f"copies of signoff/ampvane.toml that differ only in the mixer core's extracted netlist. The chain "
         f"bench runs at the reset codes, the trim bench makes its own search on each netlist, and the two-tone "
-        f"record (5.20 and 5.22 GHz, {TONE_DBM} dBm per tone, {TWO_TONE_RECORD}s read over its last 50 ns) "
+        f"record (5.20 and 5.22 GHz, {TONE_DBM} dBm per tone, {TWO_TONE_RECORD[:-1]} ns read over its last 50 ns) "
         f"runs at the codes that the trim bench chose on the merged netlist, on both. The IIP3 of one record "
         f"is the input level plus half the distance from the tones to the third-order products, on the worse "
         f"side. Gains must agree within {GAIN_TOLERANCE_DB:g} dB, currents within {CURRENT_TOLERANCE:.1%} and "

@@ -123,6 +123,12 @@ The LNA's noise figure at the tank is given in the results table (noise bench, .
 
 The LNA column here is at the trimmed code, so it differs from the results table's figure at code 8.
 
+## Supply
+
+The differential IF rejects supply ripple by 73 to 75 dB at 1 MHz and 54 to 61 dB at 100 MHz, referred to the ripple at vdd, at tt, ss_hot and ss_hot_bcs (`make supply` on commit 9fbd74f, doc/supply_steps.md, 10 mV of ripple with the RF on). The IF common mode follows a 1 MHz ripple whole, because the IF load holds it one reference drop below vdd, and carries about three times a 100 MHz ripple, which lies beyond the common-mode loop's 11 to 24 MHz. A next stage should therefore take the IF differentially.
+
+A supply step of +100 or -100 mV with a 1 ns edge leaves every signal-path device in saturation and the IF common mode settled within 15 ns, but the gain first moves by +2.7 to +3.9 dB or -7.3 to -9.5 dB and takes 31 to 46 ns to come within 0.5 dB of its new value in five of the six cases (doc/failures/supply-step-settling.md). The settled gain moves by +0.33 to +0.52 dB and -0.42 to -0.80 dB.
+
 ## Register and flow
 
 The register was checked three ways. The logic bench runs the RTL in Icarus against a model of its own, with directed cases (code 3 with trim 6 and code 12 with trim 1, all 128 words, reset in the middle of a shift, reset while le is high, le during reset, le after two bits) and 4000 random operations, and a monitor that counts every unknown output bit at any moment after the first reset. The register bench runs the same RTL inside the analog run through ngspice's d_cosim: a 50 MHz serial host with 200 ps edges and 50 Ohm sources shifts in code 3 and trim 6, and both are read back from the bank's switch gates and the trim pins before the chain's record starts. The flow bench takes the register through the kit's stock OpenROAD flow at a 20 ns clock with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate, early and late. The results table above gives their figures.
