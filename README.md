@@ -86,7 +86,7 @@ Four planted faults, each a patch applied by signoff to a copy of the project, m
 
 These runs are too long for CI. Each is a make target that writes its table under doc/, with the command and commit that made it. A target missed there is recorded in a failure note under doc/failures/.
 
-| Target | Command | Result on commit 26c5f54 |
+| Target | Command | Result (commit 26c5f54 unless named; the circuits are the same in every commit named) |
 |---|---|---|
 | Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | IIP3 -10.53 to -12.03 dBm, missed at ss_hot_bcs by 0.03 dB; P1dB -20.20 dBm at tt; the model within 0.5 dB except 1.12 dB at ss_cold (doc/twotone.md) |
 | 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | 11 of 67 devices miss at some corner, worst -33 mV at xbias.xmp4 (doc/headroom.md, doc/failures/headroom-bias-legs.md) |
@@ -94,7 +94,8 @@ These runs are too long for CI. Each is a make target that writes its table unde
 | Trimmed gain 19 to 21.5 dB and both band edges at least 18.5 dB at every crossing | `make crossings` | met at all 13: 19.23 to 20.48 dB, band edges 18.67 dB least (doc/crossings.md) |
 | Offset sigma (200 samples at tt) and trimmed-gain mismatch (30 samples at tt and at ss_cold, each trimmed on its own) | `make mismatch` | offset sigma 3.13 mV; trimmed gain sigma 0.68 dB at tt and 1.00 dB at ss_cold, one sample at 17.70 dB (doc/mismatch.md, doc/failures/trimmed-gain-mismatch.md) |
 | Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C, and within 0.3 dB at 45 and 55 uA of iref | `make supply-sweep` | supply span 0.75 to 0.76 dB, missed; iref -0.16 and +0.15 dB (doc/supply_sweep.md) |
-| Merged and per-finger extracted core agree within 0.05 dB and 0.5% of current | `make merge-check` | doc/merged_fingers.md |
+| Supply steps of +100 and -100 mV: gain within 0.5 dB after 20 ns, IF common mode within 50 mV after 50 ns, no signal-path device out of saturation for over 10 ns; supply ripple rejection | `make supply` (commit 9fbd74f) | gain settles in 31 to 46 ns in five of six cases, missed; common mode within 15 ns and saturation held; ripple rejection 73 to 75 dB at 1 MHz and 54 to 61 dB at 100 MHz (doc/supply_steps.md, doc/failures/supply-step-settling.md) |
+| Merged and per-finger extracted core agree within 0.05 dB and 0.5% of current | `make merge-check` (commit 479c484) | every figure agrees at tt and ss_hot, within 0.004 dB of gain and 0.04 dB of IIP3, with the trim bench in 1.7 against 28.0 min (doc/merged_fingers.md) |
 
 These design targets were measured outside the long runs, on the schematic core at tt with the codes held at code 7 and step 3, with `signoff sim signoff/ampvane.toml chain --schematic --at ...` on commit 073cc1f (the circuits of commit 26c5f54), and from the sign-off run of the results:
 
