@@ -86,7 +86,7 @@ Four planted faults, each a patch applied by signoff to a copy of the project, m
 
 These runs are too long for CI. Each is a make target that writes its table under doc/, with the command and commit that made it. A target missed there is recorded in a failure note under doc/failures/.
 
-| Target | Command | Result (commit 26c5f54 unless named; the circuits are the same in every commit named) |
+| Target | Command | Result (commit 26c5f54 unless named; the circuits of the commits named differ only in comments) |
 |---|---|---|
 | Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | IIP3 -10.53 to -12.03 dBm, missed at ss_hot_bcs by 0.03 dB; P1dB -20.20 dBm at tt; the model within 0.5 dB except 1.12 dB at ss_cold (doc/twotone.md) |
 | 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | 11 of 67 devices miss at some corner, worst -33 mV at xbias.xmp4 (doc/headroom.md, doc/failures/headroom-bias-legs.md) |
