@@ -90,7 +90,7 @@ These runs are too long for CI. Each is a make target that writes its table unde
 |---|---|---|
 | Transistor IIP3 at least -12 dBm at every corner and at ff_cold_wcs, P1dB at least -21 dBm at tt, model within 1 dB of the transistors | `make twotone` | IIP3 -10.53 to -12.03 dBm, missed at ss_hot_bcs by 0.03 dB; P1dB -20.20 dBm at tt; the model within 0.5 dB except 1.12 dB at ss_cold (doc/twotone.md) |
 | 100 mV of vds over vdsat for signal and replica devices and the IF sources, 0 mV for the quad at its LO peak and the IF sources at the IF crest, 50 mV for other bias legs | `make headroom` | 11 of 67 devices miss at some corner, worst -33 mV at xbias.xmp4 (doc/headroom.md, doc/failures/headroom-bias-legs.md) |
-| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` | 3.44 (ff_cold) to 5.58 dB (ss_hot), 3.73 to 5.84 dB with the image band (doc/chain_noise.md) |
+| Whole-chain noise figure (an estimate from .noise) | `make chain-noise` (commit 479c484) | 3.44 (ff_cold) to 5.58 dB (ss_hot), 3.73 to 5.84 dB with the image band (doc/chain_noise.md) |
 | Trimmed gain 19 to 21.5 dB and both band edges at least 18.5 dB at every crossing | `make crossings` | met at all 13: 19.23 to 20.48 dB, band edges 18.67 dB least (doc/crossings.md) |
 | Offset sigma (200 samples at tt) and trimmed-gain mismatch (30 samples at tt and at ss_cold, each trimmed on its own) | `make mismatch` | offset sigma 3.13 mV; trimmed gain sigma 0.68 dB at tt and 1.00 dB at ss_cold, one sample at 17.70 dB (doc/mismatch.md, doc/failures/trimmed-gain-mismatch.md) |
 | Trimmed gain within 0.5 dB from 1.08 to 1.32 V at 27 C, and within 0.3 dB at 45 and 55 uA of iref | `make supply-sweep` | supply span 0.75 to 0.76 dB, missed; iref -0.16 and +0.15 dB (doc/supply_sweep.md) |

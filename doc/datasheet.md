@@ -111,7 +111,7 @@ A designer who needs more input range can take it from the gain: every dB taken 
 
 ## Noise
 
-The LNA's noise figure at the tank is given in the results table (noise bench, .noise at 5.2 GHz, code 8, 290 K source). The whole chain's noise figure is an estimate built from .noise runs by `make chain-noise`, with the LO off and the quad at its DC bias, at each corner's trimmed codes (doc/chain_noise.md, commit 26c5f54, extracted core). It leaves out the switching itself, so it is not a simulation of the mixer's noise.
+The LNA's noise figure at the tank is given in the results table (noise bench, .noise at 5.2 GHz, code 8, 290 K source). The whole chain's noise figure is an estimate built from .noise runs by `make chain-noise`, with the LO off and the quad at its DC bias, at each corner's trimmed codes (doc/chain_noise.md, commit 479c484, extracted core). It leaves out the switching itself, so it is not a simulation of the mixer's noise.
 
 | Corner | LNA NF (dB) | NF to the transconductor gates (dB) | Chain NF, estimate (dB) | With the image band ahead of the tails (dB) |
 |---|---|---|---|---|
