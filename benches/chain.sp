@@ -7,10 +7,10 @@
 
 .control
 set num_threads=1
-* quad current from the IF load resistors and sources, which carry nothing else at DC
+* IF and quad current probes
 save v(if_p) v(if_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) i(vsup) @n.xdut.xload.xrl_p.nr1[ibody] @n.xdut.xload.xrl_n.nr1[ibody]
 save @n.xdut.xload.xms_p.nsg13_lv_pmos[ids] @n.xdut.xload.xms_n.nsg13_lv_pmos[ids]
-* the IF common-mode loop settles after the LO starts, so the post reads the last 10 ns of 60
+* The post reads only the last 10 ns of 60, because the IF common-mode loop settles after the LO starts.
 tran 4p 60n 0 4p
 write chain.raw
 .endc

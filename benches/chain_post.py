@@ -18,28 +18,28 @@ from startup_post import BenchError, deck_params, spice_number  # noqa: E402
 F_RF = 5.2e9
 F_LO = 4.5e9
 F_IF = 700e6
-# 4.472 mV peak per side in antiphase, -40 dBm available from the 100 Ohm source
+# RF source, -40 dBm
 EMF_DIFF_PEAK = 2 * 4.472e-3
 
-# The IF common-mode loop dips the IF by about 85 mV when the LO starts and comes within 2 mV of
-# its final level after about 45 ns, so a chain record runs 60 ns from the LO start and is read
-# over its last 10 ns (whole IF periods).
+# A chain record runs 60 ns from the LO start and is read over its last 10 ns (whole IF periods),
+# because the IF common-mode loop dips the IF by about 85 mV when the LO starts and comes within
+# 2 mV of its final level after about 45 ns.
 RECORD = 60e-9
 WINDOW = 10e-9
 T_START = RECORD - WINDOW
 T_STOP = RECORD
-# the IF common mode over the window against the same window this much earlier
+# settling check
 SETTLE_SHIFT = 10e-9
 SETTLE_LIMIT_MV = 2.0
 FREQUENCY_TOLERANCE = 1.0
 
 GATE_P = "v(xdut.xmix.gm_p)"
 GATE_N = "v(xdut.xmix.gm_n)"
-# ibody of the kit's resistors is positive from the second terminal to the first. The load
-# resistors run from vdd to the IF node, so the quad current is minus ibody.
+# The quad current is minus ibody, because the kit's ibody is positive from the second terminal
+# to the first and the load resistors run from vdd to the IF node.
 LOAD_P = "i(@n.xdut.xload.xrl_p.nr1[ibody])"
 LOAD_N = "i(@n.xdut.xload.xrl_n.nr1[ibody])"
-# PSP's ids of a PMOS is positive from source to drain, into the IF node
+# PSP's ids of a PMOS is positive from source to drain, into the IF node.
 SOURCE_P = "i(@n.xdut.xload.xms_p.nsg13_lv_pmos[ids])"
 SOURCE_N = "i(@n.xdut.xload.xms_n.nsg13_lv_pmos[ids])"
 
@@ -86,7 +86,7 @@ def chain_figures(raw_path, f_rf=F_RF, f_lo=F_LO, f_if=F_IF):
     v_if = if_p - if_n
     v_gate = real_vector(plot, GATE_P) - real_vector(plot, GATE_N)
 
-    # each tone over whole periods of its own, ending at the record's end
+    # tone phasors
     stop = float(t[-1])
     start = whole_window(f_if, stop)
     if_phasor = tone_phasor(t, v_if, f_if, start, stop)
@@ -95,10 +95,10 @@ def chain_figures(raw_path, f_rf=F_RF, f_lo=F_LO, f_if=F_IF):
     mixer_gain = gain_db(if_phasor, gate_phasor)
     drift_mv = check_settled(t, if_p, if_n, start, stop)
 
-    # Supply current, minus the source's own
+    # supply current
     idd = -window_mean(t, real_vector(plot, "i(vsup)"), start, stop)
 
-    # Each IF side's resistor and source carry its quad current, so half the sum is one tail
+    # quad current per tail
     load = -(real_vector(plot, LOAD_P) + real_vector(plot, LOAD_N))
     load += real_vector(plot, SOURCE_P) + real_vector(plot, SOURCE_N)
     iq = 0.5 * window_mean(t, load, start, stop)
@@ -122,7 +122,7 @@ def deck_frequencies(*deck_paths):
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    # a folder without the deck as run is read at the frequencies of the ports and the chain deck
+    # deck as run, else defaults
     deck = folder / "run.sp"
     decks = [deck] if deck.is_file() else [ROOT / "benches/ports.sp", ROOT / "benches/chain.sp"]
     try:

@@ -1,4 +1,4 @@
-"""Flow bench: the tank-code register through ORFS, then routing and timing figures of the result."""
+"""Flow bench for the tank-code register."""
 
 import math
 import os
@@ -162,8 +162,7 @@ def worst_slacks(text, where="the timing report"):
     summaries = UNANNOTATED.findall(text)
     if len(summaries) != 2:
         raise FlowError(f"{where} has no parasitic annotation summary")
-    # CTS balances a clock tree with dummy loads whose outputs drive no net, so they have
-    # nothing to annotate
+    # CTS dummy loads drive no net, so they have nothing to annotate.
     unconnected = set(UNCONNECTED.findall(text))
     for found, partial, names in summaries:
         kind = "partially unannotated" if partial else "unannotated"

@@ -23,7 +23,7 @@ AMPLIFIER_NET = "cm_out"
 AMPLIFIER_PORT = "cm_out"
 GATE_PORT = "ifs_gate"
 
-# top-level nets on either side of the break
+# break nets
 FORWARD = "ifs_gate"
 RETURN = "cm_out"
 SWEEP = "ac dec 20 100k 20g"
@@ -36,7 +36,7 @@ class CircuitError(ValueError):
     pass
 
 
-# netlist text
+# netlist rewriting
 
 def logical_lines(text):
     """Physical lines grouped into SPICE lines, each group a list of physical lines."""
@@ -127,7 +127,7 @@ def open_rx(rx_text, load_ports):
     if AMPLIFIER_NET in nets or AMPLIFIER_NET in (port.lower() for port in rx_ports):
         raise CircuitError(f"rx already uses the net {AMPLIFIER_NET}")
 
-    # rewrite the header, the load and the .ends; every other line stays as written
+    # header, load and .ends
     load_words = list(load_words)
     position = [word_index for word_index, word in enumerate(load_words) if "=" not in word][1 + amplifier_index]
     load_words[position] = AMPLIFIER_NET
@@ -197,7 +197,7 @@ write {RAW} i(vz)
 """
 
 
-# measurement
+# loop gain
 
 def loop_gain_from_raw(raw_path):
     """Frequency and loop gain from the two AC plots, series injection first."""
@@ -230,7 +230,7 @@ def main():
         sys.exit(1)
     print(f"phase_margin_deg = {margins.phase_margin_deg:.3f}")
     print(f"unity_gain_mhz = {margins.unity_gain_hz / 1e6:.4g}")
-    # read at 100 kHz, only a few times below the dominant pole, so slightly under the DC gain
+    # The gain is read at 100 kHz, only a few times below the dominant pole, so it is slightly under the DC gain.
     print(f"dc_loop_gain_db = {margins.low_frequency_gain_db:.3f}")
     if margins.gain_margin_db is not None:
         print(f"gain_margin_db = {margins.gain_margin_db:.3f}")

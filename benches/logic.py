@@ -15,7 +15,7 @@ FIGURE_LINE = re.compile(r"^\s*(failures|unknown_outputs)\s*=(.*)$")
 COUNT = re.compile(r"^\s*(\d+)\s*$")
 SHOWN_FAILURES = 20
 
-# guards against a hung tool; the testbench itself ends after a fixed count of operations
+# hung tool guard
 COMPILE_TIMEOUT = 120
 RUN_TIMEOUT = 600
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of the tank-code register against its own behavioural model
+// Tank-code register testbench
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -8,10 +8,11 @@ module logic_tb;
     localparam int WIDTH = 7;
     localparam logic [WIDTH-1:0] RESET_WORD = {4'b1000, 3'b100};
 
-    // 50 MHz sclk; sdata moves on the falling edge, so set-up and hold are both 10 ns
+    // sclk timing
+    // Set-up and hold are both 10 ns at 50 MHz, because sdata moves on the falling edge.
     localparam real HALF_PERIOD = 10.0;
-    // le rises 10 ns after the last rising sclk, the least the host may leave, and the next
-    // rising sclk comes 20 ns after le rises
+    // Note that le rises 10 ns after the last rising sclk, the least the host may leave, and the next
+    // rising sclk comes 20 ns after le rises.
     localparam real LE_DELAY = 10.0;
     localparam real LE_WIDTH = 10.0;
     localparam real SETTLE = 2.0;
@@ -32,7 +33,7 @@ module logic_tb;
         .trim(trim)
     );
 
-    // model: the bits shifted since reset, oldest first, and the word last loaded
+    // reference model
     logic history[$];
     logic [WIDTH-1:0] expected;
 
@@ -46,7 +47,7 @@ module logic_tb;
     function automatic logic [WIDTH-1:0] model_word();
         logic [WIDTH-1:0] word;
         word = '0;
-        // the latest bit lands in trim[0], the one shifted six bits before it in code[3]
+        // The latest bit lands in trim[0] and the one shifted six bits before it in code[3].
         for (int position = 0; position < WIDTH; position++)
             if (position < history.size())
                 word[position] = history[history.size() - 1 - position];
@@ -62,7 +63,7 @@ module logic_tb;
         return count;
     endfunction
 
-    // unknown monitor, live from the end of the first reset
+    // unknown monitor
     always @(code or trim or reset_seen)
         if (reset_seen && unknown_bits({code, trim}) != 0) begin
             unknown_outputs += unknown_bits({code, trim});
@@ -80,7 +81,7 @@ module logic_tb;
         end
     endtask
 
-    // bus driver, which also steps the model
+    // bus driver
     task automatic shift_bit(input logic value);
         sdata = value;
         #(HALF_PERIOD) sclk = 1'b1;
@@ -95,7 +96,7 @@ module logic_tb;
             shift_bit(word[position]);
     endtask
 
-    // shift_bit returns on the falling sclk, half a period after the rising one
+    // shift_bit returns on the falling sclk, half a period after the rising one.
     task automatic load();
         #(LE_DELAY - HALF_PERIOD) check("before le");
         le = 1'b1;
@@ -126,7 +127,7 @@ module logic_tb;
 
     // directed sequences
     task automatic directed();
-        // a reversed order loads code 7 trim 4, swapped fields code 14 trim 1
+        // A reversed order loads code 7 trim 4, and swapped fields code 14 trim 1.
         sequence_name = "code 3 trim 6 shifted code[3] first";
         write_word(4'd3, 3'd6);
 
@@ -168,7 +169,7 @@ module logic_tb;
         write_word(4'b1001, 3'b001);
         write_word(4'b0101, 3'b110);
 
-        // rst_n falls while sclk is high and rises with sclk low, clear of both edges
+        // reset clear of sclk edges
         sequence_name = "reset in the middle of a shift";
         write_word(4'b1111, 3'b111);
         shift_bit(1'b1);
@@ -188,7 +189,7 @@ module logic_tb;
         load();
 
         // rst_n pulses low and comes back while le is still high, so nothing reloads the
-        // outputs until le rises again, and then it loads the cleared shift register
+        // outputs until le rises again, and then it loads the cleared shift register.
         sequence_name = "reset while le is high";
         write_word(4'b0101, 3'b011);
         shift_word({4'b1010, 3'b110});
@@ -204,7 +205,7 @@ module logic_tb;
         #(SETTLE) check("after le falls");
         #(HALF_PERIOD) load();
 
-        // le rises and falls inside the reset
+        // le inside reset
         sequence_name = "le during reset";
         write_word(4'b0011, 3'b001);
         shift_word({4'b1110, 3'b010});
@@ -223,7 +224,7 @@ module logic_tb;
         write_word(4'b1100, 3'b011);
     endtask
 
-    // random operations from the fixed seed
+    // random operations
     task automatic random_sequences();
         int choice;
         logic [31:0] draw;
@@ -248,7 +249,7 @@ module logic_tb;
         sdata = 1'b0;
         le = 1'b0;
 
-        // power-up: rst_n comes out of x low, is held, and released
+        // power-up from x
         #5 reset_pulse(50.0);
 
         directed();

@@ -2,7 +2,8 @@
 
 .include benches/rx_bench.sp
 
-* 1 V differential EMF from the RF source, so the incident wave is 0.5 V; LO port terminated
+* LO port terminated
+* The RF source gives a 1 V differential EMF, so the incident wave is 0.5 V.
 .param lo_on=0
 
 * reset code 8
@@ -11,7 +12,7 @@
 .control
 set num_threads=1
 ac lin 81 4.95g 5.55g
-* port and gate voltages for the datasheet plots
+* datasheet plot vectors
 write match.raw v(rf_p) v(rf_n) v(xdut.xmix.gm_p) v(xdut.xmix.gm_n)
 let s11 = db((v(rf_p) - v(rf_n) - 0.5) / 0.5)
 let lna_gain = db((v(xdut.tank_p) - v(xdut.tank_n)) / 0.5)

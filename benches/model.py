@@ -1,4 +1,4 @@
-"""Model bench: block sweeps on transistors, the block model fitted to them, and the model against the chain."""
+"""Model bench, the block model fitted to transistor sweeps."""
 
 import json
 import math
@@ -27,7 +27,7 @@ from trim import (SimulationError, chain_gain, deck_circuit, production_search, 
 F_RF = 5.2e9
 F_IF = 700e6
 
-# transistor sweep: single tone, chain-length records read like the chain bench
+# transistor sweep
 SWEEP_LEVELS = (-36, -32, -29, -26, -23, -21)
 SWEEP_RECORD = RECORD
 WINDOW = (whole_window(F_IF, SWEEP_RECORD), SWEEP_RECORD)
@@ -35,22 +35,22 @@ WINDOW = (whole_window(F_IF, SWEEP_RECORD), SWEEP_RECORD)
 MODEL_RECORD = 20e-9
 MODEL_WINDOW = (10e-9, 20e-9)
 
-# model runs: the same two-tone levels and records as the transistor two-tone
+# model two-tone
 TWO_TONE_LEVELS = (-41, -38, -35)
 TWO_TONE_RECORD = 105e-9
 TWO_TONE_WINDOW = (55e-9, 105e-9)
 MODEL_GAIN_LEVEL = -40
 COMPRESSION_LEVELS = tuple(range(-40, -13))
 
-# Transistor two-tone at two levels on the 3:1 line, run only at the corners where the model's IIP3
-# is held to it, since each record costs about five chain records.
+# The transistor two-tone runs only at the corners where the model's IIP3 is held to it, because
+# each record costs about five chain records.
 CHECK_CORNERS = ("ss_hot_bcs",)
 CHECK_LEVELS = (-41, -35)
-# the first 50 ns of a transistor record hold a settling transient near -55 dBc
+# settling transient, -55 dBc
 CHECK_SETTLING = 50e-9
 SLOPE_RANGE = (2.7, 3.3)
 
-# the benches' LO source behind 50 Ohm per side, into the model's 100 Ohm per side
+# LO source of the benches
 PORTS = ROOT / "benches/ports.sp"
 LO_SOURCE_LINE = re.compile(r"^Vlo_p\s+los_p\s+0\s+sin\(0\s+(\S+)\s", re.MULTILINE | re.IGNORECASE)
 LO_TERMINATION = 100.0
@@ -72,14 +72,14 @@ LO_AMPLITUDE = 2 * LO_EMF_SIDE * LO_TERMINATION / (LO_TERMINATION + LO_SOURCE)
 # Both IF poles of the mixer model are fixed at about the IF load's own pole. The records hold the
 # IF at 700 MHz alone, which cannot tell the pole from r_conv, so r_conv absorbs their loss there.
 IF_POLE = 2.0e9
-# each polynomial is held beyond this multiple of the largest amplitude its fit saw
+# Each polynomial is held beyond this multiple of the largest amplitude its fit saw.
 HOLD_MARGIN = 1.5
 
 LEVEL_LINE = re.compile(r"^\.param pin_dbm=\S+ second_tone=\S+ record=\S+$", re.MULTILINE)
 RUN_LINE = re.compile(r"^run$", re.MULTILINE)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
-# transconductor devices of the core, found by their nets because extraction renames them
+# Transconductor devices are found by their nets, because extraction renames them.
 CORE = "mixer_core"
 TRANSCONDUCTOR_NETS = {"p": ("tail_p", "g_p", "vss", "vss"), "n": ("tail_n", "g_n", "vss", "vss")}
 TRANSCONDUCTOR_MODEL = "sg13_lv_nmos"
@@ -133,7 +133,7 @@ def transconductor_devices(netlist_text):
 
 
 def channel_probe(name):
-    # PSP's ids counts the multiplier and flows into the drain
+    # PSP's ids counts the multiplier and flows into the drain.
     return f"@n.{CORE_PATH}.{name}.n{TRANSCONDUCTOR_MODEL}[ids]"
 
 
@@ -225,7 +225,7 @@ def model_deck(parameters, pin_dbm, tones, record):
     emf_side = half_emf(pin_dbm)
     second = emf_side if tones == 2 else 0.0
     # The levels are written out rather than set as rf_emf, so ngspice reads them exactly as
-    # before; the LO comes from the benches' ports.
+    # before. The LO comes from the benches' ports.
     return resolve_includes(f"""* Ampvane block model, {tones} tone(s) at {pin_dbm:g} dBm each
 
 * RF source, two tones in series, 50 Ohm per side and no pads
@@ -287,13 +287,13 @@ def main():
         check = os.environ["SIGNOFF_CORNER"] in CHECK_CORNERS
         devices = transconductor_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
         with ThreadPoolExecutor(JOBS) as pool:
-            # the trim bench's own search, so the model sees the codes a tester would set
+            # trim search
             search = production_search(work / "trim", pool)
             code, step = search.code, search.step
             print(f"code = {code}")
             print(f"trim = {step}")
 
-            # transistor two-tone first, as its records are the longest, then the sweeps and the chain
+            # longest runs first
             checks = [pool.submit(two_tone_record, work / f"two_tone{abs(level)}", code, step, level)
                       for level in (CHECK_LEVELS if check else ())]
             chain = pool.submit(chain_gain, work / f"chain_code{code}_step{step}", code, step)
@@ -347,7 +347,7 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # fitted parameters, a zero fifth-order term being one the sweep did not resolve
+    # fitted parameters
     for name, fit in (("lna", cascade.lna), ("buffer", cascade.buffer)):
         print(f"{name}_a1 = {fit.a1:.5g}")
         print(f"{name}_a3 = {fit.a3:.5g}")
@@ -361,7 +361,7 @@ def main():
     print(f"quad_b5 = {cascade.quad.a5:.5g}")
     print(f"gain_ahead_of_gates_db = {20 * math.log10(cascade.gain_ahead_of_gates()):.3f}")
 
-    # shares of IM3, each referred to the available input power
+    # IM3 shares
     for name, amplitude in cascade.iip3_shares().items():
         print(f"share_{name}_iip3_dbm = {iip3_dbm_at_port(amplitude):.3f}")
 

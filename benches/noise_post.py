@@ -14,8 +14,7 @@ from rfmeas.noise import noise_density_v2, noise_figure_db  # noqa: E402
 F_RF = 5.2e9
 BAND = (5.15e9, 5.35e9)
 SOURCE_OHM = 100.0
-# The noise run divides by its own gain. A mismatch with the AC run means inoise is not
-# referred to the EMF.
+# The noise run's own gain must match the AC run's, or inoise is not referred to the EMF.
 GAIN_TOLERANCE = 0.01
 
 
@@ -36,7 +35,7 @@ def main():
     if np.any(inoise <= 0):
         raise ValueError("input-referred noise is zero; the circuit noise is missing")
 
-    # Gain check against the AC run
+    # gain check
     f_ac, gain_ac = tank_gain(folder)
     if len(f_ac) != len(f) or not np.allclose(f_ac, f, rtol=1e-9):
         raise ValueError("the AC and noise runs are not on the same frequency grid")

@@ -1,29 +1,30 @@
-* RF and LO sources of the benches, set by each deck after its include
+* RF and LO sources of the benches
 
-* RF source behind 50 Ohm per side, picked by rf_source
-* 0 terminates the port. 1 gives a tone of 4.472 mV peak per side in antiphase at f_rf from rf_delay on
-* (-40 dBm available), or with rf_tones=2 two tones in series, rf_emf at f_rf and rf_emf2 at f_rf2;
-* an ac run sees 0.5 V per side. 2 gives one EMF through an ideal balun, and 3 leaves the port to the
-* deck's own sources.
-* The single tone's and the LO's amplitudes are written out, because ngspice reads a value substituted
-* from a parameter up to one ulp away from the same value written out, and the model fits follow that.
+* RF source, 50 Ohm
+* Note that rf_source=3 leaves the port to the deck's own sources.
 .param rf_source=1 f_rf=5.2g rf_delay=0 rf_tones=1 rf_emf=0 rf_emf2=0 f_rf2=5.22g
 .if (rf_source == 0)
+* port terminated
 Rrf_p rf_p 0 50
 Rrf_n rf_n 0 50
 .elseif (rf_source == 1)
 .if (rf_tones == 2)
+* two tones in series
 Vrf_p rfs_p rfm_p dc 0 ac 0.5 sin(0 {rf_emf} {f_rf} {rf_delay})
 Vrf2_p rfm_p 0 sin(0 {rf_emf2} {f_rf2} {rf_delay})
 Vrf_n rfs_n rfm_n dc 0 ac 0.5 180 sin(0 {-rf_emf} {f_rf} {rf_delay})
 Vrf2_n rfm_n 0 sin(0 {-rf_emf2} {f_rf2} {rf_delay})
 .else
+* 4.472 mV tone (-40 dBm)
+* The single tone's and the LO's amplitudes are written out, because ngspice reads a value substituted
+* from a parameter up to one ulp away from the same value written out, and the model fits follow that.
 Vrf_p rfs_p 0 dc 0 ac 0.5 sin(0 4.472m {f_rf} {rf_delay})
 Vrf_n rfs_n 0 dc 0 ac 0.5 180 sin(0 -4.472m {f_rf} {rf_delay})
 .endif
 Rrf_p rfs_p rf_p 50
 Rrf_n rfs_n rf_n 50
 .elseif (rf_source == 2)
+* EMF through an ideal balun
 * The source resistors are noiseless, so a noise post can refer its figure to a 290 K source at every corner.
 Vemf emf 0 dc 0 ac 1
 Erf_p rfs_p 0 emf 0 0.5
@@ -32,8 +33,7 @@ Rrf_p rfs_p rf_p 50 noisy=0
 Rrf_n rfs_n rf_n 50 noisy=0
 .endif
 
-* LO source, 0.4472 V peak per side behind 50 Ohm (0 dBm available into 100 Ohm differential) at f_lo
-* from lo_delay on; lo_on=0 terminates the port
+* LO source (0.4472 V peak per side, 0 dBm into 100 Ohm differential)
 .param lo_on=1 f_lo=4.5g lo_delay=0
 .if (lo_on == 1)
 Vlo_p los_p 0 sin(0 0.4472 {f_lo} {lo_delay})
@@ -41,6 +41,7 @@ Vlo_n los_n 0 sin(0 -0.4472 {f_lo} {lo_delay})
 Rlo_p los_p lo_p 50
 Rlo_n los_n lo_n 50
 .else
+* port terminated
 Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
 .endif

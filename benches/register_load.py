@@ -1,4 +1,4 @@
-"""Register bench: a fixed tank code and trim loaded through the register, then the chain at them."""
+"""Register bench, the chain at a code and trim loaded serially."""
 
 import os
 import re
@@ -35,7 +35,7 @@ TRIM = 6
 
 RF_START_LINE = re.compile(r"^\.param t_rf=(\S+)\s*$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran\s+(\S+)\s+(\S+)(.*)$", re.MULTILINE | re.IGNORECASE)
-# a d_cosim that cannot load its simulation or match its ports only warns, and ngspice runs on
+# A d_cosim that cannot load its simulation or match its ports only warns, and ngspice runs on.
 COSIM_TROUBLE = re.compile(r"^.*(?:unable to open input file|instance: \S+\s+message:).*$",
                            re.MULTILINE | re.IGNORECASE)
 
@@ -61,7 +61,7 @@ def register_deck(code, trim):
     if removed != 3:
         raise SimulationError(f"expected the three trim sources of rx_bench.sp, found {removed}")
     _, control = split_control(DECK)
-    # the record runs a chain record past the RF start, so the IF loop settles before the window
+    # record length
     if len(TRAN_LINE.findall(control)) != 1:
         raise SimulationError(f"{DECK.name}: expected one tran line in its .control")
     stop = rf_start(circuit) + RECORD

@@ -1,9 +1,9 @@
-* Shared bench around rx, included by every deck
+* Shared bench around rx
 
 .include circuits/mixer.sp
 .include circuits/rx.sp
 
-* flat supply and reference unless a deck sets these after the include
+* flat supply and reference
 .param supply_start=1 supply_ramp=1n iref_nominal=50u iref_step=0 iref_step_time=1
 
 * supply through the package
@@ -11,18 +11,17 @@ Vsup sup 0 pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 Lsup sup sup_l 1n
 Rsup sup_l vdd 0.5
 
-* reference current with 1 MOhm output resistance
+* reference current, 1 MOhm
 Iref 0 iref pwl(0 {iref_nominal} {iref_step_time} {iref_nominal} {iref_step_time+10n} {iref_nominal*(1+iref_step)})
 Rref iref 0 1meg
 
-* tank code levels, c0 to c3 set by each deck (c3 is the most significant bit)
+* tank code levels
 Vc0 code0 0 {c0*vdd}
 Vc1 code1 0 {c1*vdd}
 Vc2 code2 0 {c2*vdd}
 Vc3 code3 0 {c3*vdd}
 
-* core resistor trim levels, t0 to t2 (t2 is the most significant bit), at the reset step 4 unless
-* a deck sets them after the include; levels until the register carries the trim bits
+* trim levels, reset step 4
 .param t0=0 t1=0 t2=1
 Vt0 trim0 0 {t0*vdd}
 Vt1 trim1 0 {t1*vdd}

@@ -12,14 +12,14 @@ from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.twoport import mixed_mode_stability, sparams_from_plot  # noqa: E402
 
 CODES = (0, 8, 15)
-# deck ports rf_p, rf_n, tank_p, tank_n taken as in_p, out_p, in_n, out_n
+# mixed-mode port order
 PORT_ORDER = (0, 2, 1, 3)
 
 
 def least(freqs, values, label):
     if np.isnan(values).any():
         raise ValueError(f"{label} is nan at {np.isnan(values).sum()} frequencies")
-    # K is infinite where S12 S21 vanishes, which is stable and carries no minimum
+    # K is infinite where S12 S21 vanishes, which is stable and carries no minimum.
     finite = np.isfinite(values)
     if not finite.any():
         raise ValueError(f"{label} is infinite at every frequency")

@@ -1,4 +1,4 @@
-* Ampvane bias start-up after a supply ramp, then a 10% step of iref
+* Ampvane bias start-up and 10% iref step
 
 .include benches/rx_bench.sp
 
@@ -8,12 +8,13 @@
 * reset code 8
 .param c0=0 c1=0 c2=0 c3=1
 
+* ramp and iref step
 .param supply_start=0 supply_ramp=1u iref_step=0.1 iref_step_time=3.2u
 
 .control
 set num_threads=1
 
-* the save list comes from circuits/*.sp, so it follows the schematic
+* supply taps from circuits
 shell python3 $ROOT/benches/startup_post.py --saves startup_saves.ngs
 source startup_saves.ngs
 
@@ -25,7 +26,7 @@ save $startup_taps
 op
 write startup_op.raw
 
-* supply ramp from zero, then the iref step
+* ramp, then iref step
 echo supply ramp from zero
 alterparam supply_start=0
 reset

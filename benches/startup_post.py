@@ -20,7 +20,7 @@ TOP_CELL = "rx"
 TOP_PATH = "xdut"
 SUPPLY_PORT = "vdd"
 
-# stage of every device on vdd, by its path under rx
+# stages by device path
 # A device on vdd that no pattern places, or that two stages claim, stops the bench, so a new
 # device cannot move its current into another stage unnoticed.
 STAGE_OF_DEVICE = (
@@ -39,7 +39,7 @@ STAGE_OF_DEVICE = (
 # schematic does not know. Its transconductor current is what the supply has left.
 REMAINDER_INSTANCE = "xmix"
 REMAINDER_STAGE = "transconductor"
-# the IF resistors and sources carry the whole quad current
+# quad current stages
 QUAD_STAGES = ("load", "if_sources")
 MEASURED_STAGES = ("lna", "buffer", "bias", "load", "if_sources", "if_loop")
 REPORTED_STAGES = ("lna", "buffer", "transconductor", "quad", "if_sources", "if_loop")
@@ -53,13 +53,13 @@ RESISTOR_CELLS = ("rppd", "rsil", "rhigh")
 CAP_CELLS = ("cap_cmim", "cap_rfcmim")
 COIL_CELL = "coil"
 
-# the settled currents are read this long after the ramp's end
+# settling after the ramp
 SETTLE_TIME = 2e-6
-# mean over a short window, so that single solver points do not decide the figure
+# averaging window
 SAMPLE_WINDOW = 20e-9
-# the final value after the step is the mean of the record's last part
+# final value window
 FINAL_WINDOW = 0.2e-6
-# a step under 0.25% of the current is within the solver's tolerance several times over
+# A step under 0.25% of the current is within the solver's tolerance several times over.
 SMALLEST_STEP = 0.0025
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 OP_FAILED = re.compile(r"gmin stepping failed|source stepping failed|transient op|"
@@ -165,8 +165,8 @@ def device_taps(cells, instances, path, supply_nets):
             if child in MOS_CELLS:
                 drain, _, source, _ = nodes
                 inner = f"@n.{here}.{MOS_CELLS[child]}[ids]"
-                # PSP gives ids positive in the on state of either type: drain to source for
-                # NMOS, source to drain for PMOS
+                # PSP gives ids positive in the on state of either type (drain to source for
+                # NMOS, source to drain for PMOS).
                 polarity = -1.0 if "pmos" in child else 1.0
                 stage = stage_of(here)
                 if drain in supply_nets and source not in supply_nets:
@@ -174,14 +174,14 @@ def device_taps(cells, instances, path, supply_nets):
                 elif source in supply_nets and drain not in supply_nets:
                     taps.append(Tap(stage, here, inner, f"i({inner})", -polarity))
             elif child in RESISTOR_CELLS:
-                # ibody runs from the second terminal to the first
+                # ibody runs from the second terminal to the first.
                 inner = f"@n.{here}.nr1[ibody]"
                 taps += two_terminal_tap(here, nodes, supply_nets, inner, f"i({inner})", -1.0)
             elif child in CAP_CELLS:
                 inner = f"@c.{here}.c1[i]"
                 taps += two_terminal_tap(here, nodes, supply_nets, inner, f"i({inner})", 1.0)
             elif child == COIL_CELL:
-                # the coil's end capacitors go to vss and carry no stage current
+                # coil end capacitors
                 inner = f"i(l.{here}.l1)"
                 taps += two_terminal_tap(here, nodes, supply_nets, inner, inner, 1.0)
             elif child in cells:
@@ -218,7 +218,7 @@ def supply_taps(folder=CIRCUITS):
 
 def save_script(taps):
     """An ngspice script that lists every tap in the variable startup_taps, for the deck to save."""
-    # a save inside a sourced script does not reach the circuit, so the deck saves the list itself
+    # A save inside a sourced script does not reach the circuit, so the deck saves the list itself.
     names = " ".join(f'"{name}"' for name in ["i(vsup)", *IF_NODES, REFERENCE_NODE] + [tap.save for tap in taps])
     return f"*ng_script\n.control\nset startup_taps = ( {names} )\n.endc\n"
 
@@ -242,7 +242,7 @@ def stage_currents(plot, taps):
             raise BenchError(f"{tap.device}: {tap.vector} is missing from the raw file") from error
         currents[tap.stage] = currents.get(tap.stage, 0.0) + value
 
-    # the supply source's current flows into its positive node
+    # The supply source's current flows into its positive node.
     supply = -read_vector(plot, "i(vsup)")
     currents["quad"] = sum(currents[stage] for stage in QUAD_STAGES)
     others = [stage for stage in currents if stage not in QUAD_STAGES + ("quad",)]
@@ -336,7 +336,7 @@ def startup_figures(folder, taps):
         figures[f"{stage}_settled_ma"] = settled * 1e3
         figures[f"{stage}_error_pct"] = errors[stage]
 
-    # IF common mode after the ramp
+    # IF common mode
     # It is judged in percent of its operating point like the currents, so the row's 2% holds it
     # within about 18 mV at tt without a bound of the bench's own.
     reference = float(if_common_mode(op_plot)[0])
@@ -347,7 +347,7 @@ def startup_figures(folder, taps):
     for stage in ("load", "bias", "supply"):
         figures[f"{stage}_op_ma"] = float(op[stage][0]) * 1e3
 
-    # iref pin level for the datasheet
+    # iref pin level
     figures["iref_op_v"] = float(read_vector(op_plot, REFERENCE_NODE)[0])
 
     # iref step
@@ -367,7 +367,7 @@ def startup_figures(folder, taps):
 
 def main():
     if sys.argv[1:2] == ["--saves"]:
-        # ngspice takes '>' on a shell line as its own redirection, so the file is named here
+        # ngspice takes '>' on a shell line as its own redirection, so the file is named here.
         Path(sys.argv[2]).write_text(save_script(supply_taps()))
         return
 

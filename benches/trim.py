@@ -1,4 +1,4 @@
-"""Trim bench: tank code and trim step chosen at 27 C and 1.20 V as on a tester, then the chain at the corner."""
+"""Trim bench, code and step chosen at 27 C and 1.20 V."""
 
 import math
 import os
@@ -22,23 +22,22 @@ from rfmeas.trim import (RESET_STEP, STEPS, TARGET_DB, choose_trim, next_trim_st
 
 RESET_CODE = 8
 CODES = range(16)
-# the tester's conditions, set by every search deck after the kit's header
+# tester conditions
 PRODUCTION_TEMP = 27.0
 PRODUCTION_VDD = 1.2
 TEMP_TOLERANCE = 0.01
 VDD_TOLERANCE = 1e-4
-# (RF, LO) of each reading at the corner, both band edges at a 750 MHz IF
+# band edges at 750 MHz IF
 BAND = {
     "gain_db": (F_RF, F_LO),
     "gain_low_edge_db": (5.15e9, 4.4e9),
     "gain_high_edge_db": (5.35e9, 4.6e9),
 }
-# the match deck drives 0.5 V per side in antiphase: 1 V differential EMF, of which half
-# is the voltage across a matched 100 Ohm port
+# half the match deck's EMF
 HALF_EMF_DIFF = 0.5
 GATE_P = "v(xdut.xmix.gm_p)"
 GATE_N = "v(xdut.xmix.gm_n)"
-# a behavioural source that reads the temperature in force, and the supply source's own node
+# temperature and supply probes
 TEMP_PROBE = "v(trim_temp)"
 SUPPLY_PROBE = "v(sup)"
 PROBE_LINE = "Btrim_temp trim_temp 0 v=temper"
@@ -47,7 +46,7 @@ INCLUDE_LINE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECAS
 TRAN_LINE = re.compile(r"^tran\s.*$", re.MULTILINE | re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
-# chain runs of one corner at once, each on one thread
+# parallel chain runs
 JOBS = 3
 
 
@@ -167,10 +166,10 @@ def check_conditions(plots, wanted, probes=(TEMP_PROBE, SUPPLY_PROBE)):
 
 def ac_gains(folder, conditions=PRODUCTION):
     """AC gain in dB from half the source EMF to the transconductor gates, for each code, at the reset step."""
-    # ngspice writes an operating point's scale beside the vectors named, which may be either probe, so
-    # the probes are copied under names of their own
+    # The probes are copied under names of their own, because ngspice writes an operating point's
+    # scale beside the vectors named, and that scale may be either probe.
     probes = ["op", f"let op_temp = {TEMP_PROBE}", f"let op_supply = {SUPPLY_PROBE}", "write trim_op.raw op_temp op_supply"]
-    # one run with alterparam and reset, so a mismatch sample keeps its draw over the codes
+    # One run with alterparam and reset keeps a mismatch sample's draw over the codes.
     control = ["set num_threads=1", "set appendwrite", *probes]
     for code in CODES:
         control += [f"* code {code}", code_params(code), "reset",
@@ -295,7 +294,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     try:
         with ThreadPoolExecutor(JOBS) as pool:
-            # the untrimmed chain waits behind the first search batch and runs beside a smaller second one
+            # untrimmed chain
             queued = []
 
             def queue_untrimmed(code):
@@ -316,7 +315,7 @@ def main():
     for name in ("gain_db", "gain_untrimmed_db", "gain_low_edge_db", "gain_high_edge_db"):
         print(f"{name} = {readings[name]:.3f}")
 
-    # currents of the trimmed chain
+    # trimmed chain currents
     try:
         currents = chain_figures(trimmed_record(work, search) / "chain.raw", F_RF, F_LO, abs(F_RF - F_LO))
     except (RawFileError, ValueError, KeyError, OSError) as error:

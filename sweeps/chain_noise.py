@@ -1,4 +1,4 @@
-"""Chain noise figure estimated from .noise runs with the LO off, at each locked corner; writes doc/chain_noise.md."""
+"""Chain noise figure with the LO off; writes doc/chain_noise.md."""
 
 import math
 import os
@@ -22,14 +22,14 @@ from startup_post import (CAP_CELLS, MOS_CELLS, RESISTOR_CELLS, TOP_CELL, TOP_PA
                           instance_nodes, read_subcircuits, spice_number)
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
-# other jobs share the machine, so at most two ngspice runs at once
+# parallel ngspice runs
 RUNS = 2
 T0 = 290.0
 F_IF = 700e6
 F_IMAGE = F_RF - 2 * F_IF
 SIDEBANDS = 2
 EXTERNAL_OHM = 1000.0
-# load resistor noise in .noise against 4kT/R of the resistance at the operating point
+# load resistor noise check
 LOAD_NOISE_TOLERANCE = 0.05
 GATES = ("v(xdut.xmix.gm_p)", "v(xdut.xmix.gm_n)")
 TAILS = ("v(xdut.xmix.tail_p)", "v(xdut.xmix.tail_n)")
@@ -37,7 +37,7 @@ TANK = ("v(xdut.tank_p)", "v(xdut.tank_n)")
 IF_NODES = ("v(if_p)", "v(if_n)")
 LOADS = ("onoise_n.xdut.xload.xrl_p.nr1", "onoise_n.xdut.xload.xrl_n.nr1")
 EXTERNAL = "onoise_rif"
-# device totals in the IF noise run; a device's parts, where listed, must add up to its total
+# IF noise device totals
 IF_SOURCES = ("onoise_n.xdut.xload.xms_p.nsg13_lv_pmos", "onoise_n.xdut.xload.xms_n.nsg13_lv_pmos")
 LOAD_INSTANCE = "xload"
 BIAS_INSTANCE = "xbias"
@@ -234,7 +234,8 @@ def post(folder):
     _, gate_input = output_and_input(folder, "chain_noise_gate", F_RF, gate_gain)
     _, tail_input = output_and_input(folder, "chain_noise_tail", F_RF, tail_gain)
 
-    # image band, at the EMF through the signal band's gain to the tails
+    # image band
+    # The image band is referred to the EMF through the signal band's gain to the tails.
     gate_image_gain = differential(folder, "chain_noise_ac_image", F_IMAGE, GATES)
     tail_image_gain = differential(folder, "chain_noise_ac_image", F_IMAGE, TAILS)
     gate_image, _ = output_and_input(folder, "chain_noise_gate_image", F_IMAGE, gate_image_gain)

@@ -1,20 +1,20 @@
-* Ampvane chain noise with the LO off, at the tank, the transconductor gates and the tails
+* Ampvane chain noise, LO off
 
 .include benches/rx_bench.sp
 
-* one RF EMF through the balun, LO port terminated
+* balun source, LO terminated
 .param rf_source=2 lo_on=0
 
-* differential test current into the IF, switched on by the control block for the IF impedance
+* IF test current
 Iif if_n if_p dc 0 ac 0
 
-* reset code 8 unless the run sets the trimmed code
+* reset code 8
 .param c0=0 c1=0 c2=0 c3=1
 
 .control
 set num_threads=1
 
-* IF load resistance from the operating point
+* IF load resistance
 op
 let load_p_ohm = (v(vdd) - v(if_p)) / (-@n.xdut.xload.xrl_p.nr1[ibody])
 let load_n_ohm = (v(vdd) - v(if_n)) / (-@n.xdut.xload.xrl_n.nr1[ibody])
@@ -35,7 +35,7 @@ write chain_noise_gate_image.raw all
 noise v(xdut.xmix.tail_p,xdut.xmix.tail_n) Vemf lin 1 3.8g 3.8g
 write chain_noise_tail_image.raw all
 
-* IF with each device's share, for the load resistors' noise check and the quad
+* IF with device shares
 noise v(if_p,if_n) Vemf lin 1 700meg 700meg 1
 write chain_noise_if.raw all
 
@@ -45,7 +45,7 @@ write chain_noise_ac.raw v(xdut.tank_p) v(xdut.tank_n) v(xdut.xmix.gm_p) v(xdut.
 ac lin 1 3.8g 3.8g
 write chain_noise_ac_image.raw v(xdut.xmix.gm_p) v(xdut.xmix.gm_n) v(xdut.xmix.tail_p) v(xdut.xmix.tail_n)
 
-* IF impedance to a differential current, source off
+* IF impedance, source off
 alter @vemf[acmag] = 0
 alter @iif[acmag] = 1
 ac lin 1 700meg 700meg

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/ampvane.toml"
 SWEEPS = ROOT / "sweeps"
 WORK = ROOT / "build/longruns"
-# others share the machine, so signoff may start this many ngspice runs at once
+# parallel ngspice runs
 JOBS = 4
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 LOGS = ("command.log", "post.log", "run.log")
@@ -214,7 +214,7 @@ def uncommitted_paths(root=ROOT):
             continue
         if len(entry) < 4 or entry[2] != " ":
             raise RuntimeError(f"git status printed an entry it cannot parse: {entry!r}")
-        # a rename or copy is followed by its source path, which is reported as well
+        # A rename or copy is followed by its source path, which is reported as well.
         if {"R", "C"} & set(entry[:2]):
             paths.append(fields[index])
             index += 1

@@ -1,4 +1,4 @@
-"""Headroom of every MOS device at the locked corners, without RF and with two tones; writes doc/headroom.md."""
+"""Headroom of every MOS device; writes doc/headroom.md."""
 
 import csv
 import os
@@ -19,9 +19,9 @@ from startup_post import (MOS_CELLS, TOP_CELL, TOP_PATH, deck_params, instance_n
                           logical_lines, read_subcircuits, spice_number)
 
 LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
-# the bank's switches and inverters work as switches, so they are left out
+# bank switches skipped
 SKIPPED_INSTANCES = ("xbank",)
-# switches that conduct in triode when on, as the bank's do
+# triode trim switches
 SKIPPED_DEVICES = ("xbias.xmt0", "xbias.xmt1", "xbias.xmt2")
 BLOCK_OF_INSTANCE = {"xlna": "LNA", "xbuf": "buffer", "xmix": "mixer", "xload": "IF load", "xbias": "bias"}
 LO_PERIOD = 1 / 4.5e9
@@ -29,24 +29,24 @@ BEAT_PERIOD = 1 / 20e6
 TONE_DBM = -38.0
 # (tones, record, window, least settling before the window)
 RUNS = {"no tones": (0, 40e-9, LO_PERIOD, 35e-9), "two tones": (1, 100e-9, BEAT_PERIOD, 50e-9)}
-# the IF common mode over the window against the same window this much earlier
+# settling check
 SETTLE_SHIFT = 5e-9
 SETTLE_LIMIT_MV = 2.0
 MARGINS_FILE = "margins.csv"
-# the record is written from this long before the earlier settling window
+# record lead
 RECORD_LEAD = 1e-9
 
-# signoff writes the cells it simulates into every run folder
+# simulated cells
 NETLIST_FILE = "cells.spice"
 EXTRACTED_CELL = "mixer_core"
 MERGED = ROOT / "build/extracted" / f"{EXTRACTED_CELL}_merged.spice"
 RAILS = ("vdd", "vss")
-# ngspice takes at most 1000 words in one command, and a save command in a sourced script does not reach the
-# deck's run, so the deck saves the vectors from this many lists
+# The deck saves the vectors from this many lists, because ngspice takes at most 1000 words in one
+# command and a save command in a sourced script does not reach the deck's run.
 PROBE_LISTS = 6
 PROBES_PER_LIST = 400
 
-# least vds - vdsat in mV, without tones and with them
+# least vds - vdsat (mV)
 TARGETS = {"signal path": (100.0, 100.0), "bias replica": (100.0, 100.0), "IF source": (100.0, 0.0),
            "quad": (0.0, 0.0), "bias leg": (50.0, 50.0)}
 ROLE_DEVICES = {
@@ -63,7 +63,7 @@ def pair(*names):
     return [f"{name}_{side}" for name in names for side in "pn"]
 
 
-# every MOS device of rx by its path under the rx instance; a device not listed stops the run
+# MOS roles by path
 ROLE_OF_DEVICE = {
     **{f"xlna.{name}": "signal path" for name in pair("xm1", "xm2")},
     **{f"xbuf.{name}": "signal path" for name in pair("xm", "xmc")},
@@ -84,7 +84,7 @@ def short_name(path):
     return path.removeprefix(f"{TOP_PATH}.")
 
 
-# fingers of the mixer core
+# mixer core fingers
 
 def read_cell(path, cell):
     """Ports and instance lines of one .subckt in a netlist file, in lower case."""
@@ -231,7 +231,7 @@ def save_script(devices, per_line=8):
     for number in range(1, PROBE_LISTS + 1):
         variable = f"headroom_probes{number}"
         part = names[(number - 1) * PROBES_PER_LIST:number * PROBES_PER_LIST]
-        # a list the deck does not need names a node it saves anyway
+        # An unused list names v(if_p), which the deck saves anyway.
         lines.append(f"set {variable} = ( {'' if part else 'v(if_p)'} )")
         lines += [f"set {variable} = ( ${variable} {' '.join(part[first:first + per_line])} )"
                   for first in range(0, len(part), per_line)]
@@ -274,7 +274,7 @@ def least_margins(t, vectors, devices, window):
             raise ValueError(f"{short_name(path)} has no instance to read")
         least = None
         for instance in instances:
-            # PSP gives vds and vdss of either type, and of a finger in either order, as an NMOS in forward operation
+            # PSP gives vds and vdss of either type, and of a finger in either order, as an NMOS in forward operation.
             vds = np.real(vectors(f"@{instance}[vds]"))[inside]
             vdss = np.real(vectors(f"@{instance}[vdss]"))[inside]
             margin = vds - vdss
@@ -405,7 +405,7 @@ def figure_cell(figures, corner, name, form="{:.0f}"):
 def main():
     if sys.argv[1:2] == ["--saves"]:
         # ngspice takes '>' on a shell line as its own redirection, so the file is named here, and a run
-        # whose cells cannot be matched gets no file and stops at the deck's source command
+        # whose cells cannot be matched gets no file and stops at the deck's source command.
         saves = Path(sys.argv[2]).resolve()
         saves.unlink(missing_ok=True)
         try:
@@ -438,7 +438,7 @@ def main():
     results, seconds, netlists = {}, {}, set()
     for run, (tones, record, window, _) in RUNS.items():
         out = work / run.replace(" ", "_")
-        # signoff keeps folders of earlier sweeps, and a stale one would read as a second run of its corner
+        # signoff keeps folders of earlier sweeps, and a stale one would read as a second run of its corner.
         shutil.rmtree(out, ignore_errors=True)
         at = [("tones", [tones]), ("record", [f"{record * 1e9:g}n"]), ("pin_dbm", [f"{TONE_DBM:g}"]),
               ("start", [f"{record_start(record, window) * 1e9:.2f}n"])]

@@ -11,7 +11,7 @@ from crossings import (WORK, circuit_state, command_of, commit_of, figures_in, f
                        generated_header, minutes, netlist_of, run_signoff, scratch_config)
 
 OFFSET_CORNER = "tt"
-# the typical corner and the corner of least gain
+# typical and least-gain corners
 GAIN_CORNERS = ("tt", "ss_cold")
 OFFSET_SAMPLES = 200
 GAIN_SAMPLES = 30

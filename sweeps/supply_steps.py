@@ -1,4 +1,4 @@
-"""Supply steps and supply ripple during a chain record at tt, ss_hot and ss_hot_bcs; writes doc/supply_steps.md."""
+"""Supply steps and ripple during a chain record; writes doc/supply_steps.md."""
 
 import csv
 import math
@@ -34,15 +34,15 @@ JOBS = 4
 STEPS = (0.1, -0.1)
 STEP_TIME = 60e-9
 AFTER_STEP = 80e-9
-# two IF periods, so seven windows make exactly 20 ns
+# two IF periods, 20 ns in seven
 WINDOW = 2 / F_IF
 WINDOWS_BEFORE = 7
 REFERENCE_WINDOWS = 3
-# the IF common mode over the 10 ns before the step against the 10 ns before that, as in the chain bench
+# settling check
 SETTLE_SPAN = 10e-9
 SETTLE_LIMIT_MV = 2.0
 RECORD_LEAD = 2e-9
-# tones besides the IF that reach the differential IF, fitted alongside it so they do not leak into its bin
+# Tones that reach the differential IF are fitted alongside it, so they do not leak into its bin.
 NUISANCE = (F_LO, F_RF, 2 * F_LO, F_LO + F_RF)
 
 # targets
@@ -53,7 +53,7 @@ CM_SETTLE_NS = 50.0
 SATURATION_NS = 10.0
 CURRENT_BOUND = 0.01
 
-# ripple runs, both tones at once over one period of the slow one
+# ripple runs
 RIPPLE = 0.01
 F_SLOW = 1e6
 F_FAST = 100e6
@@ -62,9 +62,9 @@ RIPPLE_SETTLE = 60e-9
 RIPPLE_RECORD = RIPPLE_START + RIPPLE_SETTLE + 1 / F_SLOW
 RIPPLE_TOLERANCE = 0.2
 
-# the package of benches/rx_bench.sp and its copy in the deck
+# package and its copy
 PACKAGE = (("lsup", "ldist"), ("rsup", "rdist"))
-# the step must reach vdd within this share, less the package's own drop
+# step reaching vdd
 VDD_STEP_TOLERANCE = 0.2
 
 QUANTITIES = ("gain_db", "cm_v", "idd_ma", "iq_ma", "ifs_ma", "gate_cm_v", "vdd_v")
@@ -197,7 +197,7 @@ def step_record(plot):
     return {
         "if": if_p - if_n,
         "cm_v": 0.5 * (if_p + if_n),
-        # the package current plus the injected one
+        # package plus injected current
         "idd_ma": 1e3 * (vector(plot, "i(vdist)") - vector(plot, "i(vsup)")),
         "iq_ma": 0.5e3 * load,
         "ifs_ma": 0.5e3 * (vector(plot, SOURCE_P) + vector(plot, SOURCE_N)),
@@ -232,7 +232,7 @@ def step_figures(t, series, step, step_time):
         limit = bound if bound is not None else CURRENT_BOUND * abs(last)
         figures[f"{label}_settle_ns"] = 1e9 * settle_time(windows, values, last, limit, step_time)
 
-    # the disturbance must have reached vdd
+    # disturbance at vdd
     vdd_step = float(np.mean(table["vdd_v"][after]) - np.mean(table["vdd_v"][before]))
     if not abs(vdd_step - step) <= VDD_STEP_TOLERANCE * abs(step):
         raise ValueError(f"vdd moved {vdd_step * 1e3:.1f} mV for a step of {step * 1e3:.0f} mV at the source")
@@ -264,7 +264,7 @@ def ripple_figures(t, vdd, if_p, if_n, stop, f_slow=F_SLOW, f_fast=F_FAST, f_if=
     figures = {}
     for label, freq, source in (("slow", f_slow, applied[0]), ("fast", f_fast, applied[1])):
         level = abs(supply[freq])
-        # the package and the decoupling pass a ripple this slow almost whole
+        # slow ripple passes almost whole
         if not abs(level - source) <= RIPPLE_TOLERANCE * source:
             raise ValueError(f"vdd carries a ripple of {level * 1e3:.2f} mV at {freq:g} Hz for "
                              f"{source * 1e3:.2f} mV at the source")
@@ -275,7 +275,7 @@ def ripple_figures(t, vdd, if_p, if_n, stop, f_slow=F_SLOW, f_fast=F_FAST, f_if=
         if carrier == 0:
             raise ValueError("no IF tone in the ripple record")
         index = (abs(differential[f_if - freq]) + abs(differential[f_if + freq])) / carrier
-        # the gain's peak swing over the ripple's, as dB per 100 mV
+        # gain swing per 100 mV
         figures[f"{label}_gain_db_per_100mv"] = 20 * math.log10(1 + index) * 0.1 / level
     figures["gain_db"] = 20 * math.log10(abs(differential[f_if]) / (0.5 * EMF_DIFF_PEAK))
     return figures
@@ -454,7 +454,7 @@ def jobs_of(arguments):
 
 def main():
     if sys.argv[1:2] == ["--saves"]:
-        # ngspice takes '>' on a shell line as its own redirection, so the file is named here
+        # ngspice takes '>' on a shell line as its own redirection, so the file is named here.
         saves = Path(sys.argv[2]).resolve()
         saves.unlink(missing_ok=True)
         try:
@@ -478,7 +478,7 @@ def main():
     state, commit = circuit_state(), commit_of()
     config = scratch_config(work / f"{BENCH}.toml", bench=BENCH)
 
-    # signoff keeps folders of earlier sweeps, and a stale one would read as a second run
+    # signoff keeps folders of earlier sweeps, and a stale one would read as a second run.
     ripple_out, step_out = work / "ripple", work / "steps"
     for out in (ripple_out, step_out):
         shutil.rmtree(out, ignore_errors=True)

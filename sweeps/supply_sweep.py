@@ -13,7 +13,7 @@ SUPPLIES = (1.08, 1.14, 1.20, 1.26, 1.32)
 IREFS = ("45u", "50u", "55u")
 SUPPLY_SPAN_DB = 0.5
 IREF_SHIFT_DB = 0.3
-# each process at 27 C and 1.20 V, where the trim bench's own corner runs match its search
+# processes at 27 C and 1.20 V
 CASES = (
     Corner("tt", "tt", 1.20, 27),
     Corner("ss_27", "ss", 1.20, 27),
@@ -26,7 +26,7 @@ IREF_CASE = "tt"
 def swept(out, case, name):
     """Gain by swept value from the chain's run folders of one case; every folder must hold its figure."""
     gains = {}
-    # signoff names a folder by the case and then each setting as NAME_VALUE in the order of the names
+    # folder names
     for folder in sorted((out / "spec" / "chain").glob(f"{case}_c0_*")):
         if f"_{name}_" not in folder.name:
             continue

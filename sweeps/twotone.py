@@ -1,4 +1,4 @@
-"""Transistor two-tone IIP3 and input 1 dB compression at each corner; writes doc/twotone.md."""
+"""Transistor IIP3 and input P1dB; writes doc/twotone.md."""
 
 import os
 import sys
@@ -27,17 +27,17 @@ F_IF = 700e6
 TWO_TONE_LEVELS = (-41, -38, -35)
 TWO_TONE_RECORD = 105e-9
 TWO_TONE_WINDOW = 50e-9
-# the first 50 ns of a record hold a settling transient near -55 dBc
+# settling transient, -55 dBc
 TWO_TONE_SETTLING = 50e-9
 COMPRESSION_LEVELS = (-40, -36, -32, -29, -27, -25, -23, -21, -19, -17)
-# read after the IF loop has settled to within 2 mV, as the chain bench does
+# settled within 2 mV
 COMPRESSION_RECORD = 60e-9
 COMPRESSION_WINDOW = 10e-9
 COMPRESSION_SETTLING = 50e-9
-# a fitted IM3 slope outside this range is not on the 3:1 line
+# 3:1 slope range
 SLOPE_RANGE = (2.7, 3.3)
 IIP3_LIMIT = -14.0
-# design targets, tighter than the limit: IIP3 at every case, P1dB at tt only
+# design targets
 IIP3_TARGET = -12.0
 P1DB_TARGET = -21.0
 P1DB_TARGET_CASE = "tt"
