@@ -52,7 +52,8 @@ SLOPE_RANGE = (2.7, 3.3)
 
 # LO source of the benches
 PORTS = ROOT / "benches/ports.sp"
-LO_SOURCE_LINE = re.compile(r"^Vlo_p\s+los_p\s+0\s+sin\(0\s+(\S+)\s", re.MULTILINE | re.IGNORECASE)
+# the nominal LO line, whose amplitude is written out; the offset line's amplitude is an expression
+LO_SOURCE_LINE = re.compile(r"^Vlo_p\s+los_p\s+0\s+sin\(0\s+([0-9.]+[a-z]*)\s", re.MULTILINE | re.IGNORECASE)
 LO_TERMINATION = 100.0
 LO_SOURCE = 50.0
 
@@ -63,7 +64,7 @@ def lo_emf_side(path=PORTS):
         raise SimulationError(f"{path}: expected one Vlo_p sine source, found {len(found)}")
     try:
         return spice_number(found[0])
-    except BenchError:
+    except (BenchError, ValueError):
         raise SimulationError(f"{path}: cannot read the LO amplitude '{found[0]}'") from None
 
 

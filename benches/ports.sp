@@ -34,10 +34,16 @@ Rrf_n rfs_n rf_n 50 noisy=0
 .endif
 
 * LO source (0.4472 V peak per side, 0 dBm into 100 Ohm differential)
-.param lo_on=1 f_lo=4.5g lo_delay=0
+.param lo_on=1 f_lo=4.5g lo_delay=0 lo_offset_db=0
 .if (lo_on == 1)
+.if (lo_offset_db == 0)
 Vlo_p los_p 0 sin(0 0.4472 {f_lo} {lo_delay})
 Vlo_n los_n 0 sin(0 -0.4472 {f_lo} {lo_delay})
+.else
+* LO level offset in dB, for the error budget's LO term
+Vlo_p los_p 0 sin(0 {0.4472*pwr(10,lo_offset_db/20)} {f_lo} {lo_delay})
+Vlo_n los_n 0 sin(0 {-0.4472*pwr(10,lo_offset_db/20)} {f_lo} {lo_delay})
+.endif
 Rlo_p los_p lo_p 50
 Rlo_n los_n lo_n 50
 .else

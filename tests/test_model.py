@@ -55,9 +55,15 @@ def test_lo_amplitude_must_be_read_from_the_ports(tmp_path):
     (tmp_path / "ports.sp").write_text("* no LO source\nRlo_p lo_p 0 50\n")
     with pytest.raises(SimulationError, match="one Vlo_p"):
         model.lo_emf_side(tmp_path / "ports.sp")
+    # an expression is not the nominal line, so a file with only that one has no LO source to read
     (tmp_path / "ports.sp").write_text("Vlo_p los_p 0 sin(0 {lo} 4.5g)\n")
+    with pytest.raises(SimulationError, match="one Vlo_p"):
+        model.lo_emf_side(tmp_path / "ports.sp")
+    (tmp_path / "ports.sp").write_text("Vlo_p los_p 0 sin(0 0.44.72 4.5g)\n")
     with pytest.raises(SimulationError, match="LO amplitude"):
         model.lo_emf_side(tmp_path / "ports.sp")
+    (tmp_path / "ports.sp").write_text("Vlo_p los_p 0 sin(0 0.3 4.5g)\nVlo_p los_p 0 sin(0 {0.3*g} 4.5g)\n")
+    assert model.lo_emf_side(tmp_path / "ports.sp") == 0.3
 
 
 def test_port_amplitude_to_available_power():
