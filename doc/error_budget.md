@@ -12,7 +12,7 @@ The conversion gain after trim must stay at or above 18 dB at every corner, and 
 | Supply at 27 C, codes held | `make supply-sweep` on commit 26c5f54, extracted core | -0.42 and +0.33 dB at 1.08 and 1.32 V at tt, a span of 0.75 to 0.76 dB in all four cases |
 | Reference current | the same run, iref at 45 and 55 uA at tt | -0.16 and +0.15 dB |
 | LO frequency at 5.2 GHz | `signoff sim signoff/ampvane.toml chain --corner tt --at f_lo=4.4g,4.6g` at code 7 and step 2 on commit 26c5f54, extracted core | -0.34 dB at 4.4 GHz (800 MHz IF) and +0.31 dB at 4.6 GHz (600 MHz IF) |
-| LO level | a scratch copy of the chain deck with the LO EMF as a parameter, the same codes and core, -2 and +2 dB of LO | -0.64 and +0.51 dB |
+| LO level | `signoff sim signoff/ampvane.toml chain --corner tt --at lo_offset_db=-2,0,2` at code 7 and step 2, extracted core, on commit 79c9a0c | -0.64 and +0.51 dB (19.51, 20.15 and 20.66 dB) |
 | Band edges | trim bench in the `make signoff` run above | -0.18 to -0.32 dB at 5.15 GHz and -0.52 to -0.68 dB at 5.35 GHz against 5.2 GHz |
 | Extraction | chain at tt at the reset codes: schematic core (`signoff sim --schematic` on commit 26c5f54) against the extracted core (the `make signoff` run above) | +0.17 dB (20.92 against 21.09 dB) |
 | Model | model bench in the `make signoff` run above, every corner | the model's gain lies within 0.02 dB of the transistors' |
