@@ -199,6 +199,23 @@ Tests: the pytest tests of the measurement code, then the layout and `signoff ru
 
 ## CPU time
 
-The drawn core is extracted with one device for each finger (672 fingers), which made a 60 ns chain record take about 5 minutes. layout/merge_fingers.py merges the fingers that share all four nets, model, length and finger width into one device with m copies and keeps every capacitor, and the benches simulate that netlist (`extracted` on the cell in signoff/ampvane.toml). It uses m and not ng, because PSP models the inner fingers of an ng device with other edge terms than lone fingers, and with ng the chain at tt read 0.63 dB high. With m the chain at tt gives 21.091 dB, 7.290 dB of mixer gain, 14.189 mA and 2.156 mA of quad current, against 21.089 dB, 7.293 dB, 14.189 mA and 2.156 mA on the per-finger netlist (chain bench on commit 0c9ad8e, the per-finger run in the main job of .ci/run), in 44 s against about 5 minutes.
+The drawn core is extracted with one device for each finger (672 fingers), which made a 60 ns chain record take about 5 minutes. layout/merge_fingers.py merges the fingers that share all four nets, model, length and finger width into one device with m copies and keeps every capacitor, and the benches simulate that netlist (`extracted` on the cell in signoff/ampvane.toml). It uses m and not ng, because PSP models the inner fingers of an ng device with other edge terms than lone fingers, and with ng the chain at tt read 0.63 dB high. `make merge-check` holds the merged netlist to the per-finger one at tt and ss_hot (doc/merged_fingers.md): the chain, the trim bench and a two-tone record agree within 0.004 dB of gain and 0.04 dB of IIP3, in a tenth of the time.
 
-In .ci/run on a fresh clone of commit 4730b52 with an empty HOME, on 8 cores with nothing else running, the spec check of `signoff run signoff/ampvane.toml` took 462 s, its planted faults 142 s, `signoff run signoff/mixer_core.toml` under 30 s, and the whole run 710 s with its venv. The figures of the results table are the same in that run as in the run of commit 86e03d7 that they cite. The trim bench runs up to seven chain records a corner, three at a time, and the model bench runs the same search before its own records.
+In .ci/run on a fresh clone of commit 142d7e9 with ../shared beside it and an empty HOME, on 8 cores with nothing else running, the whole run took 736 s, 16 s over the 12 minutes aimed at. The spec check of `signoff run signoff/ampvane.toml` took 482 s, its planted faults 143 s, `signoff run signoff/mixer_core.toml` about 20 s, and the venv, the pytest tests and the README's main job the rest. The benches of the spec check ran at the same time, up to eight ngspice runs at once. Their times below are from the first file written to the last in each bench's run folders, counted from the first file of the check:
+
+| Bench | Start (s) | End (s) |
+|---|---|---|
+| chain | 0 | 49 |
+| trim | 0 | 228 |
+| match | 0 | 229 |
+| noise | 2 | 5 |
+| stability | 5 | 11 |
+| startup | 11 | 27 |
+| if_loop | 23 | 32 |
+| offset | 31 | 113 |
+| model | 108 | 464 |
+| logic | 180 | 180 |
+| flow | 180 | 323 |
+| register | 228 | 481 |
+
+The model bench sets the check's length: it makes the trim bench's search, its own six single-tone records and, at ss_hot_bcs, two transistor two-tone records, and it starts only once the first benches free their slots. Listing it first in signoff/ampvane.toml did not move its start (108 s against 116 s in the run before), so the signoff tool does not start benches in the order listed.
