@@ -47,7 +47,7 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, the operati
 
 ## Results
 
-The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone of commit d3f7217, which ended in SIGNOFF PASS. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
+The rows are from `signoff run signoff/ampvane.toml` in .ci/run on a fresh clone of commit d3f7217, which ended in SIGNOFF PASS; the run of commit 142d7e9 gave the same table. Every bench simulates the drawn mixer core, extracted with capacitance only and its fingers merged into parallel copies, and the other blocks as schematics with estimated wire loads. The conversion gain is the IF voltage over half the differential source EMF, the voltage across a matched 100 Ohm port. The model's rows come from the Verilog-A block model, fitted at each corner from transistor sweeps of that chain.
 
 | Row | Bench | Limit | Figure | Where |
 |---|---|---|---|---|
