@@ -28,4 +28,4 @@ The main devices' gm follows 1/R of the core's rppd within 2% from -40 to 85 C, 
 
 The lowest corner, ss_hot, keeps 1.25 dB over the 18 dB floor at 5.2 GHz and 0.19 dB over the 18.5 dB design target at 5.35 GHz. At the nominal part the largest term left is the supply, about 0.4 dB at 1.08 V (doc/failures/bias-supply-gain.md, signoff/pending). The LO level comes next, and it is the user's: 2 dB less LO drive than the 0 dBm of every bench takes about 0.6 dB.
 
-Mismatch is the largest term. Before the trim the samples spread by a sigma of 1.84 dB at tt, because the bias core's small devices set every stage's current, and the trim's range of about 2.4 dB down and 1.8 dB up from step 4 cannot take that out. One sample of 30 at ss_cold fell to 17.70 dB, under the floor (doc/failures/trimmed-gain-mismatch.md, signoff/pending). ss_cold was run because it was the corner of least gain when the run was planned; ss_hot, now 0.15 dB lower, was not run with samples.
+Mismatch is the largest term. Before the trim the samples spread by a sigma of 1.84 dB at tt, because the bias core's small devices set every stage's current, and the trim's range of about 2.4 dB down and 1.8 dB up from step 4 cannot take that out. One sample of 30 at ss_cold fell to 17.70 dB, under the floor (doc/failures/trimmed-gain-mismatch.md, signoff/pending). ss_cold was the corner of least gain when `make mismatch` was planned. At ss_hot, now the corner of least gain, the same 30 samples (`signoff sim signoff/ampvane.toml trim --corner ss_hot --samples 30` on commit 83b045d, extracted core, each sample trimmed on its own) give a mean of 19.92 dB and a sigma of 0.72 dB, from 18.43 to 22.63 dB, none under 18 dB and 2 outside 19 to 21.5 dB; 16 of the 30 end the search at step 0 or 7, and the high band edge falls to 17.90 dB in the worst sample.
