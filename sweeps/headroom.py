@@ -402,7 +402,8 @@ def figure_cell(figures, corner, name, form="{:.0f}"):
     return form.format(value) if value is not None else "not run"
 
 
-def main():
+def deck_hooks(name, script_of, post):
+    """Answers a long-run deck's --saves or --post call; True when the call was one of them."""
     if sys.argv[1:2] == ["--saves"]:
         # ngspice takes '>' on a shell line as its own redirection, so the file is named here, and a run
         # whose cells cannot be matched gets no file and stops at the deck's source command.
@@ -410,16 +411,22 @@ def main():
         saves.unlink(missing_ok=True)
         try:
             fingers, _ = core_fingers(saves.parent / NETLIST_FILE)
-            script = save_script(mos_devices(fingers))
+            script = script_of(fingers)
         except RuntimeError as error:
-            sys.exit(f"headroom saves failed: {error}")
+            sys.exit(f"{name} saves failed: {error}")
         saves.write_text(script)
-        return
+        return True
     if sys.argv[1:2] == ["--post"]:
         try:
             post(Path(os.environ["SIGNOFF_DIR"]))
         except (KeyError, ValueError, OSError, RuntimeError) as error:
-            sys.exit(f"headroom post failed: {error}")
+            sys.exit(f"{name} post failed: {error}")
+        return True
+    return False
+
+
+def main():
+    if deck_hooks("headroom", lambda fingers: save_script(mos_devices(fingers)), post):
         return
 
     corners = [corner for corner in sys.argv[1:] if not corner.startswith("-")] or list(LOCKED)

@@ -2,7 +2,6 @@
 
 import csv
 import math
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -18,7 +17,7 @@ from chain_post import (EMF_DIFF_PEAK, F_IF, F_LO, F_RF, GATE_N, GATE_P, LOAD_N,
                         SOURCE_N, SOURCE_P)
 from crossings import (WORK, circuit_state, commit_of, figures_in, finish, generated_header,  # noqa: E402
                        minutes, netlist_of, run_signoff, scratch_config)
-from headroom import NETLIST_FILE, core_fingers, mos_devices, role_of, short_name  # noqa: E402
+from headroom import NETLIST_FILE, core_fingers, deck_hooks, mos_devices, role_of, short_name  # noqa: E402
 from rfmeas import find_plot, read_raw  # noqa: E402
 from rfmeas.tone import window_mean  # noqa: E402
 from startup_post import deck_params, logical_lines, spice_number  # noqa: E402
@@ -453,22 +452,7 @@ def jobs_of(arguments):
 
 
 def main():
-    if sys.argv[1:2] == ["--saves"]:
-        # ngspice takes '>' on a shell line as its own redirection, so the file is named here.
-        saves = Path(sys.argv[2]).resolve()
-        saves.unlink(missing_ok=True)
-        try:
-            fingers, _ = core_fingers(saves.parent / NETLIST_FILE)
-            script = save_script(signal_devices(fingers))
-        except RuntimeError as error:
-            sys.exit(f"supply_steps saves failed: {error}")
-        saves.write_text(script)
-        return
-    if sys.argv[1:2] == ["--post"]:
-        try:
-            post(Path(os.environ["SIGNOFF_DIR"]))
-        except (KeyError, ValueError, OSError, RuntimeError) as error:
-            sys.exit(f"supply_steps post failed: {error}")
+    if deck_hooks("supply_steps", lambda fingers: save_script(signal_devices(fingers)), post):
         return
 
     arguments = sys.argv[1:]
